@@ -1,0 +1,63 @@
+# ============================================================================
+# build.py  Renders every netlist and layout into build/
+# ============================================================================
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from . import magic
+from .spice import ROOT
+
+BUILD = ROOT / "build"
+
+
+def block_cells():
+    sys.path.insert(0, str(ROOT))
+    from blocks.vga.cells import cells
+    return cells()
+
+
+def netlists(cells):
+    folder = BUILD / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, cell in cells.items():
+        path = folder / f"{name}.spice"
+        path.write_text(f"* {name}.spice: written by kabcellkit.build from blocks/vga/sizes.toml\n"
+                        + cell.spice())
+        print(f"netlist  {path.relative_to(ROOT)}")
+
+
+def layouts(cells):
+    for folder in ("tcl", "gds"):
+        (BUILD / folder).mkdir(parents=True, exist_ok=True)
+    print(f"{'cell':<12} {'width um':>9} {'height um':>10} {'area um2':>9}")
+    for name, cell in cells.items():
+        tcl = magic.Tcl(name)
+        outer = cell.draw(tcl)
+        script = magic.script([tcl], ".", f"{name}.gds")
+        (BUILD / "tcl" / f"{name}.tcl").write_text(script)
+        run_folder = BUILD / "mag" / name
+        magic.run(script, run_folder, name)
+        gds = run_folder / f"{name}.gds"
+        if not gds.is_file():
+            raise magic.LayoutError(f"magic wrote no {gds}")
+        shutil.copyfile(gds, BUILD / "gds" / f"{name}.gds")
+        width, height = outer.width * magic.GRID_NM / 1000, outer.height * magic.GRID_NM / 1000
+        print(f"{name:<12} {width:9.2f} {height:10.2f} {width * height:9.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kabcellkit.build")
+    parser.add_argument("target", choices=["netlists", "layout"])
+    arguments = parser.parse_args(argv)
+    cells = block_cells()
+    if arguments.target == "netlists":
+        netlists(cells)
+    else:
+        layouts(cells)
+
+
+if __name__ == "__main__":
+    main()

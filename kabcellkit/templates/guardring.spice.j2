@@ -1,0 +1,1 @@
+* {{ name }}: {{ kind }}-tap ring on {{ net }}, a wire with no device
