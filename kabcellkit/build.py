@@ -12,6 +12,9 @@ from .spice import ROOT
 
 BUILD = ROOT / "build"
 
+# The ring's p+ implant reaches 0.125 um past its diffusion in the GDS.
+IMPLANT_UM = 0.125
+
 
 def block_cells():
     sys.path.insert(0, str(ROOT))
@@ -44,7 +47,8 @@ def layouts(cells):
         if not gds.is_file():
             raise magic.LayoutError(f"magic wrote no {gds}")
         shutil.copyfile(gds, BUILD / "gds" / f"{name}.gds")
-        width, height = outer.width * magic.GRID_NM / 1000, outer.height * magic.GRID_NM / 1000
+        width = outer.width * magic.GRID_NM / 1000 + 2 * IMPLANT_UM
+        height = outer.height * magic.GRID_NM / 1000 + 2 * IMPLANT_UM
         print(f"{name:<12} {width:9.2f} {height:10.2f} {width * height:9.1f}")
 
 

@@ -1,0 +1,82 @@
+=====================================
+Design Review of the Baseband VGA
+=====================================
+
+1 Scope
+=======
+
+The architecture of the VGA was reviewed before any design work, and ten
+findings changed the plan. This document tracks how the project covers each
+of them, and records the cases of a second review of the plan. A finding is
+covered only where the named test or run exists and passes. Where the part
+that will cover it is not built yet, the finding is open and the part stands
+in ``signoff/pending``.
+
+2 Findings
+==========
+
+The table below lists the ten findings of the design review with the test or
+run that covers each and its status.
+
+======  ==========================================  ==============================================  ===========
+Number  Finding                                     Test or run                                      Status
+======  ==========================================  ==============================================  ===========
+2.1     FGU tail has no headroom                    the fgu_op bench and the FGU sizes test          open: cells fgu and vb_replica
+2.2     The window search can take the rising edge  ``test_rising_edge_is_not_the_window``,          partly covered: the ac bench
+                                                    ``test_only_rising_edge_fails`` and              at tt and ss_cold is not built
+                                                    ``test_rising_line_after_dip_is_never_chosen``
+                                                    in ``tests/test_linearity.py``
+2.3     Ten times Rb cannot fail the enable time    the enable and vctrl_step benches with the       open: cell coupling, benches
+                                                    bias_resistor_tenfold faults                     enable and vctrl_step
+2.4     An opened MiM cannot fail the gain range    the mim_open_lvs and mim_open_range faults       open: cell coupling, bench ac
+2.5     The VCTRL window sits at the rail           ``test_committed_sizes_hold_at_ss_cold`` and     covered by the study; the ac
+                                                    ``test_prediction_just_past_fails`` in           bench at five corners is open
+                                                    ``tests/test_sizes.py``
+2.6     The unit error budget is twice too loose    the vgu_ac rows, 0.75 dB over 15 dB              open: cell vgu, bench vgu_ac
+2.7     Tpc was bounded at the wrong corner         the enable bench at ss_hot and ss_cold           open: cells bias and sequencer
+2.8     The area budget counted one capacitor       the per-cell area table of the layout build      open: the passives are not drawn
+2.9     The precharge timer does not reset          the enable case after a 100 ns EN-low pulse      open: cell sequencer
+2.10    The bandwidth row sampled too few settings  bw_min_mhz on the 10 mV grid of the ac bench     open: bench ac
+======  ==========================================  ==============================================  ===========
+
+3 Cases of the Second Review
+============================
+
+A second review of the plan, made by reading the plan and the specification,
+raised the two cases below. Each was checked with the shortest simulation or
+calculation that shows it.
+
+3.1 VBL from the PTAT Current
+-----------------------------
+
+VBL made as the PTAT current into a resistor is proportional to absolute
+temperature, because the resistor's spread cancels. It would move from 1.25 V
+at 27 C to 0.97 V at -40 C and 1.49 V at 85 C. The VGU of the committed sizes
+was run with those values at ss_cold and ss_hot (Section 3.10 of the sizing
+study). At ss_cold with VBL = 0.97 V the output common mode falls from 0.31 V
+to 0.12 V, the window narrows to 0.29 V and the bandwidth falls to 0.61 GHz.
+At ss_hot with VBL = 1.49 V the window moves up by 0.22 V and runs into the
+1.8 V rail. The case holds for the plan.
+
+The rule for the bias cell is that VBL is a PTAT resistor drop plus a PNP
+VBE, which is nearly flat near 1.25 V, and that the vgu_ac bench runs from the
+real bias cell at all five corners. The bias cell is not built, so the rule
+stands in its row of ``signoff/pending``.
+
+3.2 Source Resistance on VCTRL
+------------------------------
+
+VCTRL reaches the VGU gates only through the bias resistors Rb in normal
+operation, but while PC is high the precharge switches connect the four
+coupling capacitors straight to it. With Cc = 1 pF, Rb = 200 kOhm and a
+100 kOhm source, the 4 pF load gives a time constant of 0.4 us during
+precharge. The error left at release then decays with (Rb + 4 Rs) Cc = 0.6 us,
+and 0.24 V of error needs 3.9 time constants (2.3 us) to fall to 5 mV, so the
+enable time would exceed 2 us. The arithmetic holds, and the case stands for
+the plan.
+
+The port table of the datasheet must state the precharge load on VCTRL and the
+largest source resistance it allows, and the enable and vctrl_step benches
+must drive VCTRL through that resistance rather than from an ideal source.
+The coupling cell and both benches are not built, so the rule stands in their
+rows of ``signoff/pending``.

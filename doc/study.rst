@@ -1,0 +1,519 @@
+=====================================
+Sizing Study of the Baseband VGA
+=====================================
+
+The study sizes the VGA's units from the specification before any schematic
+is drawn. It first checks the analysis of Section II of the self-compensated
+triode paper on the sky130A models, and then sizes the variable-gain unit.
+``make study`` reruns every part and writes its figures to ``build/study/``.
+The committed sizes are in ``blocks/vga/sizes.toml``, and
+``tests/test_sizes.py`` holds them to the study's constraints.
+
+1 Pseudo-Exponential Range
+==========================
+
+The triode input transistor of the VGU gives a transconductance proportional
+to :math:`f(x) = -x + \sqrt{x^2 + 1}`, where :math:`x` is the normalised
+overdrive of eq. (8) in Section II.A of the self-compensated triode paper.
+The gain is dB-linear in the control voltage only as far as :math:`f(x)`
+follows :math:`e^{-x}`. The deviation
+:math:`20 \log_{10}\left(f(x)\, e^{x}\right)` is odd in :math:`x` and rises
+monotonically, so the range within a given limit is symmetric about zero and
+has a single edge, found by root search.
+
+1.1 Results
+-----------
+
+The table below gives the figures of ``make study`` at commit COMMIT for the
+0.5 dB limit of the paper. The spans are the gain range of each function in dB
+over the stated interval.
+
+==========================================  ==================
+Figure                                      Value
+==========================================  ==================
+Deviation at x = 0.75                       0.494 dB
+x range within 0.5 dB                       -0.7535 to 0.7535
+Span of f(x) over that range                12.09 dB
+Span of e^-x over that range                13.09 dB
+Span of f(x) over -0.75 to 0.75             12.04 dB
+Span of e^-x over -0.75 to 0.75             13.03 dB
+==========================================  ==================
+
+The range agrees with the -0.75 to 0.75 printed in the paper. The printed gain
+range of 13 dB is the span of :math:`e^{-x}` (13.03 dB), not that of
+:math:`f(x)`, which spans 12.04 dB over the same interval. The transistor
+follows :math:`f(x)`, so the transconductance alone gives about 12 dB within
+0.5 dB.
+The two spans differ by twice the deviation at the edge of the interval.
+
+1.2 Hand Check
+--------------
+
+At :math:`x = 0.75`, :math:`f = 0.5` and :math:`e^{-0.75} = 0.4724`, a
+deviation of 0.494 dB. Over -0.75 to 0.75, :math:`f(x)` runs from 2 to 0.5,
+a span of :math:`20 \log_{10} 4 = 12.04` dB, and :math:`e^{-x}` spans
+:math:`1.5 \times 8.686 = 13.03` dB. The tests hold the code to these values.
+
+2 Mobility Degradation in the Triode Region
+===========================================
+
+The VGU input pair works in the triode region at a high overdrive, where the
+carrier mobility falls with the vertical field. Section II.B of the
+self-compensated triode paper models the drain current by eq. (14),
+
+.. math::
+
+   I_D = \frac{\alpha K (V_{GS} - V_{TH}) V_{DS}}{1 + \theta (V_{GS} - V_{TH})},
+   \qquad K = \mu C_{ox} W / L
+
+where :math:`\theta` describes the mobility degradation and :math:`\alpha` is
+a fitting factor. The paper gives :math:`\theta = 0.54` and
+:math:`\alpha = 0.75` for its 65 nm process. This section fits both to the
+sky130 nfet_01v8 at the VGU length of 0.15 um and at 0.5 um for the VGU sizing.
+
+2.1 Sweep
+---------
+
+The device is sky130_fd_pr__nfet_01v8 with W = 1 um and nf = 1, with source
+and body at ground, at the tt corner and 27 C. A nested DC sweep runs VDS from
+25 mV to 1.8 V in 25 mV steps and VGS from 0 to 1.8 V in 50 mV steps. The fit
+uses the points in the triode region of the VGU, VGS of VTH + 0.1 V or more and
+VDS no higher than VGS - VTH. The sweep file must hold every point of the grid
+in order, and a missing, empty, short, ragged or non-numeric file stops the run.
+
+2.2 Threshold and K
+-------------------
+
+VTH is the threshold that the model reports at its operating point with
+VDS = 50 mV and VBS = 0. It is held fixed in the fit. Alpha and K appear only
+as a product, so K is fixed from the model card:
+
+- u0 is the low-field mobility of the model bin that the instance uses, with
+  its length, width and area terms evaluated at the device's Leff and Weff,
+  and scaled from the card's nominal temperature to 27 C by the bin's ute.
+- Cox is epsrox times the vacuum permittivity over toxe.
+- W/L is the drawn ratio, because the VGU sizing works in drawn dimensions.
+
+The card values come from the simulator's listing of the instance's model,
+and Leff and Weff from its operating point. Alpha therefore also carries the
+ratio of drawn to effective dimensions and the source and drain resistance
+of the model.
+
+2.3 Results
+-----------
+
+Theta and alpha are fitted by least squares on the relative current error,
+first to eq. (14) as printed and then with the :math:`-V_{DS}^2/2` term of
+eq. (1) inside the bracket. The table below gives the figures of
+``make study`` at commit COMMIT. The errors are those of the model current
+against the simulated current over the fitted points.
+
+====================  ============  ============
+Figure                L = 0.15 um   L = 0.5 um
+====================  ============  ============
+VTH (V)               0.770         0.642
+K (mA/V²)             1.478         0.371
+Points                437           550
+**Eq. (14)**
+Theta (1/V)           1.49          0.37
+Alpha                 1.04          0.90
+RMS error             28.0 %        24.9 %
+Worst error           48.1 %        46.8 %
+**With -VDS²/2**
+Theta (1/V)           1.28          0.34
+Alpha                 1.49          1.32
+RMS error             10.0 %        6.1 %
+Worst error           20.0 %        12.1 %
+====================  ============  ============
+
+The form with the :math:`-V_{DS}^2/2` term fits better at both lengths. As
+printed, eq. (14) rises linearly in VDS up to the edge of the triode region,
+while the simulated current flattens there. The printed fit is therefore low
+at the smallest VDS and high near VDS = VGS - VTH, by up to 48 %. The error
+left with the extra term has the same pattern and grows with the overdrive.
+
+Theta at 0.15 um is 2.4 to 2.8 times the paper's value and theta at 0.5 um is
+below it. Alpha exceeds 0.75 in every case. The paper's values are a
+comparison only, because its process differs and it does not give the bias
+range of its fit. The fitted values depend on the fitted region, so the VGU
+sizing must use them only inside the region of Section 2.1.
+
+3 VGU Sizing
+============
+
+The variable-gain unit (VGU) is an nfet_01v8 pair whose gates sit at VCTRL,
+on a PTAT tail, with a source-follower load on each side. Each follower gate
+returns to VBL through a resistor, so the output common mode is VBL less the
+follower's VGS. As VCTRL rises past the output common mode plus the pair's
+threshold, the pair enters the triode region, its gm falls and its gds rises,
+and the gain falls nearly linearly in dB (Section II.B of the
+self-compensated triode paper). This section sizes the pair, the tail, the
+follower and its gate resistor, and sets VBL. Every figure below comes from
+``make study`` at commit COMMIT.
+
+3.1 Requirements
+----------------
+
+The unit is held to the requirements below. Both VGUs share VCTRL, so the
+VCTRL window of the block is that of one unit and its span and error are
+twice the unit's.
+
+============================  ==========================================
+Quantity                      Requirement
+============================  ==========================================
+Gain error                    0.75 dB over 15 dB or more (aim 0.5 dB over 20 dB)
+VCTRL window top              1.65 V or lower at every corner
+VCTRL window width            0.4 V or more
+Gain slope                    100 dB/V or less
+Bandwidth                     1 GHz or more, lowest over the window
+Tail current                  300 to 400 uA typical, PTAT
+VBL                           1.25 to 1.3 V
+Output common mode            0.55 to 0.7 V
+Pair devices                  nf = 1 units, W 0.42 um or more, L 0.15 um or more
+Pair arrangement              even units per side in ABBA/BAAB rows, one dummy each row end
+============================  ==========================================
+
+3.2 Unit Testbench
+------------------
+
+Each unit in the testbench has every pair unit as its own instance. An ideal
+reference current feeds an nfet_01v8 mirror of 32/0.5 um for both the
+reference and the output device, the gate resistors are ideal, and each
+output carries 200 fF. A DC sweep of VCTRL from 0 to 1.8 V in 10 mV steps
+records the output common mode and the tail node and current. At every step
+an AC sweep from 1 MHz to 5 GHz at 20 points per decade gives the
+differential gain. The 10 MHz gain is interpolated in log frequency, because
+the simulator spaces the points evenly between the two ends of the sweep.
+
+Up to twelve independent units share one VCTRL source in one deck, one
+process per corner, because loading the models takes most of the run time.
+
+The window is the widest falling window of the 10 MHz characteristic within
+0.75 dB of its least-squares line, from the gain maximum upward, by the
+definition of the testbenches with the unit's limit of 0.75 dB. The
+bandwidth is the upper -3 dB frequency relative to the 10 MHz gain, lowest
+over the settings inside the window. The output common mode is the mean over
+the window.
+
+The tail reference follows the PTAT current. It is 0.7 times typical at
+ss_cold and 1.36 times at ff_hot. The other two corners keep the process
+factor of the same corner pair and scale it by their absolute temperature,
+which gives the factors in the table below.
+
+=========  ===========  =============
+Corner     Tail factor  Tail (uA)
+=========  ===========  =============
+tt         1.000        350
+ss_cold    0.700        245
+ss_hot     1.075        376
+ff_cold    0.885        310
+ff_hot     1.360        476
+=========  ===========  =============
+
+3.3 Prediction
+--------------
+
+Each side of the pair carries half the tail current :math:`I_D`, and its drain
+sits at the output common mode :math:`V_D`. With the drain current of
+eq. (14), the drain-source and overdrive voltages of eqs. (17) and (18) are
+
+.. math::
+
+   V_{DS}, V_{OV} = \frac{1}{2}\left[\mp(V_G - V_{TH} - V_D) + \frac{\theta I_D}{\alpha K}
+   + \sqrt{\left(V_G - V_D - V_{TH} + \frac{\theta I_D}{\alpha K}\right)^2 + \frac{4 I_D}{\alpha K}}\,\right]
+
+and gm follows from eq. (15) and gds from the derivative of eq. (14) in
+:math:`V_{DS}`. The gain is gm over the sum of gds, the 200 fF load and the
+follower admittance of eq. (20), in which gmb is added to gm. K is the
+per-side value, :math:`\mu C_{ox} W/L` times the units per side.
+
+VTH, K, theta and alpha are fitted at each corner to one pair unit of the
+committed size by the procedure of Section 2, because the mobility study
+covers W = 1 um at 0.15 and 0.5 um and the tt corner only. Its procedure run
+on its own device at tt reproduces its VTH, K, theta and alpha exactly. The
+follower's source voltage, gm, gmb, gds and Cgs come from an operating point
+of one follower carrying :math:`I_D` with its gate at VBL. The printed
+eq. (14) has no saturation, so the predicted curve starts at the triode edge
+:math:`V_{CTRL} = V_{TH} + V_D`.
+
+A second prediction keeps the :math:`-V_{DS}^2/2` term of eq. (1) inside
+eq. (14), with the theta and alpha fitted to that form. Its gds vanishes at
+the triode edge and the side saturates below it.
+
+The device figures behind the prediction are given in the table below. VTH
+and K are those of one pair unit, and the RMS errors are those of the fitted
+current against the swept current. Primed figures belong to the form with
+the :math:`-V_{DS}^2/2` term. VD, gm plus gmb and the follower VTH are taken
+at the follower's operating point, with its body effect.
+
+=========  =====  =======  =====  =====  =====  ======  ======  =====  =====  ======  ========
+Corner     VTH    K unit   Theta  Alpha  RMS    Theta'  Alpha'  RMS'   VD     gm+gmb  Follower
+           (V)    (mA/V²)                (%)                    (%)    (V)    (mS)    VTH (V)
+=========  =====  =======  =====  =====  =====  ======  ======  =====  =====  ======  ========
+tt         0.697  1.043    0.79   1.08   27.3   0.70    1.59    8.8    0.322  1.49    0.774
+ss_cold    0.772  1.244    1.01   1.18   29.2   0.89    1.73    11.0   0.297  1.38    0.852
+ss_hot     0.671  0.893    0.57   0.87   25.8   0.52    1.28    7.1    0.275  1.35    0.748
+ff_cold    0.730  1.318    1.22   1.41   29.0   0.98    1.95    11.6   0.374  1.73    0.802
+ff_hot     0.629  0.925    0.72   1.08   25.7   0.59    1.51    7.7    0.346  1.65    0.704
+=========  =====  =======  =====  =====  =====  ======  ======  =====  =====  ======  ========
+
+3.4 Search
+----------
+
+The search runs a fixed grid of twelve candidates in the order of the table
+below, with four units per side, a 350 uA tail, VBL = 1.25 V, a follower
+length of 0.15 um and an 8 kOhm gate resistor. The follower length is the
+kit minimum because a longer follower lowers the output common mode, which
+is already below its range. VBL is at the low end of its range because the
+window top is the binding limit. A candidate passes when the window holds
+15 dB or more, its top is at 1.65 V or lower, it is 0.4 V wide or more, its
+slope is 100 dB/V or less and its bandwidth is 1 GHz or more, at tt, ss_cold
+and ff_hot. The window is narrowest at ss_cold and highest at ff_hot, so
+these two corners bind.
+
+The passing candidates are ranked by the smaller of the two VCTRL margins,
+on the top and on the width, then by the error over 20 dB. In rank order, at
+most three are given their gate resistor and run at all five corners, and
+the first that passes everywhere is recommended. The table below lists the
+screen.
+
+=====  ======  ========  =====  ======  =======  ======  =====  ================================
+L      Unit W  Follower  c      Top tt  Top      Top     Width  Result
+(um)   (um)    W (um)           (V)     ss_cold  ff_hot  (V)
+=====  ======  ========  =====  ======  =======  ======  =====  ================================
+0.15   1.0     3.5       0.935  1.60    1.55     1.62    0.39   width at ss_cold
+0.15   1.0     4.0       1.000  1.63    1.57     1.67    0.40   top at ff_hot
+0.15   1.0     5.0       1.118  1.67    1.61     1.72    0.42   top at tt and ff_hot
+0.15   1.25    3.5       0.837  1.54    1.51     1.55    0.36   width at ss_cold
+0.15   1.25    4.0       0.894  1.57    1.53     1.60    0.37   width at ss_cold
+0.15   1.25    5.0       1.000  1.61    1.55     1.65    0.36   width at ss_cold
+0.25   1.5     3.5       0.986  1.57    1.51     1.60    0.41   passes, margin 10 mV
+0.25   1.5     4.0       1.054  1.60    1.53     1.66    0.42   top at ff_hot
+0.25   1.5     5.0       1.179  1.65    1.57     1.72    0.44   top at ff_hot
+0.25   1.75    3.5       0.913  1.53    1.48     1.56    0.39   width at ss_cold
+0.25   1.75    4.0       0.976  1.56    1.50     1.61    0.39   width at ss_cold
+0.25   1.75    5.0       1.091  1.61    1.53     1.67    0.40   top at ff_hot
+=====  ======  ========  =====  ======  =======  ======  =====  ================================
+
+A wider follower raises the output common mode and with it the whole
+window. A wider or shorter pair lowers the window but steepens it at
+ss_cold, where the tail runs at 0.7 times, until the window is narrower than
+0.4 V. One candidate passes, with 10 mV of margin on the width at ss_cold and
+50 mV on the top at ff_hot. The tail sets the window little (Section 3.9), so
+it is held at 350 uA to leave room in the supply budget.
+
+3.5 Gate Resistor and Load Ratio
+--------------------------------
+
+The gate resistor sets the active-inductor peaking and leaves the 10 MHz gain
+unchanged, so it is chosen after the screen. The smallest value of 4, 8, 16
+and 32 kOhm is taken whose lowest bandwidth at ss_hot and ff_cold is 1.2 GHz
+or more with 1 dB of peaking or less. The 0.2 GHz above the goal is held for
+the junction and wiring capacitance of the layout. No value reaches it, so
+the value with the most bandwidth within 1 dB of peaking is taken, as the
+table below shows.
+
+=============  ================  ============
+Gate resistor  Lowest bandwidth  Peaking
+(kOhm)         (GHz)             (dB)
+=============  ================  ============
+4              0.84              0.00
+8              0.89              0.00
+16             1.01              0.22
+32             1.18              0.89
+=============  ================  ============
+
+The band of the load ratio c = sqrt(K2/K1) of eq. (13) comes from a scan of
+the follower width about the chosen size at ss_cold, ss_hot and ff_hot,
+given in the table below. c passes from 0.913 to 1.021, and the committed
+sizes must lie in that band. Below it the bandwidth at ss_hot falls under
+1 GHz, and above it the window top at ff_hot passes 1.65 V.
+
+========  =====  ==========  ==========  ==========  =========  =================
+Follower  c      ss_cold     ss_hot      ff_hot      Bandwidth  Result
+W (um)           window (V)  window (V)  window (V)  (GHz)
+========  =====  ==========  ==========  ==========  =========  =================
+2.50      0.833  1.06-1.45   0.96-1.39   0.96-1.45   0.84       width, bandwidth
+2.75      0.874  1.07-1.47   0.97-1.42   0.97-1.48   0.94       bandwidth
+3.00      0.913  1.08-1.49   0.97-1.46   0.98-1.51   1.01       passes
+3.25      0.950  1.09-1.50   0.98-1.48   0.99-1.56   1.11       passes
+3.50      0.986  1.10-1.51   0.98-1.51   1.01-1.60   1.18       passes
+3.75      1.021  1.10-1.52   0.99-1.52   1.02-1.63   1.27       passes
+4.00      1.054  1.11-1.53   0.99-1.55   1.03-1.66   1.32       top at ff_hot
+========  =====  ==========  ==========  ==========  =========  =================
+
+3.6 Committed Sizes
+-------------------
+
+The committed sizes in blocks/vga/sizes.toml are given in the table below.
+
+===================  ============  ==========================================
+Item                 Value         Note
+===================  ============  ==========================================
+Pair unit W/L        1.5/0.25 um   nf = 1, 6 um per side
+Units per side       4             rows ABBA and BAAB
+Dummies              1             each row end
+Tail                 350 uA        typical, PTAT
+Follower W/L         3.5/0.15 um   nf = 1
+Load ratio c         0.986         sqrt(K2/K1) from drawn W/L
+Gate resistor        32 kOhm       pfet_01v8 in triode plus res_high_po
+VBL                  1.25 V
+===================  ============  ==========================================
+
+3.7 Results per Corner
+----------------------
+
+The table below gives the simulated and predicted figures of the committed
+sizes. The prediction is that of the printed eq. (14), and the line below it
+is the form with the :math:`-V_{DS}^2/2` term.
+
+=========  ==========  ==========  =====  ========  =====  ========  =========  ======
+Corner     Source      Window (V)  Span   Slope     Error  Error     Bandwidth  Output
+                                   (dB)   (dB/V)    (dB)   20 dB     (GHz)      CM (V)
+=========  ==========  ==========  =====  ========  =====  ========  =========  ======
+tt         simulated   1.04-1.57   21.5   -40.6     0.74   0.64      1.60       0.339
+           eq. (14)    1.02-1.64   16.6   -26.7     0.74   -         2.96       0.322
+           with VDS²   1.00-1.31   16.7   -53.9     0.72   1.08      2.16       0.322
+ss_cold    simulated   1.10-1.51   21.5   -52.5     0.73   0.64      1.59       0.308
+           eq. (14)    1.07-1.52   16.5   -36.7     0.72   1.18      2.73       0.297
+           with VDS²   1.06-1.28   16.5   -74.8     0.71   1.11      1.96       0.297
+ss_hot     simulated   0.98-1.51   20.1   -37.9     0.74   0.74      1.18       0.312
+           eq. (14)    0.95-1.73   16.6   -21.2     0.75   -         2.62       0.275
+           with VDS²   0.92-1.32   17.1   -42.6     0.72   1.05      1.91       0.275
+ff_cold    simulated   1.14-1.58   21.8   -49.5     0.73   0.61      2.08       0.382
+           eq. (14)    1.11-1.56   16.4   -36.5     0.73   1.25      3.50       0.374
+           with VDS²   1.09-1.33   17.0   -70.8     0.69   1.05      2.57       0.374
+ff_hot     simulated   1.01-1.60   20.5   -34.7     0.74   0.71      1.67       0.372
+           eq. (14)    0.98-1.74   16.4   -21.6     0.73   -         3.30       0.346
+           with VDS²   0.94-1.36   17.4   -41.3     0.74   1.01      2.44       0.346
+=========  ==========  ==========  =====  ========  =====  ========  =========  ======
+
+Simulated, the unit holds 20.1 to 21.8 dB within 0.75 dB at every corner,
+with its window between 0.98 and 1.60 V and a slope of 35 to 53 dB/V. The
+error over 15 dB is 0.28 to 0.39 dB. The error over 20 dB is 0.61 to 0.74 dB,
+so the aim of 0.5 dB over 20 dB is not reached, and the widest window within
+0.5 dB spans 16.4 to 18.5 dB. The peaking inside the window is 0.89 dB or
+less. No corner stopped ngspice.
+
+3.8 Prediction Against Simulation
+---------------------------------
+
+The predicted window starts 20 to 30 mV below the simulated one at every
+corner. The start is the triode edge, which depends only on VTH and the
+output common mode, and both come from the same device models.
+
+The span and slope differ widely. The printed eq. (14) has no
+:math:`-V_{DS}^2/2` term, so at the triode edge its gds is
+:math:`\alpha K V_{OV}/(1 + \theta V_{OV})` instead of zero. The predicted
+gain at the bottom of the window is then -10.3 to -11.1 dB, against -2.8 to
+-3.8 dB simulated, and the curve falls at 21 to 37 dB/V instead of 35 to
+53 dB/V. The prediction therefore gives 16.4 to 16.6 dB within 0.75 dB against
+20.1 to 21.8 dB, and its window top lies between 20 mV below and 220 mV above
+the simulated one. With the :math:`-V_{DS}^2/2` term the gain at the edge is
+1.0 to 2.3 dB above the simulated one, but the knee is sharp, the fall is
+steeper than simulated and the window ends 190 to 260 mV early. The
+simulated knee is softer than either model, because near the edge the pair
+runs in moderate inversion and its channel is short. Two further causes make
+the prediction depart. The fit of theta and alpha runs over the whole triode
+region and leaves 26 to 29 % RMS current error in the printed form. The
+prediction also assumes the full PTAT current, while the simulated tail
+mirror falls into its triode region at the bottom of the window
+(Section 3.9).
+
+The predicted bandwidth is 1.7 to 2.2 times the simulated one, because the
+prediction counts the 200 fF load and the follower's Cgs only. The simulated
+outputs also carry the pair's gate-drain and junction capacitance and the
+follower's junction capacitance.
+
+At ss_cold the printed prediction places the window top at 1.52 V against
+1.51 V simulated and gives 16.5 dB against 21.5 dB, so it checks the top and
+the span on the safe side. Its slope of 36.7 dB/V is lower than the 52.5 dB/V
+simulated, so the slope check of the committed sizes leans on the simulated
+margin to 100 dB/V.
+
+3.9 Operating Point
+-------------------
+
+The table below gives the operating point of the committed sizes at the
+bottom of the window.
+
+=========  ======  ===========  ===============  ===============  =========
+Corner     PTAT    Tail node    Tail current at  Tail current at  Gain max
+           (uA)    at low (V)   low (uA)         top (uA)         (dB)
+=========  ======  ===========  ===============  ===============  =========
+tt         350     0.116        244              317              -3.2
+ss_cold    245     0.136        201              222              -3.4
+ss_hot     376     0.083        186              321              -2.8
+ff_cold    310     0.194        270              287              -3.8
+ff_hot     476     0.117        287              424              -3.2
+=========  ======  ===========  ===============  ===============  =========
+
+The output common mode is 0.31 to 0.38 V at every corner, which misses its
+range of 0.55 to 0.7 V. The follower threshold with its body effect is 0.70
+to 0.85 V (Section 3.3), so even at VBL = 1.3 V a common mode of 0.55 V needs
+the follower at or below its threshold, and at ss_cold 1.3 V less 0.85 V
+leaves 0.45 V. Raising the common mode also moves the triode edge up nearly
+one for one, so a common mode of 0.55 V puts the window top above the rail.
+The tail node sits below the output common mode by the pair's VDS, at 0.08
+to 0.19 V at the bottom of the window, so the tail mirror is in its triode
+region there and carries 49 to 87 % of the PTAT current.
+
+The table below gives the committed sizes with the tail at 300 and 400 uA
+and with two stronger tail mirrors, at the binding corners.
+
+=========  =========  ===========  ==========  =====  ======
+Corner     Tail (uA)  Mirror (um)  Window (V)  Span   Slope
+                                               (dB)   (dB/V)
+=========  =========  ===========  ==========  =====  ======
+ss_cold    350        32/0.5       1.10-1.51   21.5   -52.5
+ss_cold    300        32/0.5       1.11-1.51   22.1   -55.1
+ss_cold    400        32/0.5       1.08-1.51   21.6   -50.2
+ss_cold    350        64/0.5       1.10-1.51   21.5   -52.4
+ss_cold    350        32/0.25      1.10-1.51   22.0   -53.6
+ss_hot     350        32/0.5       0.98-1.51   20.1   -37.9
+ss_hot     350        64/0.5       0.97-1.52   20.3   -36.8
+ss_hot     350        32/0.25      0.98-1.52   20.2   -37.5
+ff_hot     350        32/0.5       1.01-1.60   20.5   -34.7
+ff_hot     300        32/0.5       1.02-1.61   21.1   -35.8
+ff_hot     400        32/0.5       0.99-1.59   20.3   -33.8
+ff_hot     350        64/0.5       1.00-1.62   20.9   -33.7
+ff_hot     350        32/0.25      1.01-1.61   20.8   -34.6
+=========  =========  ===========  ==========  =====  ======
+
+Neither edge of the window moves by more than 20 mV, so the window does not
+hinge on the tail or its mirror. The bias cell must still size its own tail
+mirror for this low tail node.
+
+The maximum gain of the unit is -2.8 to -3.8 dB, which misses the +2 dB of the
+gain budget by about 5 dB. The unit slope reaches 52.5 dB/V at ss_cold, so
+the chain of two units falls at about 105 dB/V there, above the block's
+100 dB/V. The simulated bandwidth at ss_hot is 1.18 GHz, so 0.18 GHz is left
+for the layout's capacitance.
+
+3.10 VBL From a PTAT Current
+----------------------------
+
+If VBL is made by the PTAT current in a resistor, it moves with absolute
+temperature from 1.25 V at 27 C to 0.97 V at -40 C and 1.49 V at 85 C. The
+table below gives the committed sizes at ss_cold and ss_hot with those
+values against VBL = 1.25 V.
+
+=========  =====  ==========  =====  ======  =====  =========  ======
+Corner     VBL    Window (V)  Span   Slope   Error  Bandwidth  Output
+           (V)                (dB)   (dB/V)  (dB)   (GHz)      CM (V)
+=========  =====  ==========  =====  ======  =====  =========  ======
+ss_cold    1.25   1.10-1.51   21.5   -52.5   0.73   1.59       0.308
+ss_cold    0.97   0.86-1.15   20.1   -69.2   0.75   0.61       0.118
+ss_hot     1.25   0.98-1.51   20.1   -37.9   0.74   1.18       0.312
+ss_hot     1.49   1.20-1.80   20.6   -34.3   0.66   1.56       0.491
+=========  =====  ==========  =====  ======  =====  =========  ======
+
+At -40 C the output common mode falls to 0.12 V, the tail node to 0.02 V and
+the tail current at the bottom of the window to 57 uA of 245 uA. The window
+is then 0.29 V wide and the bandwidth 0.61 GHz, both below their limits. At
+85 C the window moves up by 0.22 V at its bottom and runs into the end of the
+sweep at 1.8 V, where it is cut off inside its error limit. Both ends of the
+case are confirmed, so VBL must be held near 1.25 V over temperature and must
+not be taken from the PTAT current through a resistor alone. The window
+follows VBL nearly one for one, and the 50 mV of top margin at ff_hot bounds
+how far VBL may rise.
