@@ -53,7 +53,7 @@ VBL made as the PTAT current into a resistor is proportional to absolute
 temperature, because the resistor's spread cancels. It would move from 1.25 V
 at 27 C to 0.97 V at -40 C and 1.49 V at 85 C. The VGU of the committed sizes
 was run with those values at ss_cold and ss_hot (Section 3.10 of the sizing
-study). At ss_cold with VBL = 0.97 V the output common mode falls from 0.31 V
+study, ``make study`` at commit 9f192f0). At ss_cold with VBL = 0.97 V the output common mode falls from 0.31 V
 to 0.12 V, the window narrows to 0.29 V and the bandwidth falls to 0.61 GHz.
 At ss_hot with VBL = 1.49 V the window moves up by 0.22 V and runs into the
 1.8 V rail. The case holds for the plan.

@@ -24,7 +24,7 @@ has a single edge, found by root search.
 1.1 Results
 -----------
 
-The table below gives the figures of ``make study`` at commit COMMIT for the
+The table below gives the figures of ``make study`` at commit 9f192f0 for the
 0.5 dB limit of the paper. The spans are the gain range of each function in dB
 over the stated interval.
 
@@ -105,7 +105,7 @@ of the model.
 Theta and alpha are fitted by least squares on the relative current error,
 first to eq. (14) as printed and then with the :math:`-V_{DS}^2/2` term of
 eq. (1) inside the bracket. The table below gives the figures of
-``make study`` at commit COMMIT. The errors are those of the model current
+``make study`` at commit 9f192f0. The errors are those of the model current
 against the simulated current over the fitted points.
 
 ====================  ============  ============
@@ -149,7 +149,7 @@ threshold, the pair enters the triode region, its gm falls and its gds rises,
 and the gain falls nearly linearly in dB (Section II.B of the
 self-compensated triode paper). This section sizes the pair, the tail, the
 follower and its gate resistor, and sets VBL. Every figure below comes from
-``make study`` at commit COMMIT.
+``make study`` at commit 9f192f0.
 
 3.1 Requirements
 ----------------

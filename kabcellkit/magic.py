@@ -86,7 +86,7 @@ def script(cells, mag_folder, gds_path):
         body.append(tcl.text())
     top = cells[-1].cell
     body += [f"load {top}", "select top cell", "expand",
-             f"cd {mag_folder}", "writeall force",
+             f"cd {mag_folder}", f"writeall force {top}",
              f"gds write {gds_path}", "quit -noprompt"]
     return "\n".join(body) + "\n"
 
@@ -112,6 +112,7 @@ def run(text, folder, name):
     if result.returncode != 0:
         raise LayoutError(f"magic exited with {result.returncode} on {path}")
     for line in log.splitlines():
-        if line.startswith(("Error", "Couldn't", "Unknown", "Bad ")) or "invalid command" in line:
+        if line.startswith(("Error", "Couldn't", "Unknown", "Unrecognized", "Bad ", "Can't")) \
+                or "invalid command" in line:
             raise LayoutError(f"magic on {path}: {line}")
     return log

@@ -2,11 +2,14 @@
 # spice.py  ngspice batch runs, corners and printed figures
 # ============================================================================
 
+import math
 import os
 import re
 import subprocess
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vga.limits.toml"
@@ -80,3 +83,26 @@ def figures(log, names=None):
         if name not in found:
             raise SimulationError(f"{name} was not printed")
     return found
+
+
+def read_table(path, columns):
+    """Reads a wrdata file whose every line holds exactly columns finite numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise SimulationError(f"line {number} of {path} is not numeric: {line.strip()!r}") from None
+        if len(row) != columns:
+            raise SimulationError(f"line {number} of {path} is garbled: it has {len(row)} columns, not {columns}")
+        if not all(math.isfinite(value) for value in row):
+            raise SimulationError(f"line {number} of {path} holds a non-finite value")
+        rows.append(row)
+    if not rows:
+        raise SimulationError(f"{path} is empty")
+    return np.array(rows)

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import json
-import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -115,28 +114,9 @@ def grid(vgs_step=VGS_STEP, vds_step=VDS_STEP):
 
 def read_sweep(path, vgs, vds):
     """Reads wrdata columns (VDS, VGS, VDS, ID) that must cover the grid exactly."""
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise spice.SimulationError(
-                f"line {number} of {path} is not numeric: {line.strip()!r}") from None
-        if len(row) != 4:
-            raise spice.SimulationError(f"line {number} of {path} has {len(row)} columns, not 4")
-        if not all(math.isfinite(value) for value in row):
-            raise spice.SimulationError(f"line {number} of {path} holds a non-finite value")
-        rows.append(row)
-    if not rows:
-        raise spice.SimulationError(f"{path} is empty")
-    if len(rows) != vgs.size:
-        raise spice.SimulationError(f"{path} holds {len(rows)} points, the sweep asked for {vgs.size}")
-
-    table = np.array(rows)
+    table = spice.read_table(path, 4)
+    if len(table) != vgs.size:
+        raise spice.SimulationError(f"{path} holds {len(table)} points, the sweep asked for {vgs.size}")
     misplaced = (np.abs(table[:, 1] - vgs) > 1e-6) | (np.abs(table[:, 2] - vds) > 1e-6)
     if misplaced.any():
         raise spice.SimulationError(f"line {np.argmax(misplaced) + 1} of {path} is off the sweep grid")

@@ -321,25 +321,6 @@ end
 """
 
 
-def read_table(path, columns):
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise spice.SimulationError(f"line {number} of {path} is not numeric: {line.strip()!r}")
-        if len(row) != columns or not all(math.isfinite(value) for value in row):
-            raise spice.SimulationError(f"line {number} of {path} is garbled: {line.strip()!r}")
-        rows.append(row)
-    if not rows:
-        raise spice.SimulationError(f"{path} is empty")
-    return np.array(rows)
-
-
 @dataclass
 class Sweep:
     control: np.ndarray
@@ -363,13 +344,13 @@ def spot_gain(frequency, gain_db):
 
 def read_sweeps(folder, count=1):
     control = control_grid()
-    bias = read_table(folder / "bias.txt", 1 + 4 * count)
+    bias = spice.read_table(folder / "bias.txt", 1 + 4 * count)
     if bias.shape[0] != VCTRL_POINTS or np.abs(bias[:, 0] - control).max() > 1e-6:
         raise spice.SimulationError(f"{folder / 'bias.txt'} does not hold the VCTRL grid")
 
     # ngspice spreads the points evenly in log f between the two ends, so
     # 10 MHz falls between two of them.
-    table = read_table(folder / "gain.txt", 1 + count)
+    table = spice.read_table(folder / "gain.txt", 1 + count)
     if table.shape[0] % VCTRL_POINTS:
         raise spice.SimulationError(f"{folder / 'gain.txt'} holds {table.shape[0]} points, "
                                     f"not {VCTRL_POINTS} equal sweeps")

@@ -1,0 +1,63 @@
+# ============================================================================
+# test_magic.py  Magic Tcl writer and batch runner
+# ============================================================================
+
+import pytest
+
+from kabcellkit import magic
+from kabcellkit.magic import LayoutError, Rect, Tcl
+
+
+def test_units_on_grid():
+    assert magic.units(0.15) == 30
+    assert magic.units(1.005) == 201
+
+
+def test_units_off_grid_fails():
+    with pytest.raises(LayoutError, match="off the 5 nm grid"):
+        magic.units(0.152)
+
+
+def test_inverted_rectangle_fails():
+    with pytest.raises(LayoutError, match="inverted"):
+        Rect(10, 0, 0, 10)
+
+
+def test_centred_rectangle():
+    rect = Rect.centred(100, 50, 64, 52)
+    assert (rect.x0, rect.y0, rect.x1, rect.y1) == (68, 24, 132, 76)
+
+
+def test_label_is_a_port():
+    tcl = Tcl("cell")
+    tcl.label("VSS", "metal1", Rect(0, 0, 10, 10))
+    assert tcl.lines[-2:] == ["label VSS c metal1", "port make"]
+
+
+def test_run_writes_gds(tmp_path):
+    tcl = Tcl("square")
+    tcl.paint("metal1", Rect(0, 0, 100, 100))
+    magic.run(magic.script([tcl], ".", "square.gds"), tmp_path, "square")
+    assert (tmp_path / "square.gds").stat().st_size > 0
+
+    # Magic writes lambda (10 nm) unless the cell needs its 5 nm grid.
+    text = (tmp_path / "square.mag").read_text()
+    side = 100 if "magscale 1 2" in text else 50
+    assert f"rect 0 0 {side} {side}" in text
+
+
+def test_run_reports_a_bad_command(tmp_path):
+    tcl = Tcl("broken")
+    tcl.lines.append("paint nolayer")
+    with pytest.raises(LayoutError):
+        magic.run(magic.script([tcl], ".", "broken.gds"), tmp_path, "broken")
+
+
+def test_stale_cell_is_not_reused(tmp_path):
+    first = Tcl("cell")
+    first.paint("metal1", Rect(0, 0, 100, 100))
+    magic.run(magic.script([first], ".", "cell.gds"), tmp_path, "cell")
+    second = Tcl("cell")
+    second.paint("metal2", Rect(0, 0, 50, 50))
+    magic.run(magic.script([second], ".", "cell.gds"), tmp_path, "cell")
+    assert "metal1" not in (tmp_path / "cell.mag").read_text()
