@@ -85,8 +85,9 @@ def script(cells, mag_folder, gds_path):
     for tcl in cells:
         body.append(tcl.text())
     top = cells[-1].cell
-    body += [f"load {top}", "select top cell", "expand",
-             f"cd {mag_folder}", f"writeall force {top}",
+    # The empty start-up cell would otherwise fail to write under no name.
+    body += [f"load {top}", "select top cell", "expand", "cellname delete (UNNAMED)",
+             f"cd {mag_folder}", "writeall force",
              f"gds write {gds_path}", "quit -noprompt"]
     return "\n".join(body) + "\n"
 
