@@ -83,7 +83,7 @@ class DiffPair(Primitive):
         # tracks, bottom to top
         y = MARGIN + TRACK // 2
         track = {}
-        for name in ("INN_b", "INP_b"):
+        for name in ("INP_b", "INN_b"):
             track[name] = y
             y += PITCH
         row_bottom = y - PITCH + TRACK // 2 + MARGIN
