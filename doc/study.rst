@@ -517,3 +517,52 @@ case are confirmed, so VBL must be held near 1.25 V over temperature and must
 not be taken from the PTAT current through a resistor alone. The window
 follows VBL nearly one for one, and the 50 mV of top margin at ff_hot bounds
 how far VBL may rise.
+
+4 Layout of the VGU Input Pair
+==============================
+
+The cell vgu_pair draws the committed pair with the ``DiffPair`` primitive.
+Its eight units of 1.5/0.25 um lie in two rows, ABBA over BAAB, with one
+dummy at each row end, so the centroids of both sides coincide. The gate
+contacts of the upper row face up and those of the lower row face down, and
+the sources and drains of both rows meet in a channel of five met2 tracks
+between the rows (two per output and the shared source strap TAIL). The
+gate tracks lie outside the rows, INN outermost at the top and INP outermost
+at the bottom, and met1 columns at the sides join the upper and lower tracks
+of each net. The dummies are tied to the ring on li. One closed p-tap ring of
+diffusion, licon, li and met1 surrounds the whole pair and carries VSS.
+
+The table below gives the figures of ``make``, whose last step is
+``signoff run signoff/vga.toml``, at commit 941ff27. The build
+prints the area of the ring's outer box grown by the 0.125 um of p+ implant
+past the tap, and signoff reports the bounding box of the GDS, so the two are
+computed independently.
+
+=================================  ==============
+Figure                             Value
+=================================  ==============
+Size from the build                11.55 x 12.03 um
+Area from the build                138.9 um²
+Area from signoff (area_um2)       138.95 um²
+Devices matched by LVS             12 (8 units, 4 dummies)
+Wiring capacitance (wiring_fF)     22.4 fF
+=================================  ==============
+
+The wiring capacitance of the extracted netlist is given per net pair in the
+table below. The two outputs load within 0.5 % of each other, and both gates
+see 3.074 fF to VSS. The coupling of each gate to the drain of its own side
+less that to the other drain is 0.460 fF on INP and 0.455 fF on INN. INP
+carries 0.08 fF more to TAIL than INN.
+
+=====================  ==========  =====================  ==========
+Net pair               (fF)        Net pair               (fF)
+=====================  ==========  =====================  ==========
+INP to VSS             3.074       INN to VSS             3.074
+INP to OUTN            0.567       INN to OUTP            0.605
+INP to OUTP            0.107       INN to OUTN            0.150
+INP to TAIL            0.276       INN to TAIL            0.195
+OUTN to TAIL           3.366       OUTP to TAIL           3.353
+OUTN to VSS            0.814       OUTP to VSS            0.818
+INP to INN             2.659       OUTN to OUTP           2.355
+TAIL to VSS            0.993
+=====================  ==========  =====================  ==========
