@@ -69,7 +69,8 @@ self-compensated triode paper models the drain current by eq. (14),
 where :math:`\theta` describes the mobility degradation and :math:`\alpha` is
 a fitting factor. The paper gives :math:`\theta = 0.54` and
 :math:`\alpha = 0.75` for its 65 nm process. This section fits both to the
-sky130 nfet_01v8 at the VGU length of 0.15 um and at 0.5 um for the VGU sizing.
+sky130 nfet_01v8 at the kit's minimum length of 0.15 um, at 0.25 um, the
+length that the VGU sizing of Section 3 commits, and at 0.5 um.
 
 2.1 Sweep
 ---------
@@ -105,35 +106,35 @@ of the model.
 Theta and alpha are fitted by least squares on the relative current error,
 first to eq. (14) as printed and then with the :math:`-V_{DS}^2/2` term of
 eq. (1) inside the bracket. The table below gives the figures of
-``make study`` at commit 9f192f0. The errors are those of the model current
+``make study`` at commit 3a4861f. The errors are those of the model current
 against the simulated current over the fitted points.
 
-====================  ============  ============
-Figure                L = 0.15 um   L = 0.5 um
-====================  ============  ============
-VTH (V)               0.770         0.642
-K (mA/V²)             1.478         0.371
-Points                437           550
+====================  ============  ============  ============
+Figure                L = 0.15 um   L = 0.25 um   L = 0.5 um
+====================  ============  ============  ============
+VTH (V)               0.770         0.713         0.642
+K (mA/V²)             1.478         0.843         0.371
+Points                437           480           550
 **Eq. (14)**
-Theta (1/V)           1.49          0.37
-Alpha                 1.04          0.90
-RMS error             28.0 %        24.9 %
-Worst error           48.1 %        46.8 %
+Theta (1/V)           1.49          0.84          0.37
+Alpha                 1.04          0.91          0.90
+RMS error             28.0 %        26.5 %        24.9 %
+Worst error           48.1 %        47.7 %        46.8 %
 **With -VDS²/2**
-Theta (1/V)           1.28          0.34
-Alpha                 1.49          1.32
-RMS error             10.0 %        6.1 %
-Worst error           20.0 %        12.1 %
-====================  ============  ============
+Theta (1/V)           1.28          0.71          0.34
+Alpha                 1.49          1.30          1.32
+RMS error             10.0 %        8.2 %         6.1 %
+Worst error           20.0 %        15.8 %        12.1 %
+====================  ============  ============  ============
 
-The form with the :math:`-V_{DS}^2/2` term fits better at both lengths. As
+The form with the :math:`-V_{DS}^2/2` term fits better at every length. As
 printed, eq. (14) rises linearly in VDS up to the edge of the triode region,
 while the simulated current flattens there. The printed fit is therefore low
 at the smallest VDS and high near VDS = VGS - VTH, by up to 48 %. The error
 left with the extra term has the same pattern and grows with the overdrive.
 
-Theta at 0.15 um is 2.4 to 2.8 times the paper's value and theta at 0.5 um is
-below it. Alpha exceeds 0.75 in every case. The paper's values are a
+Theta at 0.15 um is 2.4 to 2.8 times the paper's value, theta at 0.25 um is
+1.3 to 1.5 times it and theta at 0.5 um is below it. Alpha exceeds 0.75 in every case. The paper's values are a
 comparison only, because its process differs and it does not give the bias
 range of its fit. The fitted values depend on the fitted region, so the VGU
 sizing must use them only inside the region of Section 2.1.
@@ -229,7 +230,7 @@ per-side value, :math:`\mu C_{ox} W/L` times the units per side.
 
 VTH, K, theta and alpha are fitted at each corner to one pair unit of the
 committed size by the procedure of Section 2, because the mobility study
-covers W = 1 um at 0.15 and 0.5 um and the tt corner only. Its procedure run
+covers W = 1 um and the tt corner only. Its procedure run
 on its own device at tt reproduces its VTH, K, theta and alpha exactly. The
 follower's source voltage, gm, gmb, gds and Cgs come from an operating point
 of one follower carrying :math:`I_D` with its gate at VBL. The printed
