@@ -5,8 +5,8 @@ Design Review of the Baseband VGA
 1 Scope
 =======
 
-The architecture of the VGA was reviewed before any design work, and ten
-findings changed the plan. This document tracks how the project covers each
+The design review of the VGA's architecture raised ten findings before any
+design work, and each changed the plan. This document tracks how the project covers each
 of them, and records the cases of a second review of the plan. A finding is
 covered only where the named test or run exists and passes. Where the part
 that will cover it is not built yet, the finding is open and the part stands
