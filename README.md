@@ -11,7 +11,7 @@ Two commands set up and run everything on a fresh machine:
 | `make` | creates `.venv`, installs `requirements.txt`, renders every netlist and layout from source into `build/`, and runs `signoff run signoff/vga.toml` |
 | `make test` | creates `.venv` where it is missing and runs the tests with pytest |
 
-`make study` reruns the sizing study (Section 2 of doc/study.rst) and writes its results to `build/study/`. `make clean` removes `build/`.
+`make study` reruns the sizing study of doc/study.rst and writes its results to `build/study/`. It is not part of `make`, because the committed sizes, not the study, feed the netlists. `make clean` removes `build/`.
 
 The tools below must be on the machine. The Python packages come from `requirements.txt`.
 
