@@ -2,7 +2,7 @@
 # diffpair.py  Common-centroid nfet_01v8 pair in two rows
 # ============================================================================
 
-from ..magic import Rect, Tcl
+from ..magic import GRID_NM, Rect, Tcl, units
 from .base import ParameterError, Primitive
 from .guardring import GuardRing
 from .mos import Mos
@@ -118,10 +118,10 @@ class DiffPair(Primitive):
             self.via(tcl, x, track[high])
 
         # units
-        ring_width = int(round(self.ring_width * 200))
+        ring_width = units(self.ring_width)
         number = 0
-        for index, (row, y0, gate, suffix) in enumerate(
-                [(self.rows()[0], row_top, "top", "a"), (self.rows()[1], row_bottom, "bottom", "b")]):
+        upper, lower = self.rows()
+        for row, y0, gate, suffix in ((upper, row_top, "top", "a"), (lower, row_bottom, "bottom", "b")):
             sides = "D" * self.dummies + row + "D" * self.dummies
             for position, side in enumerate(sides):
                 number += 1
@@ -148,7 +148,7 @@ class DiffPair(Primitive):
             tcl.label(net, "metal2", Rect(left, centre - TRACK // 2, left + TRACK, centre + TRACK // 2))
 
         ring = GuardRing(f"{self.name}_ring", self.kit, kind="p", net="VSS", width=self.ring_width,
-                         box=(0, 0, inner_right / 200, inner_top / 200))
+                         box=(0, 0, inner_right * GRID_NM / 1000, inner_top * GRID_NM / 1000))
         return ring.draw(tcl)
 
     @staticmethod
