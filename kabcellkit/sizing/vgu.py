@@ -162,7 +162,7 @@ def sizes_toml(sizes):
              "dummies": "per row end", "tail_ua": "uA, typical", "follower_w": "um",
              "follower_l": "um", "c": "sqrt(K2/K1)", "gate_resistor_ohm": "ohm", "vbl": "V"}
     lines = ["# " + "=" * 76,
-             "# sizes.toml  Device sizes from the VGU study's recommendation",
+             "# sizes.toml  Written by kabcellkit.sizing.vgu from the study's recommendation",
              "# " + "=" * 76]
     for section, keys in (("vgu_pair", PAIR_KEYS), ("vgu", LOAD_KEYS)):
         lines += ["", f"[{section}]"]
