@@ -29,8 +29,9 @@ Number  Finding                                     Test or run                 
 2.3     Ten times Rb cannot fail the enable time    the enable and vctrl_step benches with the       open: cell coupling, benches
                                                     bias_resistor_tenfold faults                     enable and vctrl_step
 2.4     An opened MiM cannot fail the gain range    the mim_open_lvs and mim_open_range faults       open: cell coupling, bench ac
-2.5     The VCTRL window sits at the rail           ``test_committed_sizes_hold_at_ss_cold`` and     covered by the study; the ac
-                                                    ``test_prediction_just_past_fails`` in           bench at five corners is open
+2.5     The VCTRL window sits at the rail           ``test_committed_sizes_hold_at_ss_cold``,        covered by the study; the ac
+                                                    ``test_committed_sizes_hold_in_simulation``      bench at five corners is open
+                                                    and ``test_prediction_just_past_fails`` in
                                                     ``tests/test_sizes.py``
 2.6     The unit error budget is twice too loose    the vgu_ac rows, 0.75 dB over 15 dB              open: cell vgu, bench vgu_ac
 2.7     Tpc was bounded at the wrong corner         the enable bench at ss_hot and ss_cold           open: cells bias and sequencer

@@ -47,6 +47,14 @@ def test_committed_sizes_hold_at_ss_cold():
     assert vgu.check_sizes(sizes, predicted) == []
 
 
+@pytest.mark.parametrize("corner", vgu.CORNERS)
+def test_committed_sizes_hold_in_simulation(corner):
+    # The prediction is low on slope and misses the top at ff_hot, so the
+    # simulated unit holds the committed sizes at every corner as well.
+    sweep = vgu.simulate([vgu.unit(vgu.read_sizes())], corner, RUN / corner)[0]
+    assert vgu.misses(vgu.figures(sweep)) == []
+
+
 # ----------------------------------------------------------------------------
 # Each constraint, at and just past its limit
 # ----------------------------------------------------------------------------
