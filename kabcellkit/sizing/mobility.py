@@ -5,6 +5,7 @@
 import json
 import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -37,12 +38,14 @@ nfet_01v8 triode sweep at L = {length} um
 xm1 d g 0 0 {device} w={width} l={length} nf=1
 vd d 0 {vth_vds}
 vg g 0 {vdd}
+{extra}
 .control
 op
 let vth = @{instance}[vth]
 let leff = @{instance}[leff]
 let weff = @{instance}[weff]
-print vth leff weff
+{lets}
+print vth leff weff {names}
 showmod {instance} : {card}
 set wr_singlescale
 dc vd {vds_step} {vdd} {vds_step} vg 0 {vdd} {vgs_step}
@@ -134,7 +137,7 @@ def read_card(log):
     return card
 
 
-def transconductance(card, leff, weff, length, temp):
+def transconductance(card, leff, weff, length, temp, width=WIDTH):
     """K = u0 Cox W/L with the bin's u0 at temp and the drawn W/L."""
     unit = 1e-6 if card["binunit"] == 1 else 1.0
 
@@ -144,31 +147,42 @@ def transconductance(card, leff, weff, length, temp):
 
     mobility = binned("u0") * ((temp + 273.15) / card["tnom"]) ** binned("ute")
     oxide = card["epsrox"] * EPSILON_0 / card["toxe"]
-    return mobility * oxide * WIDTH / length
+    return mobility * oxide * width / length
 
 
-def sweep(length, folder, vgs_step=VGS_STEP, vds_step=VDS_STEP):
-    """Runs one length at tt and returns VTH, K and the whole swept grid."""
+def sweep(length, folder, vgs_step=VGS_STEP, vds_step=VDS_STEP, width=WIDTH, corner=CORNER,
+          extra="", probes=None):
+    """Runs one device and returns VTH, K, the whole swept grid and the probes.
+
+    extra is more netlist beside the device, and probes maps a name to an
+    expression that the operating point prints (such as a second device's gm).
+    """
+    probes = probes or {}
     vgs, vds = grid(vgs_step, vds_step)
-    deck = DECK.format(length=length, header=spice.corner_header(CORNER).strip(),
-                       device=DEVICE, instance=INSTANCE, width=WIDTH, vdd=VDD,
+    deck = DECK.format(length=length, header=spice.corner_header(corner).strip(),
+                       device=DEVICE, instance=INSTANCE, width=f"{width:g}", vdd=VDD,
                        vth_vds=VTH_VDS, vds_step=vds_step, vgs_step=vgs_step,
-                       card=" ".join(CARD))
+                       card=" ".join(CARD), extra=extra,
+                       lets="\n".join(f"let {name} = {value}" for name, value in probes.items()),
+                       names=" ".join(probes))
+    (Path(folder) / "sweep.txt").unlink(missing_ok=True)
     log = spice.run(deck, folder, "sweep")
 
-    printed = spice.figures(log, ["vth", "leff", "weff"])
-    temp = spice.corners()[CORNER]["temp"]
-    k = transconductance(read_card(log), printed["leff"], printed["weff"], length, temp)
-    vgs, vds, id = read_sweep(folder / "sweep.txt", vgs, vds)
-    return {"vth": printed["vth"], "k": k, "vgs": vgs, "vds": vds, "id": id}
+    printed = spice.figures(log, ["vth", "leff", "weff", *probes])
+    temp = spice.corners()[corner]["temp"]
+    k = transconductance(read_card(log), printed["leff"], printed["weff"], length, temp, width)
+    vgs, vds, id = read_sweep(Path(folder) / "sweep.txt", vgs, vds)
+    return {"vth": printed["vth"], "k": k, "vgs": vgs, "vds": vds, "id": id,
+            "probes": {name: printed[name] for name in probes}}
 
 
 # ----------------------------------------------------------------------------
 # Study
 # ----------------------------------------------------------------------------
 
-def study(length, folder, vgs_step=VGS_STEP, vds_step=VDS_STEP):
-    data = sweep(length, folder, vgs_step, vds_step)
+def study(length, folder, vgs_step=VGS_STEP, vds_step=VDS_STEP, **device):
+    """Both fits of one device; device passes width, corner, extra and probes to sweep."""
+    data = sweep(length, folder, vgs_step, vds_step, **device)
     vgs, vds, id = triode(data)
     printed = fit(vgs, vds, id, data["vth"], data["k"])
     square = fit(vgs, vds, id, data["vth"], data["k"], square=True)
@@ -178,7 +192,7 @@ def study(length, folder, vgs_step=VGS_STEP, vds_step=VDS_STEP):
         "rms": printed["rms"], "worst": printed["worst"],
         "theta_square": square["theta"], "alpha_square": square["alpha"],
         "rms_square": square["rms"], "worst_square": square["worst"],
-        "points": int(vgs.size),
+        "points": int(vgs.size), "probes": data["probes"],
     }
 
 
@@ -199,7 +213,7 @@ def load(path=OUTPUT):
 
 
 def main():
-    # Two lengths, two ngspice processes at most.
+    # two ngspice processes at most
     with ThreadPoolExecutor(max_workers=2) as pool:
         records = pool.map(lambda length: study(length, FOLDER / f"{length:g}"), LENGTHS)
         lengths = {f"{length:g}": record for length, record in zip(LENGTHS, records)}

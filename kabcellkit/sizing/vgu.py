@@ -464,66 +464,25 @@ def misses(result):
 # Device fits at a corner
 # ----------------------------------------------------------------------------
 
-def device_deck(sizes, corner, vbl):
-    instance = f"m.xm1.m{DEVICE}"
-    follower = f"@m.xf.m{DEVICE}"
-    return f"""\
-VGU pair unit triode sweep and follower bias
-{spice.corner_header(corner).strip()}
-vdd vdd 0 {VDD}
-xm1 d g 0 0 {DEVICE} w={sizes.unit_w:g} l={sizes.l:g} nf=1
-vd d 0 {mobility.VTH_VDS}
-vg g 0 {VDD}
-xf vdd gate out 0 {DEVICE} w={sizes.follower_w:g} l={sizes.follower_l:g} nf=1
-vgate gate 0 {vbl:g}
-iload out 0 {side_current(sizes, corner):.6e}
-.control
-op
-let vth = @{instance}[vth]
-let leff = @{instance}[leff]
-let weff = @{instance}[weff]
-let load_v = v(out)
-let load_gm = {follower}[gm]
-let load_gmb = {follower}[gmbs]
-let load_gds = {follower}[gds]
-let load_cgs = {follower}[cgs]
-let load_vth = {follower}[vth]
-print vth leff weff load_v load_gm load_gmb load_gds load_cgs load_vth
-showmod {instance} : {" ".join(mobility.CARD)}
-set wr_singlescale
-dc vd {mobility.VDS_STEP} {VDD} {mobility.VDS_STEP} vg 0 {VDD} {mobility.VGS_STEP}
-let id = -i(vd)
-wrdata sweep.txt v(g) v(d) id
-.endc
-.end
-"""
-
-
 def fit_devices(sizes, corner, folder, vbl=None):
     """Eq. (14) fit of one pair unit and the follower's bias point at a corner."""
     vbl = sizes.vbl if vbl is None else vbl
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.txt").unlink(missing_ok=True)
-    log = spice.run(device_deck(sizes, corner, vbl), folder, "devices")
-
-    printed = spice.figures(log, ["vth", "leff", "weff", "load_v", "load_gm", "load_gmb",
-                                  "load_gds", "load_cgs", "load_vth"])
-    temp = spice.corners()[corner]["temp"]
-    k_unit = (mobility.transconductance(mobility.read_card(log), printed["leff"], printed["weff"],
-                                        sizes.l, temp) * sizes.unit_w / mobility.WIDTH)
-    vgs, vds = mobility.grid()
-    swept = dict(zip(("vgs", "vds", "id"), mobility.read_sweep(folder / "sweep.txt", vgs, vds)))
-    points = mobility.triode({**swept, "vth": printed["vth"]})
-    plain = mobility.fit(*points, printed["vth"], k_unit)
-    square = mobility.fit(*points, printed["vth"], k_unit, square=True)
-    return {
-        "vth": printed["vth"], "k_unit": k_unit,
-        "theta": plain["theta"], "alpha": plain["alpha"], "rms": plain["rms"],
-        "theta_square": square["theta"], "alpha_square": square["alpha"], "rms_square": square["rms"],
-        "load": {"vbl": vbl, "output_cm": printed["load_v"], "gm": printed["load_gm"],
-                 "gmb": printed["load_gmb"], "gds": printed["load_gds"],
-                 "cgs": abs(printed["load_cgs"]), "vth": printed["load_vth"]},
-    }
+    follower = f"@m.xf.m{DEVICE}"
+    extra = "\n".join([
+        f"vdd vdd 0 {VDD}",
+        f"xf vdd gate out 0 {DEVICE} w={sizes.follower_w:g} l={sizes.follower_l:g} nf=1",
+        f"vgate gate 0 {vbl:g}",
+        f"iload out 0 {side_current(sizes, corner):.6e}",
+    ])
+    # the follower's names carry a prefix so that they leave the pair's vth alone
+    probes = {"load_output_cm": "v(out)", "load_gm": f"{follower}[gm]", "load_gmb": f"{follower}[gmbs]",
+              "load_gds": f"{follower}[gds]", "load_cgs": f"{follower}[cgs]", "load_vth": f"{follower}[vth]"}
+    fitted = mobility.study(sizes.l, folder, width=sizes.unit_w, corner=corner,
+                            extra=extra, probes=probes)
+    load = {name.removeprefix("load_"): value for name, value in fitted["probes"].items()}
+    load.update(vbl=vbl, cgs=abs(load["cgs"]))
+    keys = ("vth", "theta", "alpha", "rms", "theta_square", "alpha_square", "rms_square")
+    return {**{key: fitted[key] for key in keys}, "k_unit": fitted["k"], "load": load}
 
 
 def mobility_check(folder):
