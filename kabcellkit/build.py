@@ -38,7 +38,9 @@ def layouts(cells):
     print(f"{'cell':<12} {'width um':>9} {'height um':>10} {'area um2':>9}")
     for name, cell in cells.items():
         tcl = magic.Tcl(name)
-        outer = cell.draw(tcl)
+        drawn = cell.draw(tcl)
+        tcl.pins(drawn, cell.ports)
+        outer = drawn.outer
         script = magic.script([tcl], ".", f"{name}.gds")
         (BUILD / "tcl" / f"{name}.tcl").write_text(script)
         run_folder = BUILD / "mag" / name

@@ -4,6 +4,8 @@
 
 import os
 import subprocess
+from contextlib import contextmanager
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spice
@@ -51,6 +53,17 @@ class Rect:
         return f"Rect({self.values()})"
 
 
+@dataclass
+class Drawn:
+    """What a primitive's draw leaves: its outer box and the metal where each net may be joined."""
+    outer: Rect
+    pins: dict = field(default_factory=dict)       # net: (layer, Rect)
+
+    def moved(self, dx, dy):
+        return Drawn(self.outer.moved(dx, dy),
+                     {net: (layer, rect.moved(dx, dy)) for net, (layer, rect) in self.pins.items()})
+
+
 class Tcl:
     """Collects the Magic commands that draw one cell, in internal units."""
 
@@ -58,20 +71,40 @@ class Tcl:
         self.cell = cell
         self.lines = [f"load {cell} -silent", "box values 0 0 0 0"]
         self.instances = []
+        self.origin = (0, 0)
+
+    @contextmanager
+    def moved(self, dx, dy):
+        """Draws the block inside it shifted by (dx, dy)."""
+        saved = self.origin
+        self.origin = (saved[0] + dx, saved[1] + dy)
+        try:
+            yield self
+        finally:
+            self.origin = saved
+
+    def _box(self, rect):
+        self.lines.append(f"box values {rect.moved(*self.origin).values()}")
 
     def paint(self, layer, rect):
-        self.lines.append(f"box values {rect.values()}")
+        self._box(rect)
         self.lines.append(f"paint {layer}")
 
     def label(self, text, layer, rect):
-        self.lines.append(f"box values {rect.values()}")
+        self._box(rect)
         self.lines.append(f"label {text} c {layer}")
         self.lines.append(f"port make")
+
+    def pins(self, drawn, names=None):
+        """Labels the pins of a drawn block as the cell's ports."""
+        for net in names or drawn.pins:
+            layer, rect = drawn.pins[net]
+            self.label(net, layer, rect)
 
     def device(self, generator, name, x, y, parameters):
         """Places a kit device generator's cell with its lower left corner at (x, y)."""
         words = " ".join(f"{key} {value}" for key, value in parameters.items())
-        self.lines.append(f"box values {x} {y} {x} {y}")
+        self._box(Rect(x, y, x, y))
         self.lines.append(f"magic::gencell sky130::{generator} {name} {words}")
         self.instances.append(name)
 

@@ -61,3 +61,30 @@ def test_stale_cell_is_not_reused(tmp_path):
     second.paint("metal2", Rect(0, 0, 50, 50))
     magic.run(magic.script([second], ".", "cell.gds"), tmp_path, "cell")
     assert "metal1" not in (tmp_path / "cell.mag").read_text()
+
+
+def test_moved_block_is_shifted_and_restored():
+    tcl = Tcl("cell")
+    with tcl.moved(100, 20):
+        with tcl.moved(5, 5):
+            tcl.paint("metal1", Rect(0, 0, 10, 10))
+        tcl.device("sky130_fd_pr__nfet_01v8", "m1", 1, 2, {"w": 1})
+    tcl.paint("metal2", Rect(0, 0, 10, 10))
+    boxes = [line for line in tcl.lines if line.startswith("box values")][1:]
+    assert boxes == ["box values 105 25 115 35", "box values 101 22 101 22", "box values 0 0 10 10"]
+
+
+def test_pins_label_in_the_order_asked():
+    drawn = magic.Drawn(Rect(0, 0, 50, 50), {"B": ("metal1", Rect(0, 0, 5, 5)),
+                                             "A": ("metal2", Rect(10, 10, 15, 15))})
+    moved = drawn.moved(10, 0)
+    tcl = Tcl("cell")
+    tcl.pins(moved, ["A", "B"])
+    labels = [line for line in tcl.lines if line.startswith("label")]
+    assert labels == ["label A c metal2", "label B c metal1"]
+    assert moved.pins["A"][1].values() == "20 10 25 15" and moved.outer.values() == "10 0 60 50"
+
+
+def test_pin_that_was_not_drawn_fails():
+    with pytest.raises(KeyError):
+        Tcl("cell").pins(magic.Drawn(Rect(0, 0, 5, 5)), ["VSS"])

@@ -2,7 +2,7 @@
 # diffpair.py  Common-centroid nfet_01v8 pair in two rows
 # ============================================================================
 
-from ..magic import GRID_NM, Rect, Tcl, units
+from ..magic import GRID_NM, Drawn, Rect, Tcl, units
 from .base import ParameterError, Primitive
 from .guardring import GuardRing
 from .mos import Mos
@@ -73,7 +73,8 @@ class DiffPair(Primitive):
     # ------------------------------------------------------------------------
 
     def draw(self, tcl):
-        """Draws the pair, its routing and its ring into tcl; returns the ring's outer box."""
+        """Draws the pair, its routing and its ring into tcl; returns the ring's outer box and the
+        met2 tracks of its nets."""
         self.check()
         sample = self.unit("sample")
         width, height = sample.size()
@@ -141,15 +142,14 @@ class DiffPair(Primitive):
                 self.strap(tcl, terminals["S"], track["TAIL"])
                 self.strap(tcl, terminals["D"], track[f"{drain_net}_{suffix}"])
 
-        # ports
+        ring = GuardRing(f"{self.name}_ring", self.kit, kind="p", net="VSS", width=self.ring_width,
+                         box=(0, 0, inner_right * GRID_NM / 1000, inner_top * GRID_NM / 1000))
+        drawn = ring.draw(tcl)
         for net, name in (("INP", "INP_a"), ("INN", "INN_a"), ("OUTP", "OUTP_a"),
                           ("OUTN", "OUTN_a"), ("TAIL", "TAIL")):
             centre = track[name]
-            tcl.label(net, "metal2", Rect(left, centre - TRACK // 2, left + TRACK, centre + TRACK // 2))
-
-        ring = GuardRing(f"{self.name}_ring", self.kit, kind="p", net="VSS", width=self.ring_width,
-                         box=(0, 0, inner_right * GRID_NM / 1000, inner_top * GRID_NM / 1000))
-        return ring.draw(tcl)
+            drawn.pins[net] = ("metal2", Rect(left, centre - TRACK // 2, right, centre + TRACK // 2))
+        return drawn
 
     @staticmethod
     def via(tcl, x, y):
@@ -165,5 +165,5 @@ class DiffPair(Primitive):
 
     def layout(self):
         tcl = Tcl(self.name)
-        self.draw(tcl)
+        tcl.pins(self.draw(tcl), self.ports)
         return tcl

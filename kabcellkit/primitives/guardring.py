@@ -2,7 +2,7 @@
 # guardring.py  Closed tap ring of diffusion, licon, li and met1
 # ============================================================================
 
-from ..magic import Rect, units
+from ..magic import Drawn, Rect, units
 from .base import ParameterError, Primitive
 
 CONTACT = 34
@@ -74,5 +74,4 @@ class GuardRing(Primitive):
         for row in rows:
             tcl.paint(contact, row)
             tcl.paint("viali", row)
-        tcl.label(self.net, "metal1", bands[0])
-        return outer
+        return Drawn(outer, {self.net: ("metal1", bands[0])})
