@@ -103,6 +103,8 @@ class Tcl:
 
     def device(self, generator, name, x, y, parameters):
         """Places a kit device generator's cell with its lower left corner at (x, y)."""
+        if name in self.instances:
+            raise LayoutError(f"{self.cell}: a generator cell named {name} is placed twice")
         words = " ".join(f"{key} {value}" for key, value in parameters.items())
         self._box(Rect(x, y, x, y))
         self.lines.append(f"magic::gencell sky130::{generator} {name} {words}")
@@ -150,3 +152,44 @@ def run(text, folder, name):
                 or "invalid command" in line:
             raise LayoutError(f"magic on {path}: {line}")
     return log
+
+
+# ----------------------------------------------------------------------------
+# Routing between blocks, internal units
+# ----------------------------------------------------------------------------
+# Blocks keep to met2 and below, so wires between them run on met3 and met4.
+# A stack paints no pad on the pin's own metal, which must hold the bottom
+# via (0.26 um on met1, 0.28 um on met2, and 0.03 or 0.045 um more each way
+# along the track), and a pad of 0.5 um square on every metal above, for the
+# enclosures and the minimum areas.
+
+METALS = ("metal1", "metal2", "metal3", "metal4")
+VIAS = {"metal1": ("via1", 52), "metal2": ("via2", 56), "metal3": ("via3", 64)}
+PAD = 100
+WIRE = 80
+
+
+def stack(tcl, x, y, bottom, top):
+    """Vias from metal bottom up to metal top, centred on (x, y)."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    if high < low:
+        raise LayoutError(f"a stack runs up, not from {bottom} to {top}")
+    for metal in METALS[low + 1:high + 1]:
+        tcl.paint(metal, Rect.centred(x, y, PAD, PAD))
+    for metal in METALS[low:high]:
+        via, size = VIAS[metal]
+        tcl.paint(via, Rect.centred(x, y, size, size))
+
+
+def wire(tcl, layer, start, end, width=WIRE):
+    """A straight wire between two points on one axis, squared off past each end."""
+    (x0, y0), (x1, y1) = start, end
+    if x0 != x1 and y0 != y1:
+        raise LayoutError(f"wire from {start} to {end} is neither horizontal nor vertical")
+    half = width // 2
+    tcl.paint(layer, Rect(min(x0, x1) - half, min(y0, y1) - half,
+                          max(x0, x1) - half + width, max(y0, y1) - half + width))
+
+
+def centre(rect):
+    return (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2

@@ -73,6 +73,12 @@ def test_error_over_span_wider_than_line_fails():
         linearity.error_over_span(control, gain, 50.5)
 
 
+def test_error_over_span_just_past_line_fails():
+    control, gain = bumped_line()
+    with pytest.raises(ValueError, match="spans"):
+        linearity.error_over_span(control, gain, 50.0 + 1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Rising edge and rising lines
 # ----------------------------------------------------------------------------
@@ -114,6 +120,18 @@ def test_rising_line_after_dip_is_never_chosen():
     assert window.slope_db_per_v < 0
     assert window.vctrl_high <= 0.05 + 1e-9
     assert window.span_db == pytest.approx(3.0, abs=1e-9)
+
+
+def test_rising_line_alone_within_limit_fails():
+    # A 10 dB drop after the top and then a straight rise: every falling
+    # window holds the drop, so only rising windows meet the limit.
+    control = grid(0.0, 1.0)
+    gain = np.where(control < 0.005, 0.0, -10.0 + 5.0 * (control - 0.01))
+    with pytest.raises(ValueError, match="no falling window holds"):
+        linearity.falling_window(control, gain, 0.75)
+    window = linearity.least_error_window(control, gain, 0.0)
+    assert window.slope_db_per_v < 0
+    assert window.error_db > 0.75
 
 
 # ----------------------------------------------------------------------------
@@ -175,6 +193,25 @@ def test_garbled_input_fails(control, gain, message):
         linearity.falling_window(control, gain, 0.75)
     with pytest.raises(ValueError, match=message):
         linearity.error_over_span(control, gain, 1.0)
+
+
+@pytest.mark.parametrize("control, gain, message", [
+    ([0.0, float("nan"), 0.02], [0.0, -1.0, -2.0], "NaN"),
+    ([0.0, 0.01], [0.0, -1.0, -2.0], "against"),
+    ([0.0, 0.01, 0.02], [], "empty"),
+])
+def test_garbled_control_fails(control, gain, message):
+    with pytest.raises(ValueError, match=message):
+        linearity.falling_window(control, gain, 0.75)
+    with pytest.raises(ValueError, match=message):
+        linearity.error_over_span(control, gain, 1.0)
+
+
+@pytest.mark.parametrize("function", [linearity.falling_window, linearity.error_over_span])
+def test_nan_limit_fails(function):
+    control, gain = bumped_line()
+    with pytest.raises(ValueError, match="finite"):
+        function(control, gain, float("nan"))
 
 
 def test_negative_limit_fails():

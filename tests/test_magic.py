@@ -88,3 +88,10 @@ def test_pins_label_in_the_order_asked():
 def test_pin_that_was_not_drawn_fails():
     with pytest.raises(KeyError):
         Tcl("cell").pins(magic.Drawn(Rect(0, 0, 5, 5)), ["VSS"])
+
+
+def test_generator_cell_placed_twice_fails():
+    tcl = Tcl("cell")
+    tcl.device("sky130_fd_pr__nfet_01v8", "m1", 0, 0, {"w": 1})
+    with pytest.raises(LayoutError, match="placed twice"):
+        tcl.device("sky130_fd_pr__nfet_01v8", "m1", 500, 0, {"w": 1})

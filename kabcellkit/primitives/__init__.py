@@ -5,6 +5,8 @@
 from .base import ParameterError, Primitive
 from .diffpair import DiffPair
 from .guardring import GuardRing
+from .mirror import Mirror
 from .mos import Mos
+from .resstring import ResString
 
-__all__ = ["DiffPair", "GuardRing", "Mos", "ParameterError", "Primitive"]
+__all__ = ["DiffPair", "GuardRing", "Mirror", "Mos", "ParameterError", "Primitive", "ResString"]

@@ -20,6 +20,18 @@ MARGIN = 100        # clearance inside the ring
 SIDES = {"A": ("INP", "OUTN"), "B": ("INN", "OUTP")}
 
 
+def via(tcl, x, y):
+    tcl.paint("metal1", Rect.centred(x, y, TRACK, TRACK))
+    tcl.paint("via1", Rect.centred(x, y, VIA, VIA))
+
+
+def strap(tcl, terminal, y):
+    """A met1 run from a terminal to the met2 track at y, with its via."""
+    low, high = min(terminal.y0, y - TRACK // 2), max(terminal.y1, y + TRACK // 2)
+    tcl.paint("metal1", Rect(terminal.x0, low, terminal.x1, high))
+    via(tcl, (terminal.x0 + terminal.x1) // 2, y)
+
+
 class DiffPair(Primitive):
     required = ("w", "l", "units")
     template = "diffpair.spice.j2"
@@ -49,7 +61,8 @@ class DiffPair(Primitive):
         return [top, bottom]
 
     def unit(self, name):
-        return Mos(name, self.kit, device="nfet_01v8", w=self.w, l=self.l)
+        # generator cells of a whole block share one namespace
+        return Mos(f"{self.name}_{name}", self.kit, device="nfet_01v8", w=self.w, l=self.l)
 
     def units_list(self):
         result = []
@@ -115,8 +128,8 @@ class DiffPair(Primitive):
         for net, (low, high) in spans.items():
             x = column[net]
             tcl.paint("metal1", Rect(x - TRACK // 2, track[low] - TRACK // 2, x + TRACK // 2, track[high] + TRACK // 2))
-            self.via(tcl, x, track[low])
-            self.via(tcl, x, track[high])
+            via(tcl, x, track[low])
+            via(tcl, x, track[high])
 
         # units
         ring_width = units(self.ring_width)
@@ -138,9 +151,9 @@ class DiffPair(Primitive):
                     continue
                 terminals = device.draw(tcl, x0, y0, gate)
                 gate_net, drain_net = SIDES[side]
-                self.strap(tcl, terminals["G"], track[f"{gate_net}_{suffix}"])
-                self.strap(tcl, terminals["S"], track["TAIL"])
-                self.strap(tcl, terminals["D"], track[f"{drain_net}_{suffix}"])
+                strap(tcl, terminals["G"], track[f"{gate_net}_{suffix}"])
+                strap(tcl, terminals["S"], track["TAIL"])
+                strap(tcl, terminals["D"], track[f"{drain_net}_{suffix}"])
 
         ring = GuardRing(f"{self.name}_ring", self.kit, kind="p", net="VSS", width=self.ring_width,
                          box=(0, 0, inner_right * GRID_NM / 1000, inner_top * GRID_NM / 1000))
@@ -150,18 +163,6 @@ class DiffPair(Primitive):
             centre = track[name]
             drawn.pins[net] = ("metal2", Rect(left, centre - TRACK // 2, right, centre + TRACK // 2))
         return drawn
-
-    @staticmethod
-    def via(tcl, x, y):
-        tcl.paint("metal1", Rect.centred(x, y, TRACK, TRACK))
-        tcl.paint("via1", Rect.centred(x, y, VIA, VIA))
-
-    def strap(self, tcl, terminal, y):
-        """A met1 run from a terminal to the met2 track at y, with its via."""
-        x = (terminal.x0 + terminal.x1) // 2
-        low, high = min(terminal.y0, y - TRACK // 2), max(terminal.y1, y + TRACK // 2)
-        tcl.paint("metal1", Rect(terminal.x0, low, terminal.x1, high))
-        self.via(tcl, x, y)
 
     def layout(self):
         tcl = Tcl(self.name)
