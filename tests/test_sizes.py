@@ -199,16 +199,6 @@ def three_db(corner):
     return corner * math.sqrt(10 ** ((3 + spot_loss) / 10) - 1)
 
 
-def test_bandwidth_of_single_pole():
-    frequency, gain = low_pass(1.3e9)
-    assert vgu.bandwidth(frequency, gain) == pytest.approx(three_db(1.3e9), rel=1e-4)
-
-
-def test_bandwidth_beyond_sweep_is_infinite():
-    frequency, gain = low_pass(1e11)
-    assert vgu.bandwidth(frequency, gain) == math.inf
-
-
 @pytest.mark.parametrize("first, second", [(0.8e9, 2e9), (2e9, 0.8e9)])
 def test_window_bandwidth_is_lowest_setting(first, second):
     control = np.array([1.0, 1.01, 1.02])
@@ -300,3 +290,40 @@ def test_garbled_sweep_fails(tmp_path):
         vgu.read_sweeps(tmp_path)
     with pytest.raises(spice.SimulationError, match="garbled"):
         vgu.read_sweeps(tmp_path, count=2)
+
+
+# ----------------------------------------------------------------------------
+# Follower widened for the bandwidth aim
+# ----------------------------------------------------------------------------
+
+def scan_row(width, bandwidths, misses=()):
+    return {"follower_w": width, "misses": list(misses),
+            "records": [{"simulated": {"bw_min_hz": value}} for value in bandwidths]}
+
+
+AIM = vgu.BANDWIDTH_AIM
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widened_to_the_smallest_width_at_the_aim(order):
+    sizes = replace(good(), follower_w=3.5)
+    rows = [scan_row(3.25, [AIM * 1.1] * 3), scan_row(3.5, [AIM * 0.99, AIM * 1.2]),
+            scan_row(3.75, [AIM * 1.2, AIM]), scan_row(4.0, [AIM * 1.3] * 3)][::order]
+    assert vgu.widen_for_bandwidth(sizes, rows) == 3.75
+
+
+def test_width_that_misses_is_passed_over():
+    sizes = replace(good(), follower_w=3.5)
+    rows = [scan_row(3.75, [AIM * 1.2], misses=["ff_hot: top"]), scan_row(4.0, [AIM * 1.2])]
+    assert vgu.widen_for_bandwidth(sizes, rows) == 4.0
+
+
+def test_chosen_width_at_the_aim_stays():
+    sizes = replace(good(), follower_w=3.5)
+    assert vgu.widen_for_bandwidth(sizes, [scan_row(3.5, [AIM]), scan_row(3.75, [AIM * 2])]) == 3.5
+
+
+def test_no_width_at_the_aim_gives_none():
+    sizes = replace(good(), follower_w=3.5)
+    rows = [scan_row(3.5, [AIM * 0.99]), scan_row(3.75, [AIM * 0.999, AIM * 2]), scan_row(4.0, [math.nan])]
+    assert vgu.widen_for_bandwidth(sizes, rows) is None

@@ -7,6 +7,8 @@ from pathlib import Path
 
 from kabcellkit.primitives import DiffPair
 
+from .vgu import Vgu
+
 SIZES = Path(__file__).resolve().parent / "sizes.toml"
 
 
@@ -22,4 +24,5 @@ def cells(sizes=None):
     return {
         "vgu_pair": DiffPair("vgu_pair", w=pair["unit_w"], l=pair["l"],
                              units=pair["units_per_side"], dummies=pair["dummies"]),
+        "vgu": Vgu("vgu", sizes),
     }

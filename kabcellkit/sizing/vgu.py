@@ -13,6 +13,7 @@ import numpy as np
 
 from kabcellkit import spice
 from kabcellkit.measure import linearity
+from kabcellkit.measure.bandwidth import lowest as lowest_bandwidth
 from kabcellkit.sizing import mobility
 
 OUTPUT = spice.ROOT / "build" / "study" / "vgu.json"
@@ -381,19 +382,6 @@ def simulate(units, corner, folder):
 # Figures
 # ----------------------------------------------------------------------------
 
-def bandwidth(frequency, gain_db):
-    """Upper -3 dB frequency relative to the 10 MHz gain, interpolated in log f."""
-    level = spot_gain(frequency, gain_db) - 3.0
-    below = np.flatnonzero((frequency > SPOT) & (gain_db < level))
-    if below.size == 0:
-        return math.inf
-    index = below[0]
-    low, high = gain_db[index - 1], gain_db[index]
-    share = (low - level) / (low - high)
-    lower, upper = np.log10(frequency[index - 1]), np.log10(frequency[index])
-    return float(10 ** (lower + share * (upper - lower)))
-
-
 def peaking(frequency, gain_db):
     return float(max(0.0, gain_db[frequency > SPOT].max() - spot_gain(frequency, gain_db)))
 
@@ -419,7 +407,7 @@ def window_figures(control, spot, frequency, gain_db):
         "span_aim_db": aim.span_db if isinstance(aim, linearity.Window) else math.nan,
         "error_15_db": _or_nan(linearity.error_over_span, control, spot, SPAN_DB),
         "error_20_db": _or_nan(linearity.error_over_span, control, spot, AIM_SPAN_DB),
-        "bw_min_hz": min(bandwidth(frequency, row) for row in gain_db[inside]),
+        "bw_min_hz": lowest_bandwidth(frequency, gain_db, inside, SPOT),
         "peaking_db": max(peaking(frequency, row) for row in gain_db[inside]),
     }, inside
 
@@ -727,6 +715,17 @@ def ratio_band(rows, sizes):
     return ordered[low]["c"], ordered[high]["c"]
 
 
+def widen_for_bandwidth(sizes, rows):
+    """Smallest follower width of the ratio scan, from the chosen one up, that
+    passes and holds the bandwidth aim at the scan's corners; None if none does."""
+    for row in sorted(rows, key=lambda row: row["follower_w"]):
+        if row["follower_w"] < sizes.follower_w - 1e-9 or row["misses"]:
+            continue
+        if worst(row["records"], "bw_min_hz", -1.0) >= BANDWIDTH_AIM:
+            return row["follower_w"]
+    return None
+
+
 def study():
     sizes_list = candidates()
     results = run_units([("screen", corner, [unit(sizes) for sizes in sizes_list]) for corner in SCREEN])
@@ -758,7 +757,22 @@ def study():
     if final is None:
         return result
 
+    # The screen's widths are coarse, so the ratio scan about the chosen size
+    # may hold a wider follower that meets the bandwidth aim, which leaves
+    # room for the layout's capacitance. That size is confirmed in its turn.
     found = extras(final["sizes"])
+    result["ratio_first"] = ratio_rows(found["ratio"])
+    width = widen_for_bandwidth(final["sizes"], result["ratio_first"])
+    result["widened_from"] = None
+    if width is not None and abs(width - final["sizes"].follower_w) > 1e-9:
+        old = final["sizes"]
+        sizes = make_sizes(old.unit_w, old.l, old.units_per_side, old.tail_ua, width, old.follower_l,
+                           old.gate_resistor_ohm, old.vbl, old.dummies)
+        corners = confirm(sizes)
+        final = {"sizes": sizes, "gate_resistors": final["gate_resistors"], "corners": corners,
+                 "misses": corner_misses(corners)}
+        result.update(final=final, chosen=sizes, widened_from=old, confirmed=not final["misses"])
+        found = extras(sizes)
     by_corner = {entry["corner"]: entry for entry in final["corners"]}
     result["vbl_case"] = [by_corner[corner] for corner, _ in VBL_CASES] + found["vbl"]
     result["trials"] = found["trial"]
@@ -814,14 +828,22 @@ def print_report(result):
         print("\nno candidate passed the screen")
         return
 
-    print(f"\n{'follower um':>11} {'c':>6} " + " ".join(f"{corner + ' window':>16}" for corner in RATIO_CORNERS)
-          + f" {'bw GHz':>6}  misses")
-    for row in result["ratio"]:
-        windows = " ".join(f"{item['simulated']['vctrl_low']:7.2f}-{item['simulated']['vctrl_high']:<8.2f}"
-                           for item in row["records"])
-        lowest = worst(row["records"], "bw_min_hz", -1.0)
-        print(f"{row['follower_w']:11.2f} {row['c']:6.3f} {windows} {lowest / 1e9:6.2f}  "
-              f"{', '.join(row['misses']) or '-'}")
+    scans = [("ratio", "")]
+    if result["widened_from"] is not None:
+        old = result["widened_from"]
+        print(f"\nfollower widened from {old.follower_w:g} to {result['chosen'].follower_w:g} um "
+              f"for the bandwidth aim of {BANDWIDTH_AIM / 1e9:g} GHz")
+        scans.insert(0, ("ratio_first", f" about {old.follower_w:g} um"))
+    for key, about in scans:
+        print(f"\nratio scan{about}")
+        print(f"{'follower um':>11} {'c':>6} " + " ".join(f"{corner + ' window':>16}" for corner in RATIO_CORNERS)
+              + f" {'bw GHz':>6}  misses")
+        for row in result[key]:
+            windows = " ".join(f"{item['simulated']['vctrl_low']:7.2f}-{item['simulated']['vctrl_high']:<8.2f}"
+                               for item in row["records"])
+            lowest = worst(row["records"], "bw_min_hz", -1.0)
+            print(f"{row['follower_w']:11.2f} {row['c']:6.3f} {windows} {lowest / 1e9:6.2f}  "
+                  f"{', '.join(row['misses']) or '-'}")
 
     state = "confirmed at five corners" if result["confirmed"] else "not confirmed"
     print(f"\nrecommended, {state}: {result['chosen']}")
@@ -844,7 +866,11 @@ def print_report(result):
           f"{CM_RANGE[0]} to {CM_RANGE[1]} V")
 
 
-def main():
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python -m kabcellkit.sizing.vgu")
+    parser.add_argument("--write", action="store_true", help="write the chosen sizes to blocks/vga/sizes.toml")
+    arguments = parser.parse_args(argv)
     result = study()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     OUTPUT.write_text(json.dumps(_plain(result), indent=2) + "\n")
@@ -854,7 +880,10 @@ def main():
         committed = read_sizes()
     except ValueError as error:
         print(f"\ncommitted sizes: {error}")
-    if committed is not None and result["chosen"] is not None and committed != result["chosen"]:
+    if arguments.write and result["chosen"] is not None:
+        SIZES.write_text(sizes_toml(result["chosen"]))
+        print(f"\nwrote {SIZES.relative_to(spice.ROOT)}")
+    elif committed is not None and result["chosen"] is not None and committed != result["chosen"]:
         print(f"\ncommitted sizes differ from the recommendation: {committed}")
     if result.get("c_band"):
         low, high = result["c_band"]
