@@ -7,7 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all study netlists layout signoff test clean
+.PHONY: all study netlists layout signoff figures test clean
 
 all: signoff
 
@@ -35,6 +35,9 @@ layout: netlists
 
 signoff: layout
 	$(SIGNOFF) run signoff/vga.toml
+
+figures: $(VENV)/ready
+	$(PY) doc/figures/vgu_gain.py
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q tests

@@ -18,27 +18,54 @@ in ``signoff/pending``.
 The table below lists the ten findings of the design review with the test or
 run that covers each and its status.
 
-======  ==========================================  ==============================================  ===========
-Number  Finding                                     Test or run                                      Status
-======  ==========================================  ==============================================  ===========
-2.1     FGU tail has no headroom                    the fgu_op bench and the FGU sizes test          open: cells fgu and vb_replica
-2.2     The window search can take the rising edge  ``test_rising_edge_is_not_the_window``,          partly covered: the ac bench
-                                                    ``test_only_rising_edge_fails`` and              at tt and ss_cold is not built
-                                                    ``test_rising_line_after_dip_is_never_chosen``
-                                                    in ``tests/test_linearity.py``
-2.3     Ten times Rb cannot fail the enable time    the enable and vctrl_step benches with the       open: cell coupling, benches
-                                                    bias_resistor_tenfold faults                     enable and vctrl_step
-2.4     An opened MiM cannot fail the gain range    the mim_open_lvs and mim_open_range faults       open: cell coupling, bench ac
-2.5     The VCTRL window sits at the rail           ``test_committed_sizes_hold_at_ss_cold``,        covered by the study; the ac
-                                                    ``test_committed_sizes_hold_in_simulation``      bench at five corners is open
-                                                    and ``test_prediction_just_past_fails`` in
-                                                    ``tests/test_sizes.py``
-2.6     The unit error budget is twice too loose    the vgu_ac rows, 0.75 dB over 15 dB              open: cell vgu, bench vgu_ac
-2.7     Tpc was bounded at the wrong corner         the enable bench at ss_hot and ss_cold           open: cells bias and sequencer
-2.8     The area budget counted one capacitor       the per-cell area table of the layout build      open: the passives are not drawn
-2.9     The precharge timer does not reset          the enable case after a 100 ns EN-low pulse      open: cell sequencer
-2.10    The bandwidth row sampled too few settings  bw_min_mhz on the 10 mV grid of the ac bench     open: bench ac
-======  ==========================================  ==============================================  ===========
+======  ==========================================  ==============================================  ======================================
+Number  Finding                                     Test or run                                     Status
+======  ==========================================  ==============================================  ======================================
+2.1     FGU tail has no headroom                    the fgu_op bench and the FGU sizes test         open: cells fgu and vb_replica
+2.2     The window search can take the rising edge  ``test_rising_edge_is_not_the_window``,         covered for the unit by vgu_ac at five
+                                                    ``test_only_rising_edge_fails``,                corners; the ac bench at tt and
+                                                    ``test_rising_line_alone_within_limit_fails``   ss_cold is not built
+                                                    in ``tests/test_linearity.py``, and
+                                                    ``test_broken_run_fails`` (no falling window)
+                                                    in ``tests/test_vgu_ac.py``
+2.3     Ten times Rb cannot fail the enable time    the enable and vctrl_step benches with the      open: cell coupling, benches
+                                                    bias_resistor_tenfold faults                    enable and vctrl_step
+2.4     An opened MiM cannot fail the gain range    the mim_open_lvs and mim_open_range faults      open: cell coupling, bench ac
+2.5     The VCTRL window sits at the rail           ``test_committed_sizes_hold_at_ss_cold`` and    covered for the unit by the rows
+                                                    ``test_committed_sizes_hold_in_simulation``     vgu_vctrl_high and vgu_slope at five
+                                                    in ``tests/test_sizes.py``, and the rows        corners after extraction; the ac
+                                                    vgu_vctrl_high and vgu_slope                    bench is not built
+2.6     The unit error budget is twice too loose    the row vgu_gain_range, 0.75 dB over 15 dB      covered for the unit at five corners
+                                                                                                    after extraction; the two-unit check
+                                                                                                    against the chain needs the ac bench
+2.7     Tpc was bounded at the wrong corner         the enable bench at ss_hot and ss_cold          open: cells bias and sequencer
+2.8     The area budget counted one capacitor       the per-cell area table of the layout build     open: the passives are not drawn
+2.9     The precharge timer does not reset          the enable case after a 100 ns EN-low pulse     open: cell sequencer
+2.10    The bandwidth row sampled too few settings  bw_min_mhz of vgu_ac on the 10 mV grid, and     covered for the unit; the ac bench is
+                                                    ``tests/test_bandwidth.py``                     not built
+======  ==========================================  ==============================================  ======================================
+
+The unit's own rows run on the extracted vgu cell at the five corners
+(``make signoff`` at commit fdaad11). The table below gives the worst corner
+of each. The 10 mV grid was checked once against a 5 mV grid with 40 points
+per decade on the extracted cell at ss_cold, which gave the same window and a
+lowest bandwidth of 1342 MHz against 1352 MHz, a difference that comes from
+the interpolation between frequency points. That check was a copy of the
+ss_cold deck of the same run with the denser grids, run in ngspice by hand,
+and no make target repeats it.
+
+==============  ================  =========  =======
+Row             Limit             Worst      Corner
+==============  ================  =========  =======
+vgu_gain_range  15 dB or more     20.05 dB   ss_hot
+vgu_vctrl_high  1.65 V or less    1.64 V     ff_hot
+vgu_slope       100 dB/V or less  51.3 dB/V  ss_cold
+vgu_bandwidth   1000 MHz or more  1023 MHz   ss_hot
+==============  ================  =========  =======
+
+The window top at ff_hot and the bandwidth at ss_hot hold with 10 mV and
+23 MHz to spare, so both are thin. The two are traded against each other by
+the follower width (Section 3.5 of the sizing study).
 
 3 Cases of the Second Review
 ============================
@@ -54,15 +81,17 @@ VBL made as the PTAT current into a resistor is proportional to absolute
 temperature, because the resistor's spread cancels. It would move from 1.25 V
 at 27 C to 0.97 V at -40 C and 1.49 V at 85 C. The VGU of the committed sizes
 was run with those values at ss_cold and ss_hot (Section 3.10 of the sizing
-study, ``make study`` at commit 9f192f0). At ss_cold with VBL = 0.97 V the output common mode falls from 0.31 V
-to 0.12 V, the window narrows to 0.29 V and the bandwidth falls to 0.61 GHz.
-At ss_hot with VBL = 1.49 V the window moves up by 0.22 V and runs into the
-1.8 V rail. The case holds for the plan.
+study, ``make study`` at commit fdaad11). At ss_cold with VBL = 0.97 V the
+output common mode falls from 0.31 V to 0.12 V, the window narrows to 0.30 V
+and the bandwidth falls to 0.64 GHz. At ss_hot with VBL = 1.49 V the window
+moves up by 0.22 V and runs into the 1.8 V rail. The case holds for the
+plan.
 
 The rule for the bias cell is that VBL is a PTAT resistor drop plus a PNP
 VBE, which is nearly flat near 1.25 V, and that the vgu_ac bench runs from the
-real bias cell at all five corners. The bias cell is not built, so the rule
-stands in its row of ``signoff/pending``.
+real bias cell at all five corners. The bias cell is not built, so the vgu_ac
+bench still takes VBL from an ideal 1.25 V source, and the rule stands in the
+bias cell's row of ``signoff/pending``.
 
 3.2 Source Resistance on VCTRL
 ------------------------------

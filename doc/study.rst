@@ -150,7 +150,7 @@ threshold, the pair enters the triode region, its gm falls and its gds rises,
 and the gain falls nearly linearly in dB (Section II.B of the
 self-compensated triode paper). This section sizes the pair, the tail, the
 follower and its gate resistor, and sets VBL. Every figure below comes from
-``make study`` at commit 9f192f0.
+``make study`` at commit fdaad11.
 
 3.1 Requirements
 ----------------
@@ -251,11 +251,11 @@ at the follower's operating point, with its body effect.
 Corner     VTH    K unit   Theta  Alpha  RMS    Theta'  Alpha'  RMS'   VD     gm+gmb  Follower
            (V)    (mA/V²)                (%)                    (%)    (V)    (mS)    VTH (V)
 =========  =====  =======  =====  =====  =====  ======  ======  =====  =====  ======  ========
-tt         0.697  1.043    0.79   1.08   27.3   0.70    1.59    8.8    0.322  1.49    0.774
-ss_cold    0.772  1.244    1.01   1.18   29.2   0.89    1.73    11.0   0.297  1.38    0.852
-ss_hot     0.671  0.893    0.57   0.87   25.8   0.52    1.28    7.1    0.275  1.35    0.748
-ff_cold    0.730  1.318    1.22   1.41   29.0   0.98    1.95    11.6   0.374  1.73    0.802
-ff_hot     0.629  0.925    0.72   1.08   25.7   0.59    1.51    7.7    0.346  1.65    0.704
+tt         0.697  1.043    0.79   1.08   27.3   0.70    1.59    8.8    0.331  1.57    0.772
+ss_cold    0.772  1.244    1.01   1.18   29.2   0.89    1.73    11.0   0.304  1.43    0.848
+ss_hot     0.671  0.893    0.57   0.87   25.8   0.52    1.28    7.1    0.284  1.43    0.745
+ff_cold    0.730  1.318    1.22   1.41   29.0   0.98    1.95    11.6   0.388  1.87    0.802
+ff_hot     0.629  0.925    0.72   1.08   25.7   0.59    1.51    7.7    0.360  1.75    0.706
 =========  =====  =======  =====  =====  =====  ======  ======  =====  =====  ======  ========
 
 3.4 Search
@@ -275,7 +275,7 @@ these two corners bind.
 The passing candidates are ranked by the smaller of the two VCTRL margins,
 on the top and on the width, then by the error over 20 dB. In rank order, at
 most three are given their gate resistor and run at all five corners, and
-the first that passes everywhere is recommended. The table below lists the
+the first that passes everywhere is chosen. The table below lists the
 screen.
 
 =====  ======  ========  =====  ======  =======  ======  =====  ================================
@@ -324,11 +324,11 @@ Gate resistor  Lowest bandwidth  Peaking
 32             1.18              0.89
 =============  ================  ============
 
-The band of the load ratio c = sqrt(K2/K1) of eq. (13) comes from a scan of
-the follower width about the chosen size at ss_cold, ss_hot and ff_hot,
-given in the table below. c passes from 0.913 to 1.021, and the committed
-sizes must lie in that band. Below it the bandwidth at ss_hot falls under
-1 GHz, and above it the window top at ff_hot passes 1.65 V.
+The follower width is then scanned about the chosen size at ss_cold, ss_hot
+and ff_hot, as the table below shows for the scan about 3.5 um. The screen's
+3.5 um falls short of the 1.2 GHz aim at ss_hot, with 1.18 GHz. The study
+therefore takes 3.75 um, the smallest width of the scan that passes and
+reaches the aim, with 1.27 GHz, and confirms it at all five corners.
 
 ========  =====  ==========  ==========  ==========  =========  =================
 Follower  c      ss_cold     ss_hot      ff_hot      Bandwidth  Result
@@ -343,6 +343,14 @@ W (um)           window (V)  window (V)  window (V)  (GHz)
 4.00      1.054  1.11-1.53   0.99-1.55   1.03-1.66   1.32       top at ff_hot
 ========  =====  ==========  ==========  ==========  =========  =================
 
+The scan is repeated about 3.75 um. It gives the same figures from 2.75 to
+4.00 um, and 4.25 um misses the window top at ff_hot with 1.68 V. In it the
+load ratio c = sqrt(K2/K1) of eq. (13) passes from 0.913 to 1.021, and the
+committed sizes must lie in that band. Below it the bandwidth at ss_hot
+falls under 1 GHz, and above it the window top at ff_hot passes 1.65 V. The
+committed c = 1.021 lies at the top of the passing band, so the band now
+ends at the chosen size.
+
 3.6 Committed Sizes
 -------------------
 
@@ -355,8 +363,8 @@ Pair unit W/L        1.5/0.25 um   nf = 1, 6 um per side
 Units per side       4             rows ABBA and BAAB
 Dummies              1             each row end
 Tail                 350 uA        typical, PTAT
-Follower W/L         3.5/0.15 um   nf = 1
-Load ratio c         0.986         sqrt(K2/K1) from drawn W/L
+Follower W/L         3.75/0.15 um  nf = 1
+Load ratio c         1.021         sqrt(K2/K1) from drawn W/L
 Gate resistor        32 kOhm       pfet_01v8 in triode plus res_high_po
 VBL                  1.25 V
 ===================  ============  ==========================================
@@ -372,46 +380,47 @@ is the form with the :math:`-V_{DS}^2/2` term.
 Corner     Source      Window (V)  Span   Slope     Error  Error     Bandwidth  Output
                                    (dB)   (dB/V)    (dB)   20 dB     (GHz)      CM (V)
 =========  ==========  ==========  =====  ========  =====  ========  =========  ======
-tt         simulated   1.04-1.57   21.5   -40.6     0.74   0.64      1.60       0.339
-           eq. (14)    1.02-1.64   16.6   -26.7     0.74   -         2.96       0.322
-           with VDS²   1.00-1.31   16.7   -53.9     0.72   1.08      2.16       0.322
-ss_cold    simulated   1.10-1.51   21.5   -52.5     0.73   0.64      1.59       0.308
-           eq. (14)    1.07-1.52   16.5   -36.7     0.72   1.18      2.73       0.297
-           with VDS²   1.06-1.28   16.5   -74.8     0.71   1.11      1.96       0.297
-ss_hot     simulated   0.98-1.51   20.1   -37.9     0.74   0.74      1.18       0.312
-           eq. (14)    0.95-1.73   16.6   -21.2     0.75   -         2.62       0.275
-           with VDS²   0.92-1.32   17.1   -42.6     0.72   1.05      1.91       0.275
-ff_cold    simulated   1.14-1.58   21.8   -49.5     0.73   0.61      2.08       0.382
-           eq. (14)    1.11-1.56   16.4   -36.5     0.73   1.25      3.50       0.374
-           with VDS²   1.09-1.33   17.0   -70.8     0.69   1.05      2.57       0.374
-ff_hot     simulated   1.01-1.60   20.5   -34.7     0.74   0.71      1.67       0.372
-           eq. (14)    0.98-1.74   16.4   -21.6     0.73   -         3.30       0.346
-           with VDS²   0.94-1.36   17.4   -41.3     0.74   1.01      2.44       0.346
+tt         simulated   1.05-1.58   21.2   -40.1     0.71   0.65      1.69       0.347
+           eq. (14)    1.03-1.65   16.5   -26.6     0.73   -         3.09       0.331
+           with VDS²   1.01-1.33   16.9   -52.8     0.72   1.08      2.31       0.331
+ss_cold    simulated   1.10-1.52   21.7   -51.8     0.74   0.61      1.64       0.313
+           eq. (14)    1.08-1.54   16.6   -36.1     0.75   1.22      2.84       0.304
+           with VDS²   1.06-1.30   17.4   -72.6     0.74   1.07      2.08       0.304
+ss_hot     simulated   0.99-1.52   19.7   -37.3     0.72   0.75      1.27       0.317
+           eq. (14)    0.96-1.74   16.5   -21.1     0.74   -         2.76       0.284
+           with VDS²   0.92-1.33   17.1   -41.8     0.74   1.04      2.07       0.284
+ff_cold    simulated   1.16-1.60   21.4   -48.6     0.71   0.63      2.24       0.395
+           eq. (14)    1.12-1.57   16.4   -36.3     0.72   1.22      3.71       0.388
+           with VDS²   1.10-1.34   16.7   -69.4     0.72   1.07      2.81       0.388
+ff_hot     simulated   1.02-1.63   20.6   -33.8     0.73   0.66      1.78       0.384
+           eq. (14)    0.99-1.76   16.5   -21.4     0.74   -         3.46       0.360
+           with VDS²   0.96-1.38   17.1   -40.7     0.74   1.08      2.63       0.360
 =========  ==========  ==========  =====  ========  =====  ========  =========  ======
 
-Simulated, the unit holds 20.1 to 21.8 dB within 0.75 dB at every corner,
-with its window between 0.98 and 1.60 V and a slope of 35 to 53 dB/V. The
-error over 15 dB is 0.28 to 0.39 dB. The error over 20 dB is 0.61 to 0.74 dB,
+Simulated, the unit holds 19.7 to 21.7 dB within 0.75 dB at every corner,
+with its window between 0.99 and 1.63 V and a slope of 34 to 52 dB/V. The
+error over 15 dB is 0.27 to 0.38 dB. The error over 20 dB is 0.61 to 0.75 dB,
 so the aim of 0.5 dB over 20 dB is not reached, and the widest window within
-0.5 dB spans 16.4 to 18.5 dB. The peaking inside the window is 0.89 dB or
-less. No corner stopped ngspice.
+0.5 dB spans 16.7 to 18.8 dB. The peaking inside the window is 0.92 dB or
+less at four corners and 1.20 dB at ff_cold, which is above the 1 dB that
+the gate resistor was chosen for at 3.5 um. No corner stopped ngspice.
 
 3.8 Prediction Against Simulation
 ---------------------------------
 
-The predicted window starts 20 to 30 mV below the simulated one at every
+The predicted window starts 20 to 40 mV below the simulated one at every
 corner. The start is the triode edge, which depends only on VTH and the
 output common mode, and both come from the same device models.
 
 The span and slope differ widely. The printed eq. (14) has no
 :math:`-V_{DS}^2/2` term, so at the triode edge its gds is
 :math:`\alpha K V_{OV}/(1 + \theta V_{OV})` instead of zero. The predicted
-gain at the bottom of the window is then -10.3 to -11.1 dB, against -2.8 to
--3.8 dB simulated, and the curve falls at 21 to 37 dB/V instead of 35 to
-53 dB/V. The prediction therefore gives 16.4 to 16.6 dB within 0.75 dB against
-20.1 to 21.8 dB, and its window top lies between 20 mV below and 220 mV above
+gain at the bottom of the window is then -10.7 to -11.3 dB, against -3.2 to
+-4.5 dB simulated, and the curve falls at 21 to 36 dB/V instead of 34 to
+52 dB/V. The prediction therefore gives 16.4 to 16.6 dB within 0.75 dB against
+19.7 to 21.7 dB, and its window top lies between 30 mV below and 220 mV above
 the simulated one. With the :math:`-V_{DS}^2/2` term the gain at the edge is
-1.0 to 2.3 dB above the simulated one, but the knee is sharp, the fall is
+0.9 to 2.2 dB above the simulated one, but the knee is sharp, the fall is
 steeper than simulated and the window ends 190 to 260 mV early. The
 simulated knee is softer than either model, because near the edge the pair
 runs in moderate inversion and its channel is short. Two further causes make
@@ -426,9 +435,9 @@ prediction counts the 200 fF load and the follower's Cgs only. The simulated
 outputs also carry the pair's gate-drain and junction capacitance and the
 follower's junction capacitance.
 
-At ss_cold the printed prediction places the window top at 1.52 V against
-1.51 V simulated and gives 16.5 dB against 21.5 dB, so it checks the top and
-the span on the safe side. Its slope of 36.7 dB/V is lower than the 52.5 dB/V
+At ss_cold the printed prediction places the window top at 1.54 V against
+1.52 V simulated and gives 16.6 dB against 21.7 dB, so it checks the top and
+the span on the safe side. Its slope of 36.1 dB/V is lower than the 51.8 dB/V
 simulated, so the slope check of the committed sizes leans on the simulated
 margin to 100 dB/V.
 
@@ -442,22 +451,22 @@ bottom of the window.
 Corner     PTAT    Tail node    Tail current at  Tail current at  Gain max
            (uA)    at low (V)   low (uA)         top (uA)         (dB)
 =========  ======  ===========  ===============  ===============  =========
-tt         350     0.116        244              317              -3.2
-ss_cold    245     0.136        201              222              -3.4
-ss_hot     376     0.083        186              321              -2.8
-ff_cold    310     0.194        270              287              -3.8
-ff_hot     476     0.117        287              424              -3.2
+tt         350     0.122        250              318              -3.6
+ss_cold    245     0.137        201              222              -3.6
+ss_hot     376     0.087        193              323              -3.2
+ff_cold    310     0.209        273              288              -4.5
+ff_hot     476     0.122        295              428              -3.7
 =========  ======  ===========  ===============  ===============  =========
 
-The output common mode is 0.31 to 0.38 V at every corner, which misses its
-range of 0.55 to 0.7 V. The follower threshold with its body effect is 0.70
+The output common mode is 0.31 to 0.40 V at every corner, which misses its
+range of 0.55 to 0.7 V. The follower threshold with its body effect is 0.71
 to 0.85 V (Section 3.3), so even at VBL = 1.3 V a common mode of 0.55 V needs
 the follower at or below its threshold, and at ss_cold 1.3 V less 0.85 V
 leaves 0.45 V. Raising the common mode also moves the triode edge up nearly
 one for one, so a common mode of 0.55 V puts the window top above the rail.
-The tail node sits below the output common mode by the pair's VDS, at 0.08
-to 0.19 V at the bottom of the window, so the tail mirror is in its triode
-region there and carries 49 to 87 % of the PTAT current.
+The tail node sits below the output common mode by the pair's VDS, at 0.09
+to 0.21 V at the bottom of the window, so the tail mirror is in its triode
+region there and carries 51 to 88 % of the PTAT current.
 
 The table below gives the committed sizes with the tail at 300 and 400 uA
 and with two stronger tail mirrors, at the binding corners.
@@ -466,29 +475,30 @@ and with two stronger tail mirrors, at the binding corners.
 Corner     Tail (uA)  Mirror (um)  Window (V)  Span   Slope
                                                (dB)   (dB/V)
 =========  =========  ===========  ==========  =====  ======
-ss_cold    350        32/0.5       1.10-1.51   21.5   -52.5
-ss_cold    300        32/0.5       1.11-1.51   22.1   -55.1
-ss_cold    400        32/0.5       1.08-1.51   21.6   -50.2
-ss_cold    350        64/0.5       1.10-1.51   21.5   -52.4
-ss_cold    350        32/0.25      1.10-1.51   22.0   -53.6
-ss_hot     350        32/0.5       0.98-1.51   20.1   -37.9
-ss_hot     350        64/0.5       0.97-1.52   20.3   -36.8
-ss_hot     350        32/0.25      0.98-1.52   20.2   -37.5
-ff_hot     350        32/0.5       1.01-1.60   20.5   -34.7
-ff_hot     300        32/0.5       1.02-1.61   21.1   -35.8
-ff_hot     400        32/0.5       0.99-1.59   20.3   -33.8
-ff_hot     350        64/0.5       1.00-1.62   20.9   -33.7
-ff_hot     350        32/0.25      1.01-1.61   20.8   -34.6
+ss_cold    350        32/0.5       1.10-1.52   21.7   -51.8
+ss_cold    300        32/0.5       1.12-1.52   21.9   -54.7
+ss_cold    400        32/0.5       1.09-1.53   21.8   -49.4
+ss_cold    350        64/0.5       1.10-1.53   22.1   -51.4
+ss_cold    350        32/0.25      1.11-1.52   21.8   -53.1
+ss_hot     350        32/0.5       0.99-1.52   19.7   -37.3
+ss_hot     350        64/0.5       0.97-1.55   20.8   -35.8
+ss_hot     350        32/0.25      0.98-1.55   20.8   -36.4
+ff_hot     350        32/0.5       1.02-1.63   20.6   -33.8
+ff_hot     300        32/0.5       1.03-1.64   21.3   -35.0
+ff_hot     400        32/0.5       1.00-1.63   20.6   -32.7
+ff_hot     350        64/0.5       1.01-1.65   21.1   -32.9
+ff_hot     350        32/0.25      1.02-1.65   21.2   -33.7
 =========  =========  ===========  ==========  =====  ======
 
-Neither edge of the window moves by more than 20 mV, so the window does not
-hinge on the tail or its mirror. The bias cell must still size its own tail
-mirror for this low tail node.
+Neither edge of the window moves by more than 30 mV, so the window does not
+hinge on the tail or its mirror. Both stronger mirrors raise the window top
+at ff_hot to 1.65 V, the limit itself. The bias cell must still size its own
+tail mirror for this low tail node.
 
-The maximum gain of the unit is -2.8 to -3.8 dB, which misses the +2 dB of the
-gain budget by about 5 dB. The unit slope reaches 52.5 dB/V at ss_cold, so
-the chain of two units falls at about 105 dB/V there, above the block's
-100 dB/V. The simulated bandwidth at ss_hot is 1.18 GHz, so 0.18 GHz is left
+The maximum gain of the unit is -3.2 to -4.5 dB, which misses the +2 dB of the
+gain budget by 5.2 to 6.5 dB. The unit slope reaches 51.8 dB/V at ss_cold, so
+the chain of two units falls at about 104 dB/V there, above the block's
+100 dB/V. The simulated bandwidth at ss_hot is 1.27 GHz, so 0.27 GHz is left
 for the layout's capacitance.
 
 3.10 VBL From a PTAT Current
@@ -503,20 +513,20 @@ values against VBL = 1.25 V.
 Corner     VBL    Window (V)  Span   Slope   Error  Bandwidth  Output
            (V)                (dB)   (dB/V)  (dB)   (GHz)      CM (V)
 =========  =====  ==========  =====  ======  =====  =========  ======
-ss_cold    1.25   1.10-1.51   21.5   -52.5   0.73   1.59       0.308
-ss_cold    0.97   0.86-1.15   20.1   -69.2   0.75   0.61       0.118
-ss_hot     1.25   0.98-1.51   20.1   -37.9   0.74   1.18       0.312
-ss_hot     1.49   1.20-1.80   20.6   -34.3   0.66   1.56       0.491
+ss_cold    1.25   1.10-1.52   21.7   -51.8   0.74   1.64       0.313
+ss_cold    0.97   0.86-1.16   20.3   -67.5   0.75   0.64       0.121
+ss_hot     1.25   0.99-1.52   19.7   -37.3   0.72   1.27       0.317
+ss_hot     1.49   1.21-1.80   20.0   -33.9   0.69   1.65       0.500
 =========  =====  ==========  =====  ======  =====  =========  ======
 
 At -40 C the output common mode falls to 0.12 V, the tail node to 0.02 V and
 the tail current at the bottom of the window to 57 uA of 245 uA. The window
-is then 0.29 V wide and the bandwidth 0.61 GHz, both below their limits. At
+is then 0.30 V wide and the bandwidth 0.64 GHz, both below their limits. At
 85 C the window moves up by 0.22 V at its bottom and runs into the end of the
 sweep at 1.8 V, where it is cut off inside its error limit. Both ends of the
 case are confirmed, so VBL must be held near 1.25 V over temperature and must
 not be taken from the PTAT current through a resistor alone. The window
-follows VBL nearly one for one, and the 50 mV of top margin at ff_hot bounds
+follows VBL nearly one for one, and the 20 mV of top margin at ff_hot bounds
 how far VBL may rise.
 
 4 Layout of the VGU Input Pair

@@ -199,3 +199,27 @@ def test_rc_corner_in_ngspice(tmp_path):
     assert frequency.size == GRID.size
     corner_hz = 1 / (2 * math.pi * 1e3 * 1e-12)
     assert bandwidth.upper_3db(frequency, gain_db) == pytest.approx(corner_hz, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Peaking
+# ----------------------------------------------------------------------------
+
+def bump(height_db):
+    # flat to 300 MHz, a rise of height_db at 1 GHz, then a single pole
+    rise = height_db * np.exp(-np.log10(GRID / 1e9) ** 2 / 0.02)
+    return rise + single_pole(3e9)
+
+
+def test_single_pole_has_no_peaking():
+    assert bandwidth.peaking(GRID, single_pole(1e9)) == 0.0
+
+
+def test_peaking_by_hand():
+    assert bandwidth.peaking(GRID, bump(1.0)) == pytest.approx(1.0 - 10 * math.log10(1 + (1e9 / 3e9) ** 2)
+                                                               + 10 * math.log10(1 + (1e7 / 3e9) ** 2), abs=0.02)
+
+
+def test_peaking_with_no_point_above_reference_fails():
+    with pytest.raises(ValueError, match="no point above"):
+        bandwidth.peaking(GRID[:5], np.zeros(5), GRID[4])

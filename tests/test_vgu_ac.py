@@ -16,7 +16,7 @@ from kabcellkit.measure import vgu_ac
 
 CASES = Path(__file__).parent / "cases"
 NAMES = {"gain_range_db", "gain_error_db", "vctrl_low", "vctrl_high",
-         "slope_db_per_v", "gain_max_db", "bw_min_mhz"}
+         "slope_db_per_v", "gain_max_db", "bw_min_mhz", "peaking_db"}
 
 # ngspice spreads `ac dec 20 1e6 5e9` evenly in log f over 74 points. The
 # committed cases use three points to stay small.
@@ -129,6 +129,8 @@ def test_figures_by_hand(tmp_path, corners_hz):
     assert found["gain_max_db"] == pytest.approx(GAIN_MAX_DB, abs=1e-4)
     # Interpolation in log f at 20 points per decade is off by 0.17 % at most.
     assert found["bw_min_mhz"] == pytest.approx(pole_crossing(min(corners_hz)) / 1e6, rel=3e-3)
+    # single poles never rise above their 10 MHz gain
+    assert found["peaking_db"] == 0.0
 
 
 @pytest.mark.parametrize("bump_db, whole", [(0.755, True), (0.775, False)])
@@ -298,3 +300,16 @@ def test_missing_table_fails(tmp_path):
 @pytest.mark.parametrize("folder", [None, ""])
 def test_missing_signoff_dir_fails(folder):
     fails(run(folder), "SIGNOFF_DIR is not set")
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.8), (0.8, 0.3)])
+def test_peaking_is_the_greatest_inside_the_window(tmp_path, first, second):
+    control, spot, corner = characteristic()
+    gain = responses(spot, corner, GRID)
+    # a rise at 100 MHz, where the poles of 1.1 GHz and more take 0.04 dB at most
+    rise = np.exp(-np.log10(GRID / 1e8) ** 2 / 0.02)
+    for at, height in ((1.2, first), (1.4, second), (0.5, 3.0)):
+        gain[np.isclose(control, at)] += height * rise
+    # the 3 dB rise at 0.5 V lies below the window and must not count
+    found = passes(run(tmp_path, table_text(control, GRID, gain)))
+    assert found["peaking_db"] == pytest.approx(max(first, second), abs=0.06)

@@ -113,3 +113,13 @@ def lowest(frequency, table, rows=None, reference_hz=REFERENCE_HZ):
     if not found:
         raise ValueError(f"no chosen setting falls {DROP_DB:g} dB within the sweep; {beyond[0]}")
     return min(found)
+
+
+def peaking(frequency, gain_db, reference_hz=REFERENCE_HZ):
+    """Rise of the gain above its value at the reference, anywhere above the reference; zero for none."""
+    frequency, gain_db = _response(frequency, gain_db)
+    reference_db = gain_at(frequency, gain_db, reference_hz)
+    above = gain_db[frequency > reference_hz]
+    if above.size == 0:
+        raise ValueError(f"the sweep holds no point above {reference_hz:g} Hz")
+    return float(max(0.0, above.max() - reference_db))

@@ -89,6 +89,7 @@ def figures(control, frequency, gain_db):
     inside = ((control >= window.vctrl_low - VCTRL_TOLERANCE)
               & (control <= window.vctrl_high + VCTRL_TOLERANCE))
     lowest_hz = bandwidth.lowest(frequency, gain_db, inside, SPOT_HZ)
+    peaking_db = max(bandwidth.peaking(frequency, row, SPOT_HZ) for row in gain_db[inside])
 
     return {
         "gain_range_db":  window.span_db,
@@ -98,6 +99,7 @@ def figures(control, frequency, gain_db):
         "slope_db_per_v": abs(window.slope_db_per_v),
         "gain_max_db":    window.gain_max_db,
         "bw_min_mhz":     lowest_hz / 1e6,
+        "peaking_db":     peaking_db,
     }
 
 

@@ -14,6 +14,7 @@ import numpy as np
 from kabcellkit import spice
 from kabcellkit.measure import linearity
 from kabcellkit.measure.bandwidth import lowest as lowest_bandwidth
+from kabcellkit.measure.bandwidth import peaking as response_peaking
 from kabcellkit.sizing import mobility
 
 OUTPUT = spice.ROOT / "build" / "study" / "vgu.json"
@@ -382,10 +383,6 @@ def simulate(units, corner, folder):
 # Figures
 # ----------------------------------------------------------------------------
 
-def peaking(frequency, gain_db):
-    return float(max(0.0, gain_db[frequency > SPOT].max() - spot_gain(frequency, gain_db)))
-
-
 def _or_nan(function, *arguments):
     try:
         return function(*arguments)
@@ -408,7 +405,7 @@ def window_figures(control, spot, frequency, gain_db):
         "error_15_db": _or_nan(linearity.error_over_span, control, spot, SPAN_DB),
         "error_20_db": _or_nan(linearity.error_over_span, control, spot, AIM_SPAN_DB),
         "bw_min_hz": lowest_bandwidth(frequency, gain_db, inside, SPOT),
-        "peaking_db": max(peaking(frequency, row) for row in gain_db[inside]),
+        "peaking_db": max(response_peaking(frequency, row, SPOT) for row in gain_db[inside]),
     }, inside
 
 
