@@ -577,3 +577,205 @@ OUTN to VSS            0.814       OUTP to VSS            0.818
 INP to INN             2.659       OUTN to OUTP           2.355
 TAIL to VSS            0.993
 =====================  ==========  =====================  ==========
+
+5 The VGU Cell
+==============
+
+The cell vgu joins vgu_pair, its tail and its two active-inductor loads. The
+pair's drains are the outputs, and each output is held by a source follower
+of 3.75/0.15 um whose drain is at VDD. The follower's gate returns to VBL
+through a pfet_01v8 in triode in series with a res_high_po string, which is
+the gate resistor of the study. The pfet lies on the VBL side, so its channel
+capacitance loads VBL and not the follower's gate, and its gate is at VSS and
+its well at VDD. The tail is a ``Mirror`` output of eight units whose gate is
+the port VBN. No ideal element is in the cell.
+
+5.1 Ports and Devices
+---------------------
+
+The cell has the ports below.
+
+=====  =========  ==================================================
+Port   Direction  Description
+=====  =========  ==================================================
+INP    input      gate of side A, biased at VCTRL
+INN    input      gate of side B, biased at VCTRL
+OUTP   output     drain of side B and source of its follower
+OUTN   output     drain of side A and source of its follower
+VBL    bias       load bias of 1.25 V, returns both gate resistors
+VBN    bias       gate of the tail mirror, from a diode of the same units
+VDD    supply     1.8 V
+VSS    supply     ground, every p-tap ring and the pfet gates
+=====  =========  ==================================================
+
+The drawn devices are given in the table below. The gate resistor is 34.4
+kOhm at tt, measured with 1 uA through the cell's own pfet and string
+(``test_gate_resistor_matches_the_study_at_tt`` in
+``tests/test_vgu_cell.py``), against the study's 32 kOhm.
+
+=================  =====================================  ====================
+Part               Devices                                Size
+=================  =====================================  ====================
+Pair               vgu_pair, 4 units per side, 4 dummies  1.5/0.25 um each
+Tail               8 units in one row, 2 dummies          4/0.5 um each
+Followers          2 nfet_01v8                            3.75/0.15 um
+Gate pfets         2 pfet_01v8                            4/0.5 um
+Gate strings       2 res_high_po, 2 segments, 2 dummies   0.35 x 10 um each
+=================  =====================================  ====================
+
+5.2 Layout
+----------
+
+The blocks are stacked and left-aligned: the tail at the bottom, the pair
+above it, the followers, the two strings side by side, and the pfets in an
+n-tap ring at the top. Each block keeps to met2 and below inside its own
+ring, and the nets between blocks run as met3 columns that drop onto the
+blocks' met2 tracks through via stacks. Adjacent p-tap rings are joined on
+met1 at their left corners. The pfet gates reach VSS by a met2 run down the
+left edge, and the followers' drain track runs out on met2 to the right and
+up to the n-tap ring, which carries VDD.
+
+Each follower sits under its string, with its gate straight below the
+string's end, and its gate and source tracks stay under the device. The
+first layout spread both followers under the two strings with full-width
+gate tracks, which put 1.4 fF between the two gates and 1.7 to 2.0 fF from
+each gate to VSS. With the follower of 3.5 um, the lowest bandwidth at
+ss_hot was then 908 MHz after extraction, and 981 MHz with the short tracks.
+Both runs were ``signoff run signoff/vga.toml`` on a tree between commits
+292220b and 5159406 that was not committed.
+
+The figures of the cell are given in the table below, from ``make signoff``
+at commit 854cc83.
+
+=================================  ==============
+Figure                             Value
+=================================  ==============
+Size from the build                16.33 x 58.53 um
+Area from signoff (area_um2)       956.7 um²
+Devices matched by LVS             34
+Wiring capacitance (wiring_fF)     86.4 fF
+DRC, LVS and extraction            pass
+=================================  ==============
+
+5.3 Testbench
+-------------
+
+The bench ``benches/vgu_ac.sp`` drives both gates at VCTRL from 0 to 1.8 V
+in 10 mV steps with 1 V of differential AC input, runs an AC sweep from
+1 MHz to 5 GHz at 20 points per decade at each step, and loads each output
+with 200 fF. VBL comes from an ideal 1.25 V source. The tail reference is a
+PTAT voltage across a res_high_po resistor, copied into a diode of eight tail
+units, so it follows both temperature and the resistor's corner. The post
+script ``kabcellkit/measure/vgu_ac.py`` takes the 10 MHz gain of each step
+and prints the figures of the unit. One corner's deck runs in about 2.2 s,
+and the spec check of all five corners took 3 s in the run below.
+
+The reference current at each corner is given in the table below. Against
+the architecture's 0.7 times at ss_cold and 1.36 times at ff_hot, it gives
+0.72 and 1.31 times.
+
+=========  ============  ===========
+Corner     Current (uA)  Against tt
+=========  ============  ===========
+tt         348.5         1.00
+ss_cold    252.1         0.72
+ss_hot     366.9         1.05
+ff_cold    314.1         0.90
+ff_hot     457.2         1.31
+=========  ============  ===========
+
+5.4 Results
+-----------
+
+The figure below gives the 10 MHz gain of the extracted cell against VCTRL at
+the five corners, with each corner's 0.75 dB window drawn thick. It is
+written by ``make figures`` (``doc/figures/vgu_gain.py``) from the runs of
+``make signoff`` at commit 854cc83.
+
+.. image:: figures/vgu_gain.png
+   :alt: 10 MHz gain of the extracted VGU cell against VCTRL at five corners
+
+The table below gives the figures of the same run. The range is the widest
+window within 0.75 dB, the error is the least peak deviation over 15 dB, the
+maximum gain is the highest 10 MHz gain inside the window, and the bandwidth
+and the peaking are the lowest and the greatest over the window's settings.
+
+=========  =====  =====  ==========  ======  =====  =========  ========  =========
+Corner     Range  Error  Window (V)  Slope   Max    Bandwidth  Peaking   Schematic
+           (dB)   (dB)               (dB/V)  (dB)   (MHz)      (dB)      bandwidth
+=========  =====  =====  ==========  ======  =====  =========  ========  =========
+tt         21.2   0.32   1.05-1.58   40.0    -3.6   1375       0.59      1610
+ss_cold    21.5   0.30   1.10-1.52   51.3    -3.7   1352       0.84      1551
+ss_hot     20.1   0.37   0.98-1.52   37.1    -3.1   1023       0.46      1204
+ff_cold    21.6   0.29   1.16-1.61   47.9    -4.4   1840       0.86      2112
+ff_hot     21.0   0.34   1.02-1.64   33.9    -3.5   1428       0.50      1675
+=========  =====  =====  ==========  ======  =====  =========  ========  =========
+
+Every own row of the unit holds at the five corners after extraction. The
+range is 20.1 dB or more against 15 dB, the window top is 1.64 V or lower
+against 1.65 V, the slope is 51.3 dB/V or less against 100 dB/V, and the
+bandwidth is 1023 MHz or more against 1000 MHz. The window top at ff_hot and
+the bandwidth at ss_hot are the thin margins, with 10 mV and 23 MHz to spare.
+The last column is the bandwidth of the schematic (``signoff sim
+signoff/vga.toml vgu_ac --schematic`` at each corner, at commit fdaad11), so
+the layout takes 13 to 15 % of it. Extraction leaves the range within
+0.01 dB and the window and slope unchanged.
+
+The peaking of the drawn unit is 0.46 to 0.86 dB. The study's unit with an
+ideal 32 kOhm reaches 1.20 dB at ff_cold with the follower of 3.75 um
+(Section 3.7), and its gate resistor rule, run again for 3.75 um, would take
+16 kOhm with a lowest bandwidth of 1.11 GHz. The 32 kOhm is kept, because
+the capacitance that the string and its wiring add at the follower's gate
+damps the peaking of the drawn unit below 1 dB at every corner.
+
+5.5 Against the Study
+---------------------
+
+The schematic of the cell gives the window of the study's simulated unit
+(Section 3.7) within 0.01 V at every corner, its span within 0.5 dB and its
+slope within 0.7 dB/V. The study's unit and the bench share the pair, the follower and the
+mirror, so the real gate resistor and the PTAT reference move the 10 MHz
+figures very little. The bandwidth is what moves. The real gate resistor
+takes the study's 1.27 to 2.24 GHz down to 1.20 to 2.11 GHz on the schematic,
+and the layout takes it down to 1.02 to 1.84 GHz.
+
+The prediction of eq. (14) starts the window 20 to 40 mV below the simulated
+one at every corner and ends it between 30 mV below and 220 mV above it, with
+a slope 25 to 43 % flatter, for the reasons of Section 3.8. The drawn unit
+measures nearly the same window and slope as the simulated one, so the same
+differences hold against it. The predicted top at ss_cold is
+1.54 V against 1.52 V measured, so the prediction still sets the top there,
+but it does not set the span or the slope.
+
+5.6 Against the Feasibility Run
+-------------------------------
+
+The feasibility aid of the architecture (its unit sweep over five corners,
+with an ideal reference current, ideal gate resistors and 200 fF per output)
+was run by hand with the study's sizes: a pair of 6/0.25 um in four fingers,
+followers of 3.75/0.15 um, 350 uA of tail into a 32/0.5 um mirror and
+32 kOhm gate resistors at VBL = 1.25 V. The table below gives its figures
+beside those of the architecture's own sizes, which it reproduces as the
+architecture states them.
+
+=========  ======================  ======================
+Corner     Study's sizes           Architecture's sizes
+=========  ======================  ======================
+tt         1.07-1.69 V, 21.7 dB    1.14-1.58 V, 19.9 dB
+ss -40 C   1.08-1.60 V, 22.4 dB    1.16-1.51 V, 20.5 dB
+ss 85 C    1.04-1.64 V, 19.9 dB    1.09-1.59 V, 19.7 dB
+ff -40 C   1.14-1.71 V, 23.1 dB    1.22-1.58 V, 20.4 dB
+ff 85 C    1.11-1.68 V, 21.1 dB    1.12-1.64 V, 20.3 dB
+=========  ======================  ======================
+
+With the study's sizes it reaches 19.9 to 23.1 dB, slopes of 33 to 43 dB/V
+and a lowest bandwidth of 1.23 to 2.79 GHz. Its bandwidth lies above the
+drawn unit's at every corner, as an ideal gate resistor and no layout
+should give, but its window tops lie 40 to 120 mV above the drawn unit's and
+pass 1.65 V at three corners. The difference is in the pair. The aid draws
+each side as one device of four fingers, and the cell as four devices of one
+finger. At tt the aid gives 1.07-1.67 V with the combined library in place
+of the kit's ngspice library, and 1.05-1.58 V and 40.1 dB/V once its pair is
+also four devices, which is the study's simulated unit exactly. These two
+runs at tt were made by hand with the aid's own deck changed in those two
+ways, and the other corners were not run so.

@@ -11,7 +11,7 @@ Two commands set up and run everything on a fresh machine:
 | `make` | creates `.venv`, installs `requirements.txt`, renders every netlist and layout from source into `build/`, and runs `signoff run signoff/vga.toml` |
 | `make test` | creates `.venv` where it is missing and runs the tests with pytest |
 
-`make study` reruns the sizing study of doc/study.rst and writes its results to `build/study/`. It is not part of `make`, because the committed sizes, not the study, feed the netlists. `make clean` removes `build/`.
+`make study` reruns the sizing study of doc/study.rst and writes its results to `build/study/`. It is not part of `make`, because the committed sizes, not the study, feed the netlists. `make figures` redraws the committed plots of doc/ from the runs of the last `make`, and `make clean` removes `build/`.
 
 The tools below must be on the machine. The Python packages come from `requirements.txt`.
 
@@ -37,9 +37,10 @@ The folders below hold the project.
 | Folder | Contents |
 |---|---|
 | `kabcellkit/` | the library: `primitives/`, `templates/`, `magic.py`, `spice.py`, `sizing/`, `measure/`, `build.py` |
-| `blocks/vga/` | the committed sizes and the block's cells |
+| `blocks/vga/` | the committed sizes, the block's cells and their floorplans |
+| `benches/` | ngspice testbenches, run by `signoff` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `cases/` holds inputs the project writes, `fixtures/` files from elsewhere, `faults/` planted faults |
-| `doc/` | the study and the design review |
+| `doc/` | the study, the design review and `figures/` with the generator of each plot |
 
 Netlists, layouts and extraction output are built into `build/` and never committed.
