@@ -157,12 +157,16 @@ def test_broken_corner_fails_and_writes_nothing(tmp_path, damage, message, corne
     assert f"corner {corner}" in result.stderr
 
 
-def test_span_just_short_of_15db_fails(tmp_path):
+def test_span_just_short_of_15db_has_no_error(tmp_path):
     # 1.38 V gives 15.2 dB and passes above, 1.37 V gives 14.8 dB.
     runs, output = tmp_path / "vgu_ac", tmp_path / "out" / "gain.png"
     output.parent.mkdir()
     write_runs(runs, [1.37] + HIGHS[1:])
-    fails(run(runs, output), output, "no falling window spans 15")
+    result = run(runs, output)
+    assert result.returncode == 0, result.stderr
+    table = rows(result.stdout)
+    assert table["tt"]["gain_error_db"] == "-" and table["tt"]["gain_range_db"] == "14.80"
+    assert output.exists()
 
 
 def test_missing_run_folder_fails(tmp_path):

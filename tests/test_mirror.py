@@ -2,9 +2,7 @@
 # test_mirror.py  Mirror checks, netlist, row order and layout
 # ============================================================================
 
-import os
 import re
-import shutil
 from fractions import Fraction
 
 import pytest
@@ -13,6 +11,7 @@ from kabcellkit import magic
 from kabcellkit.magic import Tcl
 from kabcellkit.primitives.base import ParameterError
 from kabcellkit.primitives.mirror import Mirror
+from layout_reading import require_magic
 
 MISSING = object()
 GOOD = dict(device="nfet_01v8", w=1, l=0.15, branches={"REF": 1, "OUT": 8})
@@ -277,21 +276,6 @@ def test_bad_mirror_writes_no_tcl(changes):
 # ----------------------------------------------------------------------------
 # Layout in Magic
 # ----------------------------------------------------------------------------
-
-def require_magic():
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH, so the layout cannot be drawn")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set, so the sky130A Magic setup cannot be found")
-    if not magic.rcfile().is_file():
-        pytest.fail(f"Magic setup file {magic.rcfile()} is missing")
-
-
-def test_missing_magic_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception, match="magic"):
-        require_magic()
-
 
 def test_layout_writes_gds_with_units_alike(tmp_path):
     require_magic()

@@ -2,15 +2,14 @@
 # test_primitives.py  Mos, DiffPair and GuardRing checks, netlists and geometry
 # ============================================================================
 
-import os
 import re
-import shutil
 
 import pytest
 
 from kabcellkit import magic
 from kabcellkit.magic import Tcl
 from kabcellkit.primitives import DiffPair, GuardRing, Mos, ParameterError
+from layout_reading import corners_of, placed, read_mag, require_magic, shapes, touch
 
 MISSING = object()
 PAIR_PORTS = ["INP", "INN", "OUTP", "OUTN", "TAIL", "VSS"]
@@ -273,61 +272,6 @@ def test_bad_pair_layout_raises():
 
 ORIGIN = (300, 200)
 CHANNEL = {"nfet_01v8": "nmos", "pfet_01v8": "pmos"}
-
-
-def require_magic():
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH, so the generator geometry cannot be checked")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set, so the sky130A Magic setup cannot be found")
-    if not magic.rcfile().is_file():
-        pytest.fail(f"Magic setup file {magic.rcfile()} is missing")
-
-
-def read_mag(path):
-    """Rectangles by layer, and each use's cell, transform and box."""
-    text = path.read_text()
-    assert "magscale 1 2" in text.splitlines(), f"{path} is not in 5 nm units"
-    layers, uses, layer, use = {}, {}, None, None
-    for line in text.splitlines():
-        words = line.split()
-        if line.startswith("<< "):
-            layer, use = words[1], None
-        elif words[0] == "rect" and use is None:
-            layers.setdefault(layer, []).append(tuple(int(word) for word in words[1:5]))
-        elif words[0] == "use":
-            use = uses[words[2]] = {"cell": words[1]}
-        elif words[0] in ("transform", "box") and use is not None:
-            use[words[0]] = [int(word) for word in words[1:]]
-    return layers, uses
-
-
-def placed(transform, rect):
-    a, b, c, d, e, f = transform
-    corners = [(x, y) for x in (rect[0], rect[2]) for y in (rect[1], rect[3])]
-    xs = [a * x + b * y + c for x, y in corners]
-    ys = [d * x + e * y + f for x, y in corners]
-    return (min(xs), min(ys), max(xs), max(ys))
-
-
-def touch(first, second):
-    return (first[0] <= second[2] and second[0] <= first[2]
-            and first[1] <= second[3] and second[1] <= first[3])
-
-
-def shapes(rects):
-    """Outlines of the connected shapes that Magic stored as strips."""
-    groups = []
-    for rect in rects:
-        joined = [group for group in groups if any(touch(rect, other) for other in group)]
-        groups = [group for group in groups if group not in joined]
-        groups.append([rect] + [other for group in joined for other in group])
-    return [(min(r[0] for r in group), min(r[1] for r in group),
-             max(r[2] for r in group), max(r[3] for r in group)) for group in groups]
-
-
-def corners_of(rect):
-    return (rect.x0, rect.y0, rect.x1, rect.y1)
 
 
 def test_missing_magic_fails(monkeypatch, tmp_path):

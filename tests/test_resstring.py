@@ -2,9 +2,7 @@
 # test_resstring.py  ResString checks, netlist, value and geometry
 # ============================================================================
 
-import os
 import re
-import shutil
 
 import pytest
 
@@ -12,6 +10,7 @@ from kabcellkit import magic, spice
 from kabcellkit.magic import Tcl
 from kabcellkit.primitives import ParameterError
 from kabcellkit.primitives.resstring import ResString
+from layout_reading import corners_of, groups, placed, read_mag, require_magic, shapes, touch
 
 MISSING = object()
 GOOD = dict(device="res_high_po", w=0.35, segment_l=10, segments=2, dummies=1)
@@ -251,66 +250,6 @@ def test_bad_string_writes_no_tcl(changes):
 # Generator geometry in Magic
 # ----------------------------------------------------------------------------
 
-def require_magic():
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH, so the generator geometry cannot be checked")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set, so the sky130A Magic setup cannot be found")
-    if not magic.rcfile().is_file():
-        pytest.fail(f"Magic setup file {magic.rcfile()} is missing")
-
-
-def read_mag(path):
-    """Rectangles by layer, and each use's cell, transform and box."""
-    text = path.read_text()
-    assert "magscale 1 2" in text.splitlines(), f"{path} is not in 5 nm units"
-    layers, uses, layer, use = {}, {}, None, None
-    for line in text.splitlines():
-        words = line.split()
-        if line.startswith("<< "):
-            layer, use = words[1], None
-        elif words[0] == "rect" and use is None:
-            layers.setdefault(layer, []).append(tuple(int(word) for word in words[1:5]))
-        elif words[0] == "use":
-            use = uses[words[2]] = {"cell": words[1]}
-        elif words[0] in ("transform", "box") and use is not None:
-            use[words[0]] = [int(word) for word in words[1:]]
-    return layers, uses
-
-
-def placed(transform, rect):
-    a, b, c, d, e, f = transform
-    corners = [(x, y) for x in (rect[0], rect[2]) for y in (rect[1], rect[3])]
-    xs = [a * x + b * y + c for x, y in corners]
-    ys = [d * x + e * y + f for x, y in corners]
-    return (min(xs), min(ys), max(xs), max(ys))
-
-
-def touch(first, second):
-    return (first[0] <= second[2] and second[0] <= first[2]
-            and first[1] <= second[3] and second[1] <= first[3])
-
-
-def groups(rects):
-    """Rectangles gathered into the shapes that they join."""
-    found = []
-    for rect in rects:
-        joined = [group for group in found if any(touch(rect, other) for other in group)]
-        found = [group for group in found if group not in joined]
-        found.append([rect] + [other for group in joined for other in group])
-    return found
-
-
-def corners_of(rect):
-    return (rect.x0, rect.y0, rect.x1, rect.y1)
-
-
-def test_missing_magic_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception, match="magic"):
-        require_magic()
-
-
 @pytest.mark.parametrize("changes", [
     dict(),
     dict(device="res_xhigh_po", w=0.69, segment_l=5, segments=3, dummies=2),
@@ -343,19 +282,16 @@ def test_string_matches_generator(tmp_path, changes):
         use = uses[name]
         assert use["cell"].startswith(string.model() + "_")
         cell_layers, _ = read_mag(tmp_path / f"{use['cell']}.mag")
-        metal = {placed(use["transform"], shape) for shape in map(
-            lambda group: (min(r[0] for r in group), min(r[1] for r in group),
-                           max(r[2] for r in group), max(r[3] for r in group)),
-            groups(cell_layers["metal1"]))}
+        metal = {placed(use["transform"], shape) for shape in shapes(cell_layers["metal1"])}
         pads[name] = string.pads(box[0], box[1])
         assert {corners_of(pad) for pad in pads[name]} == metal
 
     # joins alternate top and bottom; dummies reach the ring; A and B stand alone
     every_pad = {(name, end): corners_of(pad) for name in order for end, pad in enumerate(pads[name])}
-    shapes = groups(layers["metal1"] + list(every_pad.values()))
-    net_of = {key: next(number for number, group in enumerate(shapes) if rect in group)
+    joined = groups(layers["metal1"] + list(every_pad.values()))
+    net_of = {key: next(number for number, group in enumerate(joined) if rect in group)
               for key, rect in every_pad.items()}
-    ring = next(number for number, group in enumerate(shapes)
+    ring = next(number for number, group in enumerate(joined)
                 if any(touch(rect, corners_of(drawn.pins["VSS"][1])) for rect in group))
     for number in range(1, segments):
         end = 1 if number % 2 else 0

@@ -92,10 +92,10 @@ def run(folder, text=None):
                           env=environment, capture_output=True, text=True, timeout=60)
 
 
-def passes(result):
+def passes(result, names=NAMES):
     assert result.returncode == 0, result.stderr
     found = spice.figures(result.stdout)
-    assert set(found) == NAMES
+    assert set(found) == names
     return found
 
 
@@ -149,8 +149,11 @@ def test_span_of_15db_just_reached(tmp_path):
     assert found["gain_error_db"] < 1e-4
 
 
-def test_span_of_15db_just_missed_fails(tmp_path):
-    fails(run(tmp_path, synthetic(high=1.37)), "spans 15")
+def test_span_of_15db_just_missed_leaves_out_the_error(tmp_path):
+    result = run(tmp_path, synthetic(high=1.37))
+    found = passes(result, names=NAMES - {"gain_error_db"})
+    assert found["gain_range_db"] == pytest.approx(14.8, abs=1e-3)
+    assert "gain_error_db is not printed" in result.stderr and "spans 15" in result.stderr
 
 
 def test_setting_flat_to_the_sweep_end_is_not_the_lowest(tmp_path):

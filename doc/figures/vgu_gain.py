@@ -67,7 +67,7 @@ def load(runs):
         try:
             control, frequency, gain_db = vgu_ac.read(folder / vgu_ac.TABLE)
             spot = np.array([bandwidth.gain_at(frequency, row, vgu_ac.SPOT_HZ) for row in gain_db])
-            figures = vgu_ac.figures(control, frequency, gain_db)
+            figures, _ = vgu_ac.figures(control, frequency, gain_db)
         except (spice.SimulationError, vgu_ac.TableError, ValueError) as error:
             raise RunError(f"corner {corner}: {error}") from None
         found[corner] = (control, spot, figures)
@@ -127,7 +127,7 @@ def save(figure, metadata, output):
 
 def table(found):
     header = ["corner"] + [name for name, _ in COLUMNS]
-    rows = [[corner] + [form.format(figures[name]) for name, form in COLUMNS]
+    rows = [[corner] + [form.format(figures[name]) if name in figures else "-" for name, form in COLUMNS]
             for corner, (_, _, figures) in found.items()]
     widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
 

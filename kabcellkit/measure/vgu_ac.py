@@ -82,16 +82,22 @@ def read(path):
 # ----------------------------------------------------------------------------
 
 def figures(control, frequency, gain_db):
+    """The unit's figures; gain_error_db is left out, with a note, where no window spans 15 dB."""
     spot = np.array([bandwidth.gain_at(frequency, row, SPOT_HZ) for row in gain_db])
     window = linearity.falling_window(control, spot, ERROR_DB)
-    error_db = linearity.error_over_span(control, spot, SPAN_DB)
+    notes = []
+    try:
+        error_db = linearity.error_over_span(control, spot, SPAN_DB)
+    except ValueError as error:
+        error_db = None
+        notes.append(f"gain_error_db is not printed: {error}")
 
     inside = ((control >= window.vctrl_low - VCTRL_TOLERANCE)
               & (control <= window.vctrl_high + VCTRL_TOLERANCE))
     lowest_hz = bandwidth.lowest(frequency, gain_db, inside, SPOT_HZ)
     peaking_db = max(bandwidth.peaking(frequency, row, SPOT_HZ) for row in gain_db[inside])
 
-    return {
+    found = {
         "gain_range_db":  window.span_db,
         "gain_error_db":  error_db,
         "vctrl_low":      window.vctrl_low,
@@ -101,6 +107,7 @@ def figures(control, frequency, gain_db):
         "bw_min_mhz":     lowest_hz / 1e6,
         "peaking_db":     peaking_db,
     }
+    return {name: value for name, value in found.items() if value is not None}, notes
 
 
 def main():
@@ -110,12 +117,16 @@ def main():
         return 1
 
     # Every figure is computed before any is printed, so a failure leaves none.
+    # A unit too narrow for the error span still prints its range, so that the
+    # range row fails on its value while the error row fails as not measured.
     try:
-        found = figures(*read(Path(folder) / TABLE))
+        found, notes = figures(*read(Path(folder) / TABLE))
     except (spice.SimulationError, TableError, ValueError) as error:
         print(f"vgu_ac: {error}", file=sys.stderr)
         return 1
 
+    for note in notes:
+        print(f"vgu_ac: {note}", file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
