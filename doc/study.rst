@@ -730,8 +730,8 @@ damps the peaking of the drawn unit below 1 dB at every corner.
 
 The planted fault vbl_at_vdd (``tests/faults/vbl_at_vdd.patch``) ties VBL
 to VDD in a copy of the bench, so the gate resistors return to the rail. The
-faults check of ``make signoff`` at commit 854cc83 with that entry added
-found a range of 3.9 to 9.5 dB at the five corners against 15 dB, so the row
+faults check of ``make signoff`` at commit 81f17ea found a range of 3.9 to
+9.5 dB at the five corners against 15 dB, so the row
 vgu_gain_range catches it, as architecture section 4.2 expects.
 
 5.5 Against the Study
