@@ -22,6 +22,22 @@ def block_cells():
     return cells()
 
 
+def block_budget():
+    sys.path.insert(0, str(ROOT))
+    from blocks.vga.cells import BUDGET_UM2
+    return BUDGET_UM2
+
+
+def area_row(name, width, height, budget):
+    """One line of the area table; a cell over its share of the item budget is marked."""
+    area = width * height
+    if budget is None:
+        verdict = f"{'-':>9}  part of a larger cell"
+    else:
+        verdict = f"{budget:9.0f}  {'within' if area <= budget else f'over by {area - budget:.0f} um2'}"
+    return f"{name:<12} {width:9.2f} {height:10.2f} {area:9.1f} {verdict}"
+
+
 def netlists(cells):
     folder = BUILD / "spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -35,7 +51,8 @@ def netlists(cells):
 def layouts(cells):
     for folder in ("tcl", "gds"):
         (BUILD / folder).mkdir(parents=True, exist_ok=True)
-    print(f"{'cell':<12} {'width um':>9} {'height um':>10} {'area um2':>9}")
+    budget = block_budget()
+    print(f"{'cell':<12} {'width um':>9} {'height um':>10} {'area um2':>9} {'budget':>9}")
     for name, cell in cells.items():
         tcl = magic.Tcl(name)
         drawn = cell.draw(tcl)
@@ -51,7 +68,7 @@ def layouts(cells):
         shutil.copyfile(gds, BUILD / "gds" / f"{name}.gds")
         width = outer.width * magic.GRID_NM / 1000 + 2 * IMPLANT_UM
         height = outer.height * magic.GRID_NM / 1000 + 2 * IMPLANT_UM
-        print(f"{name:<12} {width:9.2f} {height:10.2f} {width * height:9.1f}")
+        print(area_row(name, width, height, budget.get(name)))
 
 
 def main(argv=None):

@@ -11,6 +11,19 @@ from .vgu import Vgu
 
 SIZES = Path(__file__).resolve().parent / "sizes.toml"
 
+# ----------------------------------------------------------------------------
+# Area budget per cell, um2
+# ----------------------------------------------------------------------------
+# Shares of the item budget of architecture section 4.4. The four units
+# share 3000 um2 for pairs, loads and tails with rings. A coupling cell holds
+# two of the eight capacitors (2000 to 4000 um2, the upper end taken) and two
+# of the eight bias resistors (400 um2 in res_xhigh_po).
+BUDGET_UM2 = {
+    "vgu":      3000 / 4,
+    "fgu":      3000 / 4,
+    "coupling": 4000 / 4 + 400 / 4,
+}
+
 
 def load_sizes(path=SIZES):
     with open(path, "rb") as handle:
