@@ -170,3 +170,11 @@ def test_column_from_metal1_fails():
 def test_nokit_fails():
     with pytest.raises(Exception, match="nokit"):
         Vgu("vgu", load_sizes(), kit="nokit").spice()
+
+
+def test_riser_that_misses_the_ring_above_fails():
+    from kabcellkit.magic import Drawn
+    start = Drawn(Rect(0, 0, 1000, 500))
+    ring = Drawn(Rect(0, 800, 1050, 1300))
+    with pytest.raises(LayoutError, match="misses the ring"):
+        unit().riser(Tcl("vgu"), ("metal2", Rect(100, 100, 900, 164)), start, ring)

@@ -2,10 +2,11 @@
 # vgu.py  Variable-gain unit: pair, active-inductor loads and tail
 # ============================================================================
 
-from kabcellkit.magic import Drawn, LayoutError, Rect, centre, stack, units, wire
+from kabcellkit.magic import Drawn, Rect, centre
 from kabcellkit.primitives import DiffPair, Mirror, Mos, ResString
 from kabcellkit.primitives.base import KIT
 
+from .floorplan import ROW_GAP, SIDE_GAP, Floorplan
 from .rows import DeviceRow
 
 # ----------------------------------------------------------------------------
@@ -24,18 +25,12 @@ TAIL_UNIT_W      = 4.0      # um, eight units give the study's 32/0.5 mirror
 TAIL_UNIT_L      = 0.5      # um
 TAIL_UNITS       = 8
 
-# ----------------------------------------------------------------------------
-# Floorplan, internal units (5 nm)
-# ----------------------------------------------------------------------------
-ROW_GAP          = 200      # ring to ring between stacked blocks
-SIDE_GAP         = 200      # ring to ring side by side
-PFET_SHIFT       = 400      # pfet row right of the left edge, for the VSS drop
-EDGE_CLEAR       = 60       # a column's via from the end of its track
+PFET_SHIFT       = 400      # internal units: pfet row right of the left edge, for the VSS drop
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VBL", "VBN", "VDD", "VSS"]
 
 
-class Vgu:
+class Vgu(Floorplan):
     """The unit of architecture section 4.2 from the committed sizes."""
 
     ports = PORTS
@@ -96,20 +91,6 @@ class Vgu:
     # Layout
     # ------------------------------------------------------------------------
 
-    @staticmethod
-    def measure(part):
-        """Outer box of a part drawn on its own, to place it."""
-        from kabcellkit.magic import Tcl
-        return part.draw(Tcl("probe")).outer
-
-    def place(self, tcl, part, x, y):
-        """Draws part with its outer lower left corner at (x, y)."""
-        outer = self.measure(part)
-        dx, dy = x - outer.x0, y - outer.y0
-        with tcl.moved(dx, dy):
-            drawn = part.draw(tcl)
-        return drawn.moved(dx, dy)
-
     def draw(self, tcl):
         self.check()
         resistor_n, resistor_p = self.resistors
@@ -118,9 +99,8 @@ class Vgu:
         tail = self.place(tcl, self.tail, 0, 0)
         pair = self.place(tcl, self.pair, 0, tail.outer.y1 + ROW_GAP)
         follower_y = pair.outer.y1 + ROW_GAP
-        res_width = self.measure(resistor_n).width
         res_x = PFET_SHIFT
-        res_y = follower_y + self.measure_followers_height() + ROW_GAP
+        res_y = follower_y + self.measure(self.followers).height + ROW_GAP
         res_n = self.place(tcl, resistor_n, res_x, res_y)
         res_p = self.place(tcl, resistor_p, res_n.outer.x1 + SIDE_GAP, res_y)
 
@@ -142,24 +122,12 @@ class Vgu:
             self.column(tcl, middle, res.pins["A"], switches.pins[middle], centre(res.pins["A"][1])[0])
 
         # VSS: met1 bridges between stacked p-rings, and the pfet gates down the left edge
-        band = units(0.34)
         for lower, upper in ((tail, pair), (pair, followers), (followers, res_n), (followers, res_p)):
-            x0 = max(lower.outer.x0, upper.outer.x0)
-            tcl.paint("metal1", Rect(x0, lower.outer.y1 - band, x0 + 4 * band, upper.outer.y0 + band))
-        gate_layer, gate_track = switches.pins["VSS"]
-        drop_x = band // 2
-        tcl.paint("metal2", Rect(drop_x - 32, gate_track.y0, gate_track.x0 + 32, gate_track.y1))
-        tcl.paint("metal2", Rect(drop_x - 32, followers.outer.y1 - band, drop_x + 32, gate_track.y1))
-        tcl.paint("via1", Rect.centred(drop_x, followers.outer.y1 - band // 2, 52, 52))
+            self.bridge(tcl, lower, upper)
+        self.drop(tcl, switches.pins["VSS"], followers)
 
         # VDD: the followers' drain track out to the right and up to the pfet ring
-        drain_layer, drain_track = followers.pins["VDD"]
-        riser_x = followers.outer.x1 + SIDE_GAP // 2
-        tcl.paint("metal2", Rect(drain_track.x1 - 32, drain_track.y0, riser_x + 32, drain_track.y1))
-        tcl.paint("metal2", Rect(riser_x - 32, drain_track.y0, riser_x + 32, switches.outer.y0 + band))
-        tcl.paint("via1", Rect.centred(riser_x, switches.outer.y0 + band // 2, 52, 52))
-        if not switches.outer.x0 + band <= riser_x <= switches.outer.x1 - band:
-            raise LayoutError(f"{self.name}: the VDD riser at {riser_x} misses the pfet ring")
+        self.riser(tcl, followers.pins["VDD"], followers, switches)
 
         outer = Rect(min(tail.outer.x0, pair.outer.x0, followers.outer.x0), tail.outer.y0,
                      max(tail.outer.x1, pair.outer.x1, followers.outer.x1, switches.outer.x1),
@@ -171,41 +139,3 @@ class Vgu:
             "VDD": switches.pins["VDD"], "VSS": pair.pins["VSS"],
         }
         return Drawn(outer, pins)
-
-    def measure_followers_height(self):
-        return self.measure(self.followers).height
-
-    def spread(self, row, right):
-        """Device gap that brings a row's outer right edge to right."""
-        count = len(row.devices)
-        saved = row.gap
-        row.gap = 0
-        narrow = self.measure(row).width
-        row.gap = saved
-        if count < 2:
-            return saved
-        from kabcellkit.primitives.diffpair import GAP
-        return max(GAP, (right - narrow) // (count - 1))
-
-    @staticmethod
-    def free_x(pin, share):
-        """A point along a horizontal met2 track, share of the way from its left end."""
-        _, rect = pin
-        return rect.x0 + EDGE_CLEAR + round(share * (rect.width - 2 * EDGE_CLEAR))
-
-    def column(self, tcl, net, first, second, x):
-        """A met3 column at x joining two met2 tracks, with a via stack on each."""
-        for layer, rect in (first, second):
-            if layer != "metal2":
-                raise LayoutError(f"{self.name}: {net} pin is on {layer}, not metal2")
-            inside_x = rect.x0 + EDGE_CLEAR <= x <= rect.x1 - EDGE_CLEAR
-            if not inside_x and rect.width < rect.height:
-                inside_x = rect.x0 <= x <= rect.x1
-            if not inside_x:
-                raise LayoutError(f"{self.name}: {net} column at x = {x} misses its pin {rect}")
-        points = []
-        for layer, rect in (first, second):
-            y = centre(rect)[1]
-            stack(tcl, x, y, "metal2", "metal3")
-            points.append((x, y))
-        wire(tcl, "metal3", *points)

@@ -1,0 +1,98 @@
+# ============================================================================
+# floorplan.py  Placement and wiring between the blocks of a cell
+# ============================================================================
+
+from kabcellkit.magic import LayoutError, Rect, Tcl, centre, stack, units, wire
+from kabcellkit.primitives.diffpair import GAP
+
+# ----------------------------------------------------------------------------
+# Grid, internal units (5 nm)
+# ----------------------------------------------------------------------------
+ROW_GAP    = 200        # ring to ring between stacked blocks
+SIDE_GAP   = 200        # ring to ring side by side
+EDGE_CLEAR = 60         # a column's via from the end of its track
+BAND       = units(0.34)
+HALF_TRACK = 32
+VIA1       = 52
+
+
+class Floorplan:
+    """Helpers of a cell drawn flat from blocks that each carry their own ring."""
+
+    name = "cell"
+
+    @staticmethod
+    def measure(part):
+        """Outer box of a part drawn on its own, to place it."""
+        return part.draw(Tcl("probe")).outer
+
+    def place(self, tcl, part, x, y):
+        """Draws part with its outer lower left corner at (x, y)."""
+        outer = self.measure(part)
+        dx, dy = x - outer.x0, y - outer.y0
+        with tcl.moved(dx, dy):
+            drawn = part.draw(tcl)
+        return drawn.moved(dx, dy)
+
+    def spread(self, row, right):
+        """Device gap that brings a row's outer right edge to right."""
+        count = len(row.devices)
+        saved = row.gap
+        row.gap = 0
+        narrow = self.measure(row).width
+        row.gap = saved
+        if count < 2:
+            return saved
+        return max(GAP, (right - narrow) // (count - 1))
+
+    @staticmethod
+    def free_x(pin, share):
+        """A point along a horizontal met2 track, share of the way from its left end."""
+        _, rect = pin
+        return rect.x0 + EDGE_CLEAR + round(share * (rect.width - 2 * EDGE_CLEAR))
+
+    def column(self, tcl, net, first, second, x):
+        """A met3 column at x joining two met2 tracks, with a via stack on each."""
+        for layer, rect in (first, second):
+            if layer != "metal2":
+                raise LayoutError(f"{self.name}: {net} pin is on {layer}, not metal2")
+            inside_x = rect.x0 + EDGE_CLEAR <= x <= rect.x1 - EDGE_CLEAR
+            if not inside_x and rect.width < rect.height:
+                inside_x = rect.x0 <= x <= rect.x1
+            if not inside_x:
+                raise LayoutError(f"{self.name}: {net} column at x = {x} misses its pin {rect}")
+        points = []
+        for layer, rect in (first, second):
+            y = centre(rect)[1]
+            stack(tcl, x, y, "metal2", "metal3")
+            points.append((x, y))
+        wire(tcl, "metal3", *points)
+
+    # ------------------------------------------------------------------------
+    # Supplies
+    # ------------------------------------------------------------------------
+
+    @staticmethod
+    def bridge(tcl, lower, upper):
+        """Joins the top band of one ring to the bottom band of the ring above on met1."""
+        x0 = max(lower.outer.x0, upper.outer.x0)
+        tcl.paint("metal1", Rect(x0, lower.outer.y1 - BAND, x0 + 4 * BAND, upper.outer.y0 + BAND))
+
+    @staticmethod
+    def drop(tcl, pin, below):
+        """A met2 run from a track's left end, out at the cell's left edge, down to a ring's top band."""
+        _, track = pin
+        x = below.outer.x0 + BAND // 2
+        tcl.paint("metal2", Rect(x - HALF_TRACK, track.y0, track.x0 + HALF_TRACK, track.y1))
+        tcl.paint("metal2", Rect(x - HALF_TRACK, below.outer.y1 - BAND, x + HALF_TRACK, track.y1))
+        tcl.paint("via1", Rect.centred(x, below.outer.y1 - BAND // 2, VIA1, VIA1))
+
+    def riser(self, tcl, pin, start, ring):
+        """A met2 run from a track's right end, out past its block, up to a ring's bottom band."""
+        _, track = pin
+        x = start.outer.x1 + SIDE_GAP // 2
+        if not ring.outer.x0 + BAND <= x <= ring.outer.x1 - BAND:
+            raise LayoutError(f"{self.name}: the riser at {x} misses the ring above")
+        tcl.paint("metal2", Rect(track.x1 - HALF_TRACK, track.y0, x + HALF_TRACK, track.y1))
+        tcl.paint("metal2", Rect(x - HALF_TRACK, track.y0, x + HALF_TRACK, ring.outer.y0 + BAND))
+        tcl.paint("via1", Rect.centred(x, ring.outer.y0 + BAND // 2, VIA1, VIA1))
