@@ -178,3 +178,17 @@ def test_riser_that_misses_the_ring_above_fails():
     ring = Drawn(Rect(0, 800, 1050, 1300))
     with pytest.raises(LayoutError, match="misses the ring"):
         unit().riser(Tcl("vgu"), ("metal2", Rect(100, 100, 900, 164)), start, ring)
+
+
+def test_track_of_the_ring_net_reaches_both_side_bands():
+    pfet = Mos("p", device="pfet_01v8", w=2.0, l=0.15)
+    row = DeviceRow("row", [(pfet, {"D": "GN", "G": "VSS", "S": "VDD"})], "VDD")
+    tcl = Tcl("row")
+    drawn = row.draw(tcl)
+    vias = [line for index, line in enumerate(tcl.lines[1:], start=1)
+            if line == "paint via1" and tcl.lines[index - 1].startswith("box values")]
+    track = drawn.pins["VDD"][1]
+    boxes = [tcl.lines[index - 1] for index, line in enumerate(tcl.lines) if line == "paint metal2"]
+    reach = [box for box in boxes if box.startswith("box values") and int(box.split()[2]) < 0]
+    assert len(reach) == 1 and int(reach[0].split()[4]) > drawn.outer.x1 - 68
+    assert track.x0 > 0 and len(vias) >= 2

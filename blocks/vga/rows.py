@@ -4,7 +4,7 @@
 
 from kabcellkit.magic import GRID_NM, Drawn, Rect, units
 from kabcellkit.primitives import GuardRing, Mos
-from kabcellkit.primitives.diffpair import GAP, MARGIN, PITCH, TRACK, strap
+from kabcellkit.primitives.diffpair import GAP, MARGIN, PITCH, TRACK, VIA, strap
 
 RING_KIND = {"nfet_01v8": "p", "pfet_01v8": "n"}
 SHORT_REACH = 60        # a short track past its terminal, for the via above
@@ -92,6 +92,7 @@ class DeviceRow:
                          width=self.ring_width,
                          box=(0, 0, inner_right * GRID_NM / 1000, inner_top * GRID_NM / 1000))
         drawn = ring.draw(tcl)
+        band = units(self.ring_width)
         for net, centre in track.items():
             if net in self.short:
                 low, high = spans[net]
@@ -101,4 +102,10 @@ class DeviceRow:
             rect = Rect(extent[0], centre - TRACK // 2, extent[1], centre + TRACK // 2)
             tcl.paint("metal2", rect)
             drawn.pins[net] = ("metal2", rect)
+            if net == self.ring_net:
+                # a track of the ring's own net runs out to a via on each side band
+                ends = (-band // 2, inner_right + band // 2)
+                tcl.paint("metal2", Rect(ends[0] - TRACK // 2, rect.y0, ends[1] + TRACK // 2, rect.y1))
+                for x in ends:
+                    tcl.paint("via1", Rect.centred(x, centre, VIA, VIA))
         return drawn
