@@ -7,7 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all study netlists layout signoff figures test clean
+.PHONY: all study netlists layout check-rings signoff figures test clean
 
 all: signoff
 
@@ -33,7 +33,11 @@ netlists: $(VENV)/ready
 layout: netlists
 	$(PY) -m kabcellkit.build layout
 
-signoff: layout
+# The kit's KLayout comes from PyPI into the venv, at the version of $PYTHON_EXE.
+check-rings: layout
+	$(PY) -m kabcellkit.checks.guard_rings build/gds/vgu_pair.gds build/gds/vgu.gds --pair vgu_pair
+
+signoff: check-rings
 	$(SIGNOFF) run signoff/vga.toml
 
 figures: $(VENV)/ready

@@ -36,7 +36,7 @@ The folders below hold the project.
 
 | Folder | Contents |
 |---|---|
-| `kabcellkit/` | the library: `primitives/`, `templates/`, `magic.py`, `spice.py`, `sizing/`, `measure/`, `build.py` |
+| `kabcellkit/` | the library: `primitives/`, `templates/`, `magic.py`, `spice.py`, `sizing/`, `measure/`, `checks/`, `build.py` |
 | `blocks/vga/` | the committed sizes, the block's cells and their floorplans |
 | `benches/` | ngspice testbenches, run by `signoff` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
