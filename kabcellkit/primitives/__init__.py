@@ -5,8 +5,11 @@
 from .base import ParameterError, Primitive
 from .diffpair import DiffPair
 from .guardring import GuardRing
+from .mimarray import MimArray
 from .mirror import Mirror
 from .mos import Mos
 from .resstring import ResString
+from .transgate import TransmissionGate
 
-__all__ = ["DiffPair", "GuardRing", "Mirror", "Mos", "ParameterError", "Primitive", "ResString"]
+__all__ = ["DiffPair", "GuardRing", "MimArray", "Mirror", "Mos", "ParameterError", "Primitive", "ResString",
+           "TransmissionGate"]
