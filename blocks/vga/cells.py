@@ -7,6 +7,7 @@ from pathlib import Path
 
 from kabcellkit.primitives import DiffPair
 
+from .coupling import Coupling
 from .vgu import Vgu
 
 SIZES = Path(__file__).resolve().parent / "sizes.toml"
@@ -38,4 +39,5 @@ def cells(sizes=None):
         "vgu_pair": DiffPair("vgu_pair", w=pair["unit_w"], l=pair["l"],
                              units=pair["units_per_side"], dummies=pair["dummies"]),
         "vgu": Vgu("vgu", sizes),
+        "coupling": Coupling("coupling"),
     }

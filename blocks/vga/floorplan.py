@@ -2,7 +2,7 @@
 # floorplan.py  Placement and wiring between the blocks of a cell
 # ============================================================================
 
-from kabcellkit.magic import LayoutError, Rect, Tcl, centre, stack, units, wire
+from kabcellkit.magic import WIRE, LayoutError, Rect, Tcl, centre, stack, units, wire
 from kabcellkit.primitives.diffpair import GAP
 
 # ----------------------------------------------------------------------------
@@ -51,6 +51,17 @@ class Floorplan:
         _, rect = pin
         return rect.x0 + EDGE_CLEAR + round(share * (rect.width - 2 * EDGE_CLEAR))
 
+    @staticmethod
+    def extend(tcl, pin, x):
+        """A horizontal met2 track run on to the right far enough for a column at x."""
+        layer, rect = pin
+        reach = x + EDGE_CLEAR
+        if reach <= rect.x1:
+            return pin
+        longer = Rect(rect.x0, rect.y0, reach, rect.y1)
+        tcl.paint(layer, longer)
+        return layer, longer
+
     def column(self, tcl, net, first, second, x):
         """A met3 column at x joining two met2 tracks, with a via stack on each."""
         for layer, rect in (first, second):
@@ -67,6 +78,27 @@ class Floorplan:
             stack(tcl, x, y, "metal2", "metal3")
             points.append((x, y))
         wire(tcl, "metal3", *points)
+
+    def spur(self, tcl, net, bus, pin, x):
+        """A met4 run out of the end of a met4 bus to x, then along x to a met2 pin, with a
+        via stack down to the pin."""
+        (bus_layer, rect), (pin_layer, target) = bus, pin
+        if bus_layer != "metal4":
+            raise LayoutError(f"{self.name}: {net} bus is on {bus_layer}, not metal4")
+        if pin_layer != "metal2":
+            raise LayoutError(f"{self.name}: {net} pin is on {pin_layer}, not metal2")
+        if not target.x0 <= x <= target.x1:
+            raise LayoutError(f"{self.name}: {net} spur at x = {x} misses its pin {target}")
+
+        # the bus goes on at its own width past whichever end is nearer x
+        half = WIRE // 2
+        if x + half > rect.x1:
+            tcl.paint("metal4", Rect(rect.x1, rect.y0, x + half, rect.y1))
+        elif x - half < rect.x0:
+            tcl.paint("metal4", Rect(x - half, rect.y0, rect.x0, rect.y1))
+        end = (x, centre(target)[1])
+        wire(tcl, "metal4", (x, centre(rect)[1]), end)
+        stack(tcl, *end, "metal2", "metal4")
 
     # ------------------------------------------------------------------------
     # Supplies

@@ -30,9 +30,9 @@ class TableError(RuntimeError):
 # Reader
 # ----------------------------------------------------------------------------
 
-def read(path):
-    """Control grid, frequency grid and gain table (VCTRL by frequency) of one run."""
-    table = spice.read_table(path, COLUMNS)
+def split(path, columns=COLUMNS):
+    """The sweeps of a table of "frequency gain_db setting" lines: settings, frequency grid and gain."""
+    table = spice.read_table(path, columns)
     frequency, gain_db, control = table.T
 
     # A new sweep starts wherever the frequency stops rising.
@@ -51,6 +51,12 @@ def read(path):
             raise TableError(f"{path}: VCTRL changes inside the sweep from line {line}")
 
     levels = np.array([control[sweep.start] for sweep in sweeps])
+    return levels, grid, gain_db.reshape(len(sweeps), grid.size)
+
+
+def read(path):
+    """Control grid, frequency grid and gain table (VCTRL by frequency) of one run."""
+    levels, grid, gain_db = split(path)
     steps = np.round(levels / VCTRL_STEP)
     off = np.flatnonzero(np.abs(levels - steps * VCTRL_STEP) > VCTRL_TOLERANCE)
     if off.size:
@@ -74,7 +80,7 @@ def read(path):
         raise TableError(f"{path}: VCTRL runs from {levels[0]:.2f} to {levels[-1]:.2f} V in "
                          f"{steps.size} steps, not from 0 to {expected[-1]:.2f} V in {VCTRL_POINTS}")
 
-    return expected, grid, gain_db.reshape(VCTRL_POINTS, grid.size)
+    return expected, grid, gain_db
 
 
 # ----------------------------------------------------------------------------
