@@ -30,7 +30,9 @@ Number  Finding                                     Test or run                 
                                                     in ``tests/test_vgu_ac.py``
 2.3     Ten times Rb cannot fail the enable time    the enable and vctrl_step benches with the      open: cell coupling, benches
                                                     bias_resistor_tenfold faults                    enable and vctrl_step
-2.4     An opened MiM cannot fail the gain range    the mim_open_lvs and mim_open_range faults      open: cell coupling, bench ac
+2.4     An opened MiM cannot fail the gain range    the mim_open_lvs and mim_open_range faults      mim_open_lvs caught by lvs of the
+                                                                                                    coupling cell; mim_open_range open:
+                                                                                                    bench ac and its row gain_max
 2.5     The VCTRL window sits at the rail           ``test_committed_sizes_hold_at_ss_cold`` and    covered for the unit by the rows
                                                     ``test_committed_sizes_hold_in_simulation``     vgu_vctrl_high and vgu_slope at five
                                                     in ``tests/test_sizes.py``, and the rows        corners after extraction; the ac
@@ -39,7 +41,9 @@ Number  Finding                                     Test or run                 
                                                                                                     after extraction; the two-unit check
                                                                                                     against the chain needs the ac bench
 2.7     Tpc was bounded at the wrong corner         the enable bench at ss_hot and ss_cold          open: cells bias and sequencer
-2.8     The area budget counted one capacitor       the per-cell area table of the layout build     open: the passives are not drawn
+2.8     The area budget counted one capacitor       the per-cell area table of the layout build     open: the build prints each cell
+                                                    against its share of the item budget            against its share; vgu and coupling
+                                                                                                    are over theirs
 2.9     The precharge timer does not reset          the enable case after a 100 ns EN-low pulse     open: cell sequencer
 2.10    The bandwidth row sampled too few settings  bw_min_mhz of vgu_ac on the 10 mV grid, and     covered for the unit; the ac bench is
                                                     ``tests/test_bandwidth.py``                     not built
@@ -66,6 +70,20 @@ vgu_bandwidth   1000 MHz or more  1023 MHz   ss_hot
 The window top at ff_hot and the bandwidth at ss_hot hold with 10 mV and
 23 MHz to spare, so both are thin. The two are traded against each other by
 the follower width (Section 3.5 of the sizing study).
+
+The layout build prints the area of each cell against its share of the item
+budget of architecture section 4.4 (``make layout`` at commit 8f069b0). The
+vgu cell takes 956 um² against 750 um², and the coupling cell 2032 um²
+against 1100 um², of which the 1 pF MiM pair alone takes 1573 um². The plan to
+lay the capacitors over the transistors does not hold as drawn here: rule
+capm.10 of the kit's older KLayout deck allows no edge of nwell, diffusion,
+tap, poly, li or met1 under a MiM plate, so only met2 may run under it. The
+deck that signoff runs and Magic's rules do not check capm.10.
+
+The fault mim_open_lvs (``tests/faults/mim_open_lvs.patch``) cuts the met4
+strap of one top-plate unit of OUTP in the coupling cell, and the lvs of
+``make signoff`` at commit 8f069b0 fails on it with the unit's top plate on a
+net of its own. The cut layout still passes drc and extracts to a netlist.
 
 3 Cases of the Second Review
 ============================
