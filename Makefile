@@ -26,6 +26,7 @@ study: $(VENV)/ready
 	$(PY) -m kabcellkit.sizing.pseudo_exp
 	$(PY) -m kabcellkit.sizing.mobility
 	$(PY) -m kabcellkit.sizing.vgu
+	$(PY) -m kabcellkit.sizing.fgu
 
 netlists: $(VENV)/ready
 	$(PY) -m kabcellkit.build netlists

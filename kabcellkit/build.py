@@ -32,7 +32,7 @@ def area_row(name, width, height, budget):
     """One line of the area table; a cell over its share of the item budget is marked."""
     area = width * height
     if budget is None:
-        verdict = f"{'-':>9}  part of a larger cell"
+        verdict = f"{'-':>9}  no share of its own in the item budget"
     else:
         verdict = f"{budget:9.0f}  {'within' if area <= budget else f'over by {area - budget:.0f} um2'}"
     return f"{name:<12} {width:9.2f} {height:10.2f} {area:9.1f} {verdict}"

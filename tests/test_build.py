@@ -18,8 +18,8 @@ def test_cell_at_budget_is_within():
     assert build.area_row("vgu", 10.0, 75.0, 750.0).endswith("within")
 
 
-def test_cell_without_budget_is_named_as_part():
-    assert build.area_row("vgu_pair", 11.55, 12.03, None).endswith("part of a larger cell")
+def test_cell_without_budget_says_so():
+    assert build.area_row("vgu_pair", 11.55, 12.03, None).endswith("no share of its own in the item budget")
 
 
 def test_every_budget_names_a_known_cell():

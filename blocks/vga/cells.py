@@ -6,8 +6,11 @@ import tomllib
 from pathlib import Path
 
 from kabcellkit.primitives import DiffPair
+from kabcellkit.sizing import fgu as fgu_study
 
 from .coupling import Coupling
+from .fgu import Fgu
+from .replica import VbReplica
 from .vgu import Vgu
 
 SIZES = Path(__file__).resolve().parent / "sizes.toml"
@@ -40,4 +43,13 @@ def cells(sizes=None):
                              units=pair["units_per_side"], dummies=pair["dummies"]),
         "vgu": Vgu("vgu", sizes),
         "coupling": Coupling("coupling"),
+        **fgu_cells(),
+    }
+
+
+def fgu_cells():
+    sizes, replica = fgu_study.read_sizes()
+    return {
+        "fgu": Fgu("fgu", sizes),
+        "vb_replica": VbReplica("vb_replica", sizes, replica),
     }

@@ -10,6 +10,11 @@ RING_KIND = {"nfet_01v8": "p", "pfet_01v8": "n"}
 SHORT_REACH = 60        # a short track past its terminal, for the via above
 
 
+def gate_key(net):
+    """Pin name of a split net's track above the row, the one its gates reach."""
+    return f"{net}.G"
+
+
 class DeviceRow:
     """Devices of one kind side by side, gates up, each terminal strapped to its net's track.
 
@@ -17,11 +22,13 @@ class DeviceRow:
     gap is the space between neighbouring devices in internal units. Where
     positions gives each device's left edge instead, the row keeps at least
     the inner width given. A net in short has a track under its own terminals
-    only, which keeps a sensitive node's wiring small.
+    only, which keeps a sensitive node's wiring small. With split set, a net
+    on both gates and drains or sources (a diode, say) gets a track on each
+    side, the upper one under the pin name gate_key(net); the cell joins the two.
     """
 
     def __init__(self, name, devices, ring_net, ring_width=0.34, gap=GAP, positions=None,
-                 width=0, short=()):
+                 width=0, short=(), split=False):
         kinds = {mos.device for mos, _ in devices}
         if len(kinds) != 1:
             raise ValueError(f"{name}: a row holds one device kind, not {sorted(kinds)}")
@@ -34,6 +41,7 @@ class DeviceRow:
         self.positions = positions
         self.width = width
         self.short = set(short)
+        self.split = split
 
     def nets(self, terminals):
         found = []
@@ -63,9 +71,12 @@ class DeviceRow:
         row_bottom = y - PITCH + TRACK // 2 + MARGIN
         y = row_bottom + height + MARGIN + TRACK // 2
         for net in self.nets("G"):
+            key = net
             if net in track:
-                raise ValueError(f"{self.name}: net {net} is on a gate and on a drain or source")
-            track[net] = y
+                if not self.split:
+                    raise ValueError(f"{self.name}: net {net} is on a gate and on a drain or source")
+                key = gate_key(net)
+            track[key] = y
             y += PITCH
         inner_top = y - PITCH + TRACK // 2 + MARGIN
 
@@ -79,6 +90,8 @@ class DeviceRow:
             terminals = mos.draw(tcl, x, row_bottom + (height - size_height) // 2, "top")
             for terminal in "DGS":
                 net = nets[terminal]
+                if terminal == "G" and gate_key(net) in track:
+                    net = gate_key(net)
                 strap(tcl, terminals[terminal], track[net])
                 middle = (terminals[terminal].x0 + terminals[terminal].x1) // 2
                 low, high = spans.get(net, (middle, middle))
@@ -102,7 +115,7 @@ class DeviceRow:
             rect = Rect(extent[0], centre - TRACK // 2, extent[1], centre + TRACK // 2)
             tcl.paint("metal2", rect)
             drawn.pins[net] = ("metal2", rect)
-            if net == self.ring_net:
+            if net in (self.ring_net, gate_key(self.ring_net)):
                 # a track of the ring's own net runs out to a via on each side band
                 ends = (-band // 2, inner_right + band // 2)
                 tcl.paint("metal2", Rect(ends[0] - TRACK // 2, rect.y0, ends[1] + TRACK // 2, rect.y1))
