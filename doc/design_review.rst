@@ -21,7 +21,8 @@ run that covers each and its status.
 ======  ==========================================  ==============================================  ======================================
 Number  Finding                                     Test or run                                     Status
 ======  ==========================================  ==============================================  ======================================
-2.1     FGU tail has no headroom                    the fgu_op bench and the FGU sizes test         open: cells fgu and vb_replica
+2.1     FGU tail has no headroom                    the rows fgu_tail_margin and fgu_input_margin   covered at five corners after
+                                                    on fgu_op, and ``tests/test_fgu_sizes.py``      extraction, with VB from the replica
 2.2     The window search can take the rising edge  ``test_rising_edge_is_not_the_window``,         covered for the unit by vgu_ac at five
                                                     ``test_only_rising_edge_fails``,                corners; the ac bench at tt and
                                                     ``test_rising_line_alone_within_limit_fails``   ss_cold is not built
@@ -83,7 +84,18 @@ deck that signoff runs and Magic's rules do not check capm.10.
 The fault mim_open_lvs (``tests/faults/mim_open_lvs.patch``) cuts the met4
 strap of one top-plate unit of OUTP in the coupling cell, and the lvs of
 ``make signoff`` at commit 8f069b0 fails on it with the unit's top plate on a
-net of its own. The cut layout still passes drc and extracts to a netlist.
+net of its own. The cut layout still passes drc and extracts to a netlist, and
+signoff simulates it: a trial entry with the same patch against the row
+fgu_gain, added by hand for one run at commit dccde5d and not kept, ran
+fgu_ac on the cut layout and found 9.19 dB at ss_hot against 9.45 dB. One
+cut unit of the two on a side leaves that row passing, so the range fault
+must cut a whole plate, and it waits for the ac bench.
+
+The FGU's tail margin is 115 mV or more and its input margin 78 mV or more
+at the five corners after extraction (``make signoff`` at commit dccde5d),
+with VB from the replica. The tail margin binds at ff_cold and the input
+margin at ss_hot, so ss_cold is not the tight corner of this stack, because
+its PTAT tail runs at 0.7 times.
 
 3 Cases of the Second Review
 ============================
