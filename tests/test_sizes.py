@@ -327,3 +327,10 @@ def test_no_width_at_the_aim_gives_none():
     sizes = replace(good(), follower_w=3.5)
     rows = [scan_row(3.5, [AIM * 0.99]), scan_row(3.75, [AIM * 0.999, AIM * 2]), scan_row(4.0, [math.nan])]
     assert vgu.widen_for_bandwidth(sizes, rows) is None
+
+
+def test_sizes_file_with_nan_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(vgu.sizes_toml(good()).replace("vbl               = 1.25", "vbl               = nan"))
+    with pytest.raises(ValueError, match="vbl is not finite"):
+        vgu.read_sizes(path)

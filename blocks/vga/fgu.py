@@ -64,33 +64,13 @@ class Fgu(Floorplan):
             (Mos(f"{name}_pp", kit, **switch), {"D": "VDD", "G": "VSS", "S": "GP"}),
         ], ring_net="VDD", short=("GN", "GP"))
 
-    def check(self):
-        for part in (self.pair, self.tail, *self.resistors):
-            part.check()
-        for row in (self.followers, self.switches):
-            for mos, _ in row.devices:
-                mos.check()
-
     # ------------------------------------------------------------------------
     # Schematic
     # ------------------------------------------------------------------------
 
     def spice(self):
-        self.check()
-        resistor_n, resistor_p = self.resistors
-        lines = [
-            f"* {self.name}: FGU unit, pair on a mirror tail with active-inductor loads in series with RL",
-            f".subckt {self.name} {' '.join(PORTS)}",
-            f"XPAIR INP INN OUTP OUTN TAIL VSS {self.pair.name}",
-            f"XTAIL TAIL VBN VSS {self.tail.name}",
-            *self.followers.spice_lines(),
-            *self.switches.spice_lines(),
-            f"XRLN OUTN AN VSS {resistor_n.name}",
-            f"XRLP OUTP AP VSS {resistor_p.name}",
-            f".ends {self.name}",
-        ]
-        parts = [self.pair.spice(), self.tail.spice(), resistor_n.spice(), resistor_p.spice()]
-        return "".join(parts) + "\n".join(lines) + "\n"
+        return self.unit_spice("FGU unit, pair on a mirror tail with active-inductor loads in series with RL",
+                               (("OUTN", "AN"), ("OUTP", "AP")))
 
     # ------------------------------------------------------------------------
     # Layout

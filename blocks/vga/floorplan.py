@@ -21,6 +21,36 @@ class Floorplan:
 
     name = "cell"
 
+    # ------------------------------------------------------------------------
+    # Units of a pair, a tail, two strings and two device rows
+    # ------------------------------------------------------------------------
+
+    def check(self):
+        for part in (self.pair, self.tail, *self.resistors):
+            part.check()
+        for row in (self.followers, self.switches):
+            for mos, _ in row.devices:
+                mos.check()
+
+    def unit_spice(self, about, strings):
+        """The unit's subcircuit after those of its parts; strings holds each string's two nets."""
+        self.check()
+        lines = [f"* {self.name}: {about}",
+                 f".subckt {self.name} {' '.join(self.ports)}",
+                 f"XPAIR INP INN OUTP OUTN TAIL VSS {self.pair.name}",
+                 f"XTAIL TAIL VBN VSS {self.tail.name}",
+                 *self.followers.spice_lines(),
+                 *self.switches.spice_lines(),
+                 *[f"X{resistor.name.split('_')[-1].upper()} {a} {b} VSS {resistor.name}"
+                   for resistor, (a, b) in zip(self.resistors, strings)],
+                 f".ends {self.name}"]
+        parts = [self.pair.spice(), self.tail.spice(), *(resistor.spice() for resistor in self.resistors)]
+        return "".join(parts) + "\n".join(lines) + "\n"
+
+    # ------------------------------------------------------------------------
+    # Placement
+    # ------------------------------------------------------------------------
+
     @staticmethod
     def measure(part):
         """Outer box of a part drawn on its own, to place it."""

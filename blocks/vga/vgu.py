@@ -59,33 +59,13 @@ class Vgu(Floorplan):
             (Mos(f"{name}_pp", kit, **switch), {"D": "RP", "G": "VSS", "S": "VBL"}),
         ], ring_net="VDD")
 
-    def check(self):
-        for part in (self.pair, self.tail, *self.resistors):
-            part.check()
-        for row in (self.followers, self.switches):
-            for mos, _ in row.devices:
-                mos.check()
-
     # ------------------------------------------------------------------------
     # Schematic
     # ------------------------------------------------------------------------
 
     def spice(self):
-        self.check()
-        pair, tail, (resistor_n, resistor_p) = self.pair.name, self.tail.name, self.resistors
-        lines = [
-            f"* {self.name}: VGU unit, pair on a mirror tail with source-follower active-inductor loads",
-            f".subckt {self.name} {' '.join(PORTS)}",
-            f"XPAIR INP INN OUTP OUTN TAIL VSS {pair}",
-            f"XTAIL TAIL VBN VSS {tail}",
-            *self.followers.spice_lines(),
-            *self.switches.spice_lines(),
-            f"XRGN RN GN VSS {resistor_n.name}",
-            f"XRGP RP GP VSS {resistor_p.name}",
-            f".ends {self.name}",
-        ]
-        parts = [self.pair.spice(), self.tail.spice(), resistor_n.spice(), resistor_p.spice()]
-        return "".join(parts) + "\n".join(lines) + "\n"
+        return self.unit_spice("VGU unit, pair on a mirror tail with source-follower active-inductor loads",
+                               (("RN", "GN"), ("RP", "GP")))
 
     # ------------------------------------------------------------------------
     # Layout

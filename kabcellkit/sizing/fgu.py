@@ -6,7 +6,6 @@ import itertools
 import json
 import math
 import re
-import tomllib
 from dataclasses import asdict, dataclass, replace
 
 import numpy as np
@@ -15,6 +14,7 @@ from kabcellkit import spice
 from kabcellkit.measure import bandwidth
 from kabcellkit.primitives import resstring
 from kabcellkit.sizing import vgu
+from kabcellkit.sizing.sizes_file import read_sections
 
 OUTPUT = spice.ROOT / "build" / "study" / "fgu.json"
 FOLDER = spice.ROOT / "build" / "study" / "fgu"
@@ -160,27 +160,7 @@ def make_sizes(unit_w, l, units_per_side, tail_ua, follower_w, follower_l, rl_oh
 
 def read_sizes(path=SIZES):
     """Committed FGU sizes and VB replica, as (Sizes, Replica)."""
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path} is not valid TOML: {error}")
-    values = {}
-    for section, keys in SECTIONS:
-        entries = table.get(section)
-        if not isinstance(entries, dict):
-            raise ValueError(f"{path} has no [{section}] table")
-        for key in keys:
-            value = entries.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise ValueError(f"{path} [{section}] {key} is missing or not a number")
-            if key in INTEGERS and not isinstance(value, int):
-                raise ValueError(f"{path} [{section}] {key} must be an integer")
-            if not math.isfinite(value):
-                raise ValueError(f"{path} [{section}] {key} is not finite")
-            values[key] = value
+    values = read_sections(path, SECTIONS, INTEGERS)
     return (Sizes(**{key: values[key] for key in PAIR_KEYS + LOAD_KEYS}),
             Replica(**{key: values[key] for key in REPLICA_KEYS}))
 

@@ -5,7 +5,6 @@
 import itertools
 import json
 import math
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, replace
 
@@ -16,6 +15,7 @@ from kabcellkit.measure import linearity
 from kabcellkit.measure.bandwidth import lowest as lowest_bandwidth
 from kabcellkit.measure.bandwidth import peaking as response_peaking
 from kabcellkit.sizing import mobility
+from kabcellkit.sizing.sizes_file import read_sections
 
 OUTPUT = spice.ROOT / "build" / "study" / "vgu.json"
 FOLDER = spice.ROOT / "build" / "study" / "vgu"
@@ -136,27 +136,8 @@ def make_sizes(unit_w, l, units_per_side, tail_ua, follower_w, follower_l,
 
 
 def read_sizes(path=SIZES):
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path} is not valid TOML: {error}")
-    values = {}
-    for section, keys in (("vgu_pair", PAIR_KEYS), ("vgu", LOAD_KEYS)):
-        entries = table.get(section)
-        if not isinstance(entries, dict):
-            raise ValueError(f"{path} has no [{section}] table")
-        for key in keys:
-            value = entries.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise ValueError(f"{path} [{section}] {key} is missing or not a number")
-            values[key] = value
-    for key in ("units_per_side", "dummies"):
-        if not isinstance(values[key], int):
-            raise ValueError(f"{path} [vgu_pair] {key} must be an integer")
-    return Sizes(**values)
+    sections = (("vgu_pair", PAIR_KEYS), ("vgu", LOAD_KEYS))
+    return Sizes(**read_sections(path, sections, integers=("units_per_side", "dummies")))
 
 
 def sizes_toml(sizes):
