@@ -785,3 +785,642 @@ of the kit's ngspice library, and 1.05-1.58 V and 40.1 dB/V once its pair is
 also four devices, which is the study's simulated unit exactly. These two
 runs at tt were made by hand with the aid's own deck changed in those two
 ways, and the other corners were not run so.
+
+6 FGU Sizing
+============
+
+The fixed-gain unit (FGU) is an nfet_01v8 pair in saturation on a mirrored
+PTAT tail. Each output is held by a source-follower active inductor, an
+nfet_01v8 whose drain is at VDD and whose gate returns to VDD through a
+pfet_01v8 in triode, in series with a res_high_po resistor RL down to the
+pair's drain (Section II.C of the self-compensated triode paper). The gain
+is the pair's gm times RL plus the follower's :math:`1/(g_m + g_{mb})`, so it
+can be taken from the width ratio of pair and follower or from RL. RL also
+drops its share of the stack, which is the tightest in the block.
+
+The pair's gates sit at VB. The VB replica makes VB from one FGU half whose
+tail node is held at the tail's saturation voltage plus 150 mV, so VB follows
+the threshold of the FGU's own input devices while the real tails keep their
+headroom. This section sizes the pair, the follower, RL, the gate pfet and
+the tail current, and designs and sizes the replica at transistor level.
+
+The load of 80 fF per output and the junctions of every pair, follower and
+gate pfet unit follow the extraction of the drawn fgu, coupling and vgu
+cells in the fgu_ac bench. A first run of the study, on a tree before commit
+dccde5d that was not committed, read 1.68 GHz at ss_cold with 60 fF and no
+junctions, where a run of the fgu_ac bench made by hand on the extracted
+cells of its sizes read 0.93 GHz, 1.8 times less. With the new load the
+study keeps the pair unit of 5/0.25 um, the follower and the gate pfet, and
+changes the pair from six to eight units per side, the tail from 300 to
+400 uA, RL from 750 to 500 Ohm and the set resistor from 33.77 to
+27.09 kOhm.
+
+Every other figure below comes from ``make study`` at commit dccde5d, except
+the hand runs of Section 6.9. The committed sizes are in
+``blocks/vga/fgu_sizes.toml``, written by
+``python -m kabcellkit.sizing.fgu --write``, and ``tests/test_fgu_sizes.py``
+holds them to the constraints of this section.
+
+6.1 Requirements
+----------------
+
+The unit and its replica are held to the requirements below at every one of
+the five corners.
+
+===============================  ============================================================================
+Quantity                         Requirement
+===============================  ============================================================================
+Gain at 10 MHz                   6 to 12 dB, aim 10 dB
+Gain from the width ratio        :math:`20 \log_{10}(g_{m1}/(g_{mL} + g_{mbL}))` at least half the gain in dB
+Bandwidth                        1.2 GHz or more (goal 1 GHz), upper -3 dB against the 10 MHz gain
+Tail margin                      VDS - VDSAT of the tail 100 mV or more
+Input margin                     VDS - VDSAT of every input device 50 mV or more
+Tail current                     300 to 400 uA typical, PTAT
+Pair devices                     nf = 1 units, W 0.42 um or more, L 0.15 um or more
+Pair arrangement                 even units per side in ABBA/BAAB rows, one dummy each row end
+Replica loop                     loop gain 30 dB or more, phase margin 60 degrees or more
+Replica devices                  VDS - VDSAT 50 mV or more in the bias and the amplifier
+Peaking                          1 dB or less, for the choice of the gate pfet
+===============================  ============================================================================
+
+The gain share follows from architecture section 4.2, which takes the FGU's
+gain from the width ratio more than from RL because RL costs headroom. The
+ratio term is read from the operating point of the pair and the follower,
+and the rest of the gain in dB is counted as RL's.
+
+The screen and every check hold the bandwidth to the aim of 1.2 GHz rather
+than to the 1 GHz goal. With its 80 fF and the junctions the testbench still
+reads 1.14 GHz at ss_cold for the first run's sizes (Section 6.9), above the
+0.93 GHz of their extracted cells, so the aim keeps room for the load that
+the testbench leaves out.
+
+6.2 Unit Testbench
+------------------
+
+Each pair unit is its own instance. An ideal reference current feeds an
+nfet_01v8 diode of 32/0.5 um and the tail is a second device of that size,
+as in the VGU study. The reference follows the PTAT current with the factors
+of Section 3.2, which give the tail currents below for the committed 400 uA.
+
+=========  ===========  =============
+Corner     Tail factor  Tail (uA)
+=========  ===========  =============
+tt         1.000        400
+ss_cold    0.700        280
+ss_hot     1.075        430
+ff_cold    0.885        354
+ff_hot     1.360        544
+=========  ===========  =============
+
+Each load is the follower, its gate pfet with the gate at VSS and the well at
+VDD, and RL as one res_high_po of 1.41 um width at the nominal value. Each
+output carries 80 fF to ground. The extraction of the drawn cells gives
+about 46 fF of the coupling cell's bottom plate, top-plate wiring and
+cross-coupling, about 20 fF of the VGU's gates and wiring and about 10 fF of
+the FGU's own wiring. Every pair, follower and gate pfet unit carries the
+junctions of a one-finger unit as drawn, with AD and AS of 0.29 um times W
+and PD and PS of 2 (W + 0.29 um). The tail mirror and the replica carry
+none.
+
+The combined model library is used at every corner. Its process sections
+carry typical resistors, so the study loads the section of each corner with
+the kit's high resistors and capacitors at ss and its low ones at ff, as the
+specification's corners pair them. RL of 500 Ohm nominal is then 427 Ohm at
+ff_cold and 572 Ohm at ss_hot.
+
+An operating point gives the margins from the devices' own VDSAT, as the aid
+does. The tail margin is the tail node less the tail's VDSAT, and the input
+margin is the drain less the tail node less the input unit's VDSAT. An AC
+sweep from 1 kHz to 10 GHz at 20 points per decade gives the differential
+gain, whose 10 MHz value is interpolated in log frequency.
+
+Setting up the kit transistors takes ngspice far longer than the analyses,
+so the screen runs without replicas. In the screen VB is set for each
+candidate and corner so that its tail node sits where the replica holds it
+at that corner (Section 6.3), by a behavioural source that saturates at the
+rails. A stack that cannot reach that tail voltage therefore shows as a
+miss. The shortlist and the chosen size then run with the replica itself.
+For the chosen size the two agree within 1 mV of VB and tail node, 0.01 dB
+of gain and 1.5 % of bandwidth at tt, ss_cold and ff_hot.
+
+6.3 VB Replica
+--------------
+
+The replica is one FGU half scaled down by two. It holds four pair units of
+the FGU's own size, a follower of half the FGU's width with its own gate
+pfet, and RL as two copies of the FGU's RL in series, on two tail units of
+4/0.5 um that mirror the reference current. Every device of the half runs at
+the FGU's current density, so its tail node TR and the FGU's tail node
+coincide, and VB is TR plus the VGS of the input units with their body
+effect, which is the FGU's own.
+
+A symmetric OTA holds TR at the set node VT. Its input pair is a pfet_01v8
+pair of 16/0.5 um, because TR lies at 0.24 to 0.41 V, where an nfet pair has
+no headroom. Diode-connected nfets of 2/1 um load the pair, one nfet mirror
+sinks the VT side's current from VB and the TR side's current reaches VB
+through a pfet mirror, so VB is the only high-impedance node. An nfet gate
+of 10/10 um on VB sets the dominant pole. VB falls as TR rises, and the
+replica's input units follow VB as source followers, so the loop is
+negative. At power-up TR starts below VT and VB rises.
+
+The set point is made as one voltage. A pfet mirror of four 8/1 um units,
+fed by one tail unit, gives a quarter of IREF to a res_high_po of 0.35 um
+width, so VT is IREF/4 times 27.09 kOhm nominal. The resistor is chosen at tt
+so that the FGU's tail margin is 150 mV, which makes VT equal to the tail's
+VDSAT plus 150 mV there. VT tracks because IREF is the PTAT current, the
+delta-VBE across a res_high_po in the PTAT core, so VT is the delta-VBE
+times a ratio of two res_high_po resistors. It rises with absolute
+temperature and does not move with the resistor's corner. The tail's VDSAT
+rises with temperature too, because its PTAT current rises and its mobility
+falls, and it moves little with process (122 mV at ss_cold and 131 mV at
+ff_cold). VT rises by two thirds from -40 to 85 C, while the VDSAT plus
+150 mV rises by 37 to 38 %, so the tail margin is 150 mV at tt and 116 to
+183 mV at the other corners. A constant 150 mV would need a bandgap
+reference, which the bias cell does not have.
+
+The replica has the ports below.
+
+=====  =========  ==================================================
+Port   Direction  Description
+=====  =========  ==================================================
+VB     output     gate bias of both FGUs
+IREF   input      reference current into the cell, one tail unit's
+                  share of the PTAT tail (tail/8, 50 uA typical)
+VDD    supply     1.8 V
+VSS    supply     ground, every p-well and the gate pfet's gate
+=====  =========  ==================================================
+
+The devices of the replica for the committed FGU are given in the table
+below. Every transistor is one nf = 1 device.
+
+=====================  ==========================================  =====================
+Part                   Devices                                     Size
+=====================  ==========================================  =====================
+Reference diode        1 nfet_01v8                                 4/0.5 um
+Replica tail           2 nfet_01v8 on the reference                4/0.5 um each
+Replica input          4 nfet_01v8, gates at VB                    5/0.25 um each
+Replica RL             2 res_high_po in series                     1.41 x 0.963 um each
+Replica follower       1 nfet_01v8                                 1.5/0.15 um
+Replica gate pfet      1 pfet_01v8, gate at VSS                    0.42/1 um
+Bias feed              1 nfet_01v8 on the reference                4/0.5 um
+pfet mirror            4 diode units, 1 to VT, 1 to the OTA tail   8/1 um each
+Set resistor           1 res_high_po                               0.35 x 26.219 um
+OTA input pair         2 pfet_01v8                                 16/0.5 um each
+OTA loads and mirrors  4 nfet_01v8                                 2/1 um each
+OTA output mirror      2 pfet_01v8                                 8/1 um each
+VB capacitor           1 nfet_01v8, gate at VB                     10/10 um
+=====================  ==========================================  =====================
+
+The subcircuit that the study simulates is given below. The resistor lengths
+are those of one segment each at the nominal values, and a drawn string of
+several segments must keep those values.
+
+.. code-block:: text
+
+   .subckt fgu_vb VB VDD VSS IREF
+   * reference and replica tail
+   xnref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
+   xtail1 TR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
+   xtail2 TR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
+   * replica half
+   xin1 DR VB TR VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1
+   xin2 DR VB TR VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1
+   xin3 DR VB TR VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1
+   xin4 DR VB TR VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1
+   xrl1 AR R1 VSS sky130_fd_pr__res_high_po_1p41 l=0.963
+   xrl2 R1 DR VSS sky130_fd_pr__res_high_po_1p41 l=0.963
+   xfol VDD GR AR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
+   xgate GR VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+   * bias and set point
+   xnbias PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
+   xpbias1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
+   xpbias2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
+   xpbias3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
+   xpbias4 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
+   xpset VT PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
+   xrset VT VSS VSS sky130_fd_pr__res_high_po_0p35 l=26.219
+   * amplifier
+   xptail CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
+   xpa NA TR CS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1
+   xpb NB VT CS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1
+   xna NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+   xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+   xnc PM NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+   xpm PM PM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
+   xpout VB PM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
+   xnout VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+   xcap VSS VB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1
+   .ends fgu_vb
+
+The set resistor depends on the tail current, because VT scales with IREF
+and the tail's VDSAT scales more slowly. It is found at tt for each tail
+current of the search with a pair of 4/0.25 um in six units, a follower of
+3/0.15 um and RL of 750 Ohm. A first run from an estimate of 320 mV for VT
+gives the error, and the resistor is scaled by the VT that closes it, as the
+table below shows. The chosen size is run the same way, from 25.60 kOhm and
+131.7 mV, and gives 27.09 kOhm and 149.7 mV.
+
+=========  ============  ===========  ============  ===========
+Tail (uA)  First (kOhm)  Margin (mV)  Set (kOhm)    Margin (mV)
+=========  ============  ===========  ============  ===========
+300        34.13         153.3        33.78         150.1
+350        29.26         142.0        30.00         149.9
+400        25.60         131.6        27.10         149.7
+=========  ============  ===========  ============  ===========
+
+The tail node that the replica holds at each corner is given in the table
+below, with the FGU's tail margin there in mV. These voltages are the ones
+that the screen holds.
+
+=========  ===========  ===========  ===========  ===========  ===========
+Tail (uA)  tt           ss_cold      ss_hot       ff_cold      ff_hot
+=========  ===========  ===========  ===========  ===========  ===========
+300        0.310 V 150  0.229 V 119  0.382 V 184  0.233 V 115  0.387 V 174
+350        0.320 V 150  0.236 V 120  0.395 V 184  0.240 V 116  0.399 V 173
+400        0.329 V 150  0.243 V 121  0.411 V 188  0.247 V 116  0.410 V 172
+=========  ===========  ===========  ===========  ===========  ===========
+
+The figures of the committed replica are given in the table below. TR lies
+3.1 to 4.2 mV below VT, which is the OTA's systematic offset, and the FGU's
+tail lies 0.7 to 2.0 mV above TR. The loop gain is taken with the loop
+broken at the replica's input gates, closed for the operating point by a
+large inductor and driven through a large capacitor. The device margin is
+the least VDS - VDSAT over the bias and amplifier devices, and the current
+is the replica's supply current including IREF.
+
+=========  ======  ======  =========  =========  =====  ======  =======  =======
+Corner     VT      TR      Loop gain  Unity      Phase  Device  Current  Set
+           (V)     (V)     (dB)       (MHz)      (deg)  (mV)    (uA)     (uA)
+=========  ======  ======  =========  =========  =====  ======  =======  =======
+tt         0.331   0.328   41.0       14.4       83     179     227.6    12.25
+ss_cold    0.246   0.243   42.1       12.7       83     205     157.1    8.49
+ss_hot     0.407   0.403   39.3       12.6       84     154     246.9    13.24
+ff_cold    0.250   0.247   42.1       15.6       83     204     198.7    10.76
+ff_hot     0.413   0.409   39.5       16.1       83     141     312.0    16.74
+=========  ======  ======  =========  =========  =====  ======  =======  =======
+
+6.4 Search
+----------
+
+The search runs the fixed grid of 216 candidates below, each with a gate
+pfet of 0.42/1 um and one dummy per row end.
+
+=======================  ==================================================
+Parameter                Values
+=======================  ==================================================
+Pair L and unit W        0.15 and 4 um, 0.25 and 3, 4 or 5 um
+Units per side           6 or 8
+Follower W/L             2, 3 or 4 um over 0.15 um
+RL                       500, 750 or 1000 Ohm
+Tail                     300, 350 or 400 uA typical
+=======================  ==================================================
+
+A candidate passes the screen when it holds every requirement of
+Section 6.1 at tt, ss_cold and ff_hot. The passing candidates are ranked by
+the rule below, which is written in ``rank_key`` of
+``kabcellkit/sizing/fgu.py``.
+
+1. Candidates whose least gain over the three corners is 10 dB or more come
+   first.
+2. Then the least tail current, because the tails dominate the supply
+   current.
+3. Then the least pair gate area per side (units times W times L), which
+   sets the load on the stage before and the area.
+4. Then the widest least input margin.
+
+In rank order, the first eight run at all five corners with the replica, and
+the first that passes at all five is chosen.
+
+Of the 216 candidates, 55 pass the screen. Of those that do not, 109 miss
+the bandwidth aim at some corner (30 on that alone), 76 give less than half
+of their gain from the width ratio (37 on that alone), 59 miss the input
+margin (9 on that alone), 33 fall below 6 dB and 33 rise above 12 dB. No
+candidate misses the tail margin. The table below gives the screen by pair.
+
+=====  ======  =====  ==========  =======  ==============
+L      Unit W  Units  Candidates  Passing  Passing at aim
+(um)   (um)
+=====  ======  =====  ==========  =======  ==============
+0.15   4       6      27          11       0
+0.15   4       8      27          11       0
+0.25   3       6      27          4        0
+0.25   3       8      27          5        0
+0.25   4       6      27          5        0
+0.25   4       8      27          7        0
+0.25   5       6      27          6        0
+0.25   5       8      27          6        1
+=====  ======  =====  ==========  =======  ==============
+
+One candidate keeps 10 dB at every screen corner, eight units of 5/0.25 um
+with a follower of 3/0.15 um, RL of 500 Ohm and 400 uA, so it ranks first
+although its tail is at the top of the range. No pair at L = 0.15 um reaches
+10 dB at every screen corner, and the best of them that passes keeps
+8.62 dB.
+
+The table below gives the shortlist in rank order with the replica at all
+five corners. Its first candidate has a 400 uA tail and the other seven
+300 uA.
+
+====  ================  ========  =====  =====  =========  ============  ==========================
+Rank  Pair              Follower  RL     Tail   Least      Least input   Result
+      (um)              W (um)    (Ohm)  (uA)   gain (dB)  margin (mV)
+====  ================  ========  =====  =====  =========  ============  ==========================
+1     8 x 5/0.25        3         500    400    9.62       63            passes, chosen
+2     6 x 4/0.15        4         500    300    6.40       227           passes
+3     6 x 4/0.15        3         500    300    7.14       184           passes
+4     6 x 4/0.15        3         750    300    7.99       139           passes
+5     6 x 4/0.15        2         500    300    7.98       102           passes
+6     6 x 3/0.25        3         500    300    7.36       134           passes
+7     6 x 3/0.25        2         500    300    7.76       51            passes
+8     8 x 4/0.15        4         500    300    6.83       235           passes
+====  ================  ========  =====  =====  =========  ============  ==========================
+
+The binding corner of the stack is ss_hot, which the screen does not run. At
+the cold corners the tail runs at 0.7 and 0.885 times, so its VDSAT and the
+RL drop are least and the input margin is widest (373 mV at ss_cold and
+441 mV at ff_cold for the chosen size). At ss_hot the tail runs at 1.075
+times through RL at its high corner, the follower's VGS is highest and the
+replica's tail margin is highest, so the input margin is least. Every
+candidate of the shortlist has its least input margin there. The aim of the
+rank counts the three screen corners only, and the chosen size gives
+9.63 dB at ss_hot, 0.37 dB under it.
+
+6.5 Gate Resistor
+-----------------
+
+The gate pfet sets the active inductor's peaking and leaves the operating
+point unchanged, so it is chosen after the search. The gate pfet of the
+highest least bandwidth over the five corners is taken among those whose
+peaking is 1 dB or less, as the table below shows for the chosen size.
+
+==========  ================  ============  ==========
+Gate pfet   Lowest bandwidth  Peaking       Least gain
+W/L (um)    (GHz)             (dB)          (dB)
+==========  ================  ============  ==========
+1/0.5       1.21              0.00          9.62
+0.42/0.5    1.37              0.00          9.62
+0.42/1      1.41              0.18          9.62
+0.42/2      1.35              0.77          9.62
+0.42/4      1.26              0.91          9.63
+==========  ================  ============  ==========
+
+The 0.42/1 um pfet is kept. Longer pfets raise the peaking and lower the
+bandwidth at this size, and shorter or wider ones lower the bandwidth
+without peaking.
+
+6.6 Committed Sizes
+-------------------
+
+The committed sizes in ``blocks/vga/fgu_sizes.toml`` are given in the table
+below.
+
+===================  ==============  ==========================================
+Item                 Value           Note
+===================  ==============  ==========================================
+Pair unit W/L        5/0.25 um       nf = 1, 40 um per side
+Units per side       8               rows ABBA and BAAB
+Dummies              1               each row end
+Tail                 400 uA          typical, PTAT, eight units of 4/0.5 um
+Follower W/L         3/0.15 um       nf = 1
+RL                   500 Ohm         nominal, res_high_po 1.41 um wide
+Gate pfet W/L        0.42/1 um       gate at VSS
+Replica divider      2               replica current 100 uA typical
+Set resistor         27.09 kOhm      nominal, res_high_po 0.35 um wide
+OTA input pair       16/0.5 um       pfet_01v8
+pfet mirror unit     8/1 um          pfet_01v8
+OTA nfet loads       2/1 um          nfet_01v8
+VB capacitor         10/10 um        nfet_01v8 gate
+===================  ==============  ==========================================
+
+6.7 Results per Corner
+----------------------
+
+The table below gives the committed unit with VB from its replica at the five
+corners. The ratio is the width-ratio term of the gain.
+
+=========  =====  =====  =========  =======  ======  ======  =====
+Corner     VB     Gain   Bandwidth  Peaking  Tail    Input   Ratio
+           (V)    (dB)   (GHz)      (dB)     (mV)    (mV)    (dB)
+=========  =====  =====  =========  =======  ======  ======  =====
+tt         1.147  10.79  1.57       0.12     150     248     7.71
+ss_cold    1.080  10.45  1.41       0.02     121     373     6.75
+ss_hot     1.246  9.63   1.49       0.14     183     63      7.71
+ff_cold    1.052  10.28  1.86       0.10     116     441     7.23
+ff_hot     1.218  10.31  1.87       0.19     171     122     8.29
+=========  =====  =====  =========  =======  ======  ======  =====
+
+Every requirement holds at every corner. The gain is 9.63 to 10.79 dB, and
+the width ratio gives 65 to 80 % of it in dB. The thin margins are the tail
+at ff_cold, with 16 mV to spare, and the input at ss_hot, with 13 mV. The
+bandwidth is 1.41 GHz or more, 0.21 GHz above the aim. VB spans 1.052 to
+1.246 V, and VB less the tail node, the input units' VGS, spans 0.804 to
+0.841 V.
+
+6.8 Stack per Corner
+--------------------
+
+The table below divides the stack of the committed unit at each corner. VDS
+of the input runs from the drain to the set node VT, and RL is the value of a
+copy of RL read with 0.1 V across it.
+
+=========  ========  =======  ======  ======  ========  ==========  ======
+Corner     VGS load  RL drop  VDS in  VT      VDSAT in  VDSAT tail  RL
+           (V)       (V)      (V)     (V)     (V)       (V)         (Ohm)
+=========  ========  =======  ======  ======  ========  ==========  ======
+tt         1.036     0.100    0.333   0.331   0.095     0.179       500
+ss_cold    1.049     0.077    0.428   0.246   0.065     0.122       553
+ss_hot     1.094     0.123    0.176   0.407   0.122     0.222       572
+ff_cold    0.975     0.076    0.499   0.250   0.069     0.131       427
+ff_hot     1.032     0.120    0.235   0.413   0.124     0.239       442
+=========  ========  =======  ======  ======  ========  ==========  ======
+
+The stack budget of ``budget`` in the study adds these parts by hand, with
+the RL drop at the nominal PTAT side current and the tail at VT. It gives
+tail margins 2 to 3 mV above the simulated ones, because the tail sits that
+far below VT, and input margins 10 to 11 mV below them, on the safe side.
+The test ``test_committed_unit_at_ss_cold`` holds the two within 10 and
+20 mV.
+
+The VB window is the range of a fixed VB over which both margins hold,
+scanned in 5 mV steps with the same unit. It is given in the table below
+with the replica's VB.
+
+=========  ===========  ==========  ===========  ===========
+Corner     Window (V)   Replica VB  From the     From the
+                        (V)         lower edge   upper edge
+=========  ===========  ==========  ===========  ===========
+tt         1.085-1.370  1.147       62 mV        224 mV
+ss_cold    1.055-1.450  1.080       25 mV        370 mV
+ss_hot     1.145-1.260  1.246       101 mV       14 mV
+ff_cold    1.035-1.500  1.052       17 mV        448 mV
+ff_hot     1.130-1.295  1.218       88 mV        77 mV
+=========  ===========  ==========  ===========  ===========
+
+The window is 115 mV wide at ss_hot and 165 mV or more elsewhere. The five
+windows overlap from 1.145 to 1.260 V, so with these ideal tail currents a
+fixed VB in that range would hold both margins of the committed size at the
+five corners too. The replica instead holds the tail margin near 150 mV and
+follows the input devices' threshold, which a fixed voltage does not. It
+sits near the lower edge of the window, the tail's, at the cold corners,
+near its middle at ff_hot and 14 mV under the upper edge, the input's, at
+ss_hot.
+
+6.9 Against the Feasibility Aid
+-------------------------------
+
+The feasibility aid of the architecture (its FGU stack over five corners,
+with an ideal reference current, an ideal VB, ideal RL and gate resistors
+and 60 fF per output) was run by hand twice, against the sizes of the first
+run of the study and not against those of Section 6.6. Its own example takes
+a pair of 6/0.15 um in two fingers, followers of 4/0.15 um, RL of 1.5 kOhm,
+300 uA of tail into a 16/0.5 um mirror, 2 kOhm gate resistors and
+VB = 1.45 V. The first run's sizes are six units of 5/0.25 um per side,
+followers of 3/0.15 um, RL of 750 Ohm, a 300 uA tail, a gate pfet of
+0.42/1 um and a set resistor of 33.77 kOhm. As close as the aid's parameters
+allow, they are a pair of 30/0.25 um in two fingers, followers of
+3/0.15 um, RL of 750 Ohm, 300 uA into a 32/0.5 um mirror, 36 kOhm gate
+resistors and VB = 1.123 V, the replica's VB at tt. The table below gives
+both beside the study. The study's column is the check of the first run's
+sizes in the run of this section, which were the committed sizes when it
+started.
+
+=========  ============================  ============================  ============================
+Corner     Aid, its example              Aid, first run's sizes        Study, first run's sizes
+           (dB, GHz, tail mV, input mV)  (dB, GHz, tail mV, input mV)  (dB, GHz, tail mV, input mV)
+=========  ============================  ============================  ============================
+tt         8.9, 1.42, 150, 105           10.7, 2.13, 177, 281          10.47, 1.29, 150, 294
+ss -40 C   10.8, 1.46, 151, 101          11.4, 2.14, 150, 267          10.15, 1.14, 119, 407
+ss 85 C    8.2, 1.30, 59, 94             9.9, 1.93, 144, 193           10.19, 1.18, 184, 119
+ff -40 C   9.6, 1.57, 243, 103           11.5, 2.42, 205, 383          9.86, 1.52, 115, 478
+ff 85 C    6.9, 1.37, 138, 82            10.0, 2.18, 209, 306          10.26, 1.55, 174, 180
+=========  ============================  ============================  ============================
+
+The aid's example misses the tail margin at ss 85 C with 59 mV, because its
+VB is fixed while the FGU's threshold falls with temperature. With the first
+run's sizes the aid and the study differ in six ways. The aid's tail stays
+at 300 uA at every corner, where the PTAT tail runs from 210 to 408 uA, so
+its margins at the hot corners are wider and its gain at the cold corners
+higher. Its VB stays at 1.123 V, where the replica moves it from 1.033 to
+1.215 V. Its RL is 750 Ohm at every corner, where the res_high_po runs from
+635 to 863 Ohm. Its gate resistor is ideal. Its pair is one device of two
+fingers per side on the kit's ngspice library, where the study has six
+nf = 1 units on the combined library. Its load is 60 fF per output, where
+the study's is 80 fF with the junctions of Section 6.2. The aid's bandwidth
+is 0.84 GHz higher at tt, which the lighter load, the ideal gate resistor
+and the two-finger pair's smaller drain junction may all explain, and the
+causes were not separated. At tt and VB = 1.123 V the first run's testbench
+gives a tail margin of 150.4 mV with six units, 155.4 mV with one two-finger
+device per side and 176.7 mV with that device on the kit's library, which is
+the aid's 177 mV. These three runs were made by hand with the first run's
+deck changed in those ways, at tt only.
+
+6.10 Open Points
+----------------
+
+The replica draws 157 to 312 uA including IREF, 228 uA at tt, which is more
+than half of one FGU's tail. Its scaled half takes 100 uA of it at tt and
+the bias feed, the reference and the OTA the rest. A divider of four would
+halve the scaled half and save 50 uA at tt. The eight units per side allow
+it, and it was not simulated.
+
+The replica has no enable. With EN low the bias cell cuts IREF, and VB must
+then be pulled to VSS by a switch of its own, as architecture section 4.3
+requires.
+
+Mismatch was not simulated. The OTA's input offset and the mirror errors of
+the set current move the tail margin directly, against 16 mV of room at
+ff_cold.
+
+The precharge switches that short the FGU's coupling nodes to VB load the
+replica's output while PC is high, and the settling of VB after PC falls
+was not simulated.
+
+At the ss corners the kit's BSIM4 parameter check writes warnings to
+``bsim4v5.out`` in the run folder, that A2 of 1.008 is set to 1 in the bin
+of the 0.42/1 um gate pfet and that Eta0 is negative in the bin of the
+2/1 um nfet loads. At the ff corners the screen and the shortlist also warn
+that Eta0 is negative in the bin of the 4/0.15 um nfets, which the chosen
+size does not use. The runs complete, and the study does not treat these as
+errors.
+
+7 The FGU, Replica and Coupling Cells
+=====================================
+
+The cells fgu, vb_replica and coupling draw the sizes of Section 6 and the
+coupling of architecture section 4.2. Every device is one instance, no ideal
+element is in any of them, and each passes drc, lvs and extraction in
+``make signoff`` at commit dccde5d. Their figures are given in the table
+below.
+
+==========  ================  ==========  =======  ==============  =============
+Cell        Size (um)         Area (um²)  Devices  Wiring (fF)     Share (um²)
+==========  ================  ==========  =======  ==============  =============
+fgu         19.15 x 52.16     1002.8      40       107.7           750
+vb_replica  39.37 x 43.27     1705.7      34       294.3           none
+coupling    51.51 x 39.45     2020.7      16       185.7           1100
+==========  ================  ==========  =======  ==============  =============
+
+The fgu cell is drawn as the VGU is, from the tail up: the tail mirror, the
+pair, the two RL strings over the pair's outputs, the followers with each
+source over its string's top end, and the gate pfets in an n-tap ring. The
+gate and source tracks of each follower stay under the device, and each gate
+pfet's gate-side terminal lies over its follower's gate, so that the active
+inductor's gate node carries no long track. The vb_replica cell draws the
+study's subcircuit device for device in an nfet row, a MOS capacitor row, a
+pfet row and three resistor strings, and its test holds the two netlists
+equal. The coupling cell holds the 1 pF MiM pair (two units of 15.6 um per
+side, 0.992 pF nominal), two res_xhigh_po strings of 200 kOhm to BIAS, and two
+transmission gates on PC and PCB. Its top plates face the VGU, because their
+capacitance to the substrate is the smaller.
+
+7.1 Testbenches
+---------------
+
+The bench ``benches/fgu_op.sp`` takes the operating point of one FGU with its
+gates at VB from the replica. Both take their references from a PTAT voltage
+across a res_high_po resistor, as vgu_ac does, with 400 uA into the tail's
+diode and one unit's share into the replica. The margins are read from
+shadow devices that copy the terminal voltages of a tail unit and of an input
+unit on each side, because the devices of an extracted cell cannot be probed
+by name. The bench ``benches/fgu_ac.sp`` drives the FGU's gates with 1 V
+differential on VB and takes the gain at the gates of a VGU behind a coupling
+cell out of precharge, at VCTRL of 1.1, 1.35 and 1.6 V, and its post script
+``kabcellkit/measure/fgu_ac.py`` prints the least 10 MHz gain and the least
+upper -3 dB frequency of the three.
+
+7.2 Results
+-----------
+
+The table below gives the figures of the extracted cells in ``make signoff``
+at commit dccde5d, with the schematic's bandwidth beside them (``signoff sim``
+with ``--schematic`` at each corner). The operating point of the schematic
+gives the same margins.
+
+=========  =====  =====  ===========  ===========  =========  =========
+Corner     VB     Gain   Bandwidth    Schematic    Tail       Input
+           (V)    (dB)   (MHz)        bandwidth    margin     margin
+                                      (MHz)        (mV)       (mV)
+=========  =====  =====  ===========  ===========  =========  =========
+tt         1.147  10.33  1252         5834         144        246
+ss_cold    1.088  10.05  1126         5224         123        355
+ss_hot     1.227  9.45   1161         5038         170        78
+ff_cold    1.064  9.97   1447         6893         115        432
+ff_hot     1.204  9.93   1455         6579         154        149
+=========  =====  =====  ===========  ===========  =========  =========
+
+Every own row of the unit holds at the five corners after extraction: the
+gain is 9.45 dB or more against 6 dB, the bandwidth 1126 MHz or more against
+1000 MHz, the tail margin 115 mV or more against 100 mV and the input margin
+78 mV or more against 50 mV. The tail margin binds at ff_cold and the input
+margin at ss_hot, not at ss_cold. The schematic's bandwidth is four to five
+times the extracted one, because its devices carry no junctions and its
+cells no wiring, while the active inductor's peaking makes the response fall
+steeply once they are added. The first sizes of the study, with 60 fF and no
+junctions, reached only 885 to 940 MHz at ss_cold when drawn, and Section 6
+gives how the study was changed for it.
+
+With the fault mim_open_lvs planted, signoff still extracts the coupling cell
+and runs the benches on it: a trial entry with the same patch against the
+row fgu_gain ran fgu_ac on the cut layout and found 9.19 dB at ss_hot against
+9.45 dB, so one cut unit of two leaves that row passing. This trial was a
+fault entry added by hand for one run and not kept.
