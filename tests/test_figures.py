@@ -175,6 +175,17 @@ def test_missing_run_folder_fails(tmp_path):
     fails(run(tmp_path / "vgu_ac", output), output, "is missing")
 
 
+def test_failed_run_removes_the_old_figure(tmp_path):
+    runs, output = tmp_path / "vgu_ac", tmp_path / "out" / "gain.png"
+    output.parent.mkdir()
+    write_runs(runs)
+    assert run(runs, output).returncode == 0
+    assert output.exists()
+
+    remove_file(runs, "tt")
+    fails(run(runs, output), output, "vgu_ac.txt is missing")
+
+
 def test_missing_output_folder_fails(tmp_path):
     runs = tmp_path / "vgu_ac"
     write_runs(runs)

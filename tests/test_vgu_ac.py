@@ -285,7 +285,7 @@ OTHER = [
     (short_sweep,                            "holds 2 points, the first holds 3"),
     (drifting_vctrl,                         "VCTRL changes inside the sweep"),
     (off_grid_vctrl,                         "VCTRL 0.605 V is off the 10 mV grid"),
-    (lambda: synthetic(frequency=GRID[20:]), "outside the sweep"),
+    (lambda: synthetic(frequency=GRID[20:]), "starts at 10.3"),
     (rising_only,                            "no falling window"),
     (flat_inside,                            "no chosen setting falls 3 dB"),
 ]
@@ -316,3 +316,34 @@ def test_peaking_is_the_greatest_inside_the_window(tmp_path, first, second):
     # the 3 dB rise at 0.5 V lies below the window and must not count
     found = passes(run(tmp_path, table_text(control, GRID, gain)))
     assert found["peaking_db"] == pytest.approx(max(first, second), abs=0.06)
+
+
+# ----------------------------------------------------------------------------
+# Sweep ends
+# ----------------------------------------------------------------------------
+
+# Each grid moves one end of the coarse grid by twice the tolerance, or by half.
+PAST = 2 * vgu_ac.ENDS_TOLERANCE
+NEAR = vgu_ac.ENDS_TOLERANCE / 2
+
+ENDS = [
+    ([1e6 * (1 + PAST), 1e7, 5e9], "starts at 1.000004 MHz, not at 1 MHz"),
+    ([1e6 * (1 - PAST), 1e7, 5e9], "starts at 0.999996 MHz, not at 1 MHz"),
+    ([1e6, 1e7, 5e9 * (1 - PAST)], "ends at 4999.98 MHz, not at 5000 MHz"),
+    ([1e6, 1e7, 5e9 * (1 + PAST)], "ends at 5000.02 MHz, not at 5000 MHz"),
+    ([1e6, 1e7, 5e9, 1e10],        "ends at 10000 MHz, not at 5000 MHz"),
+]
+
+
+@pytest.mark.parametrize("frequency, message", ENDS)
+def test_sweep_off_its_ends_fails(tmp_path, frequency, message):
+    fails(run(tmp_path, synthetic(frequency=np.array(frequency))), message)
+
+
+@pytest.mark.parametrize("frequency", [
+    COARSE,
+    [1e6 * (1 + NEAR), 1e7, 5e9 * (1 - NEAR)],
+    [1e6 * (1 - NEAR), 1e7, 5e9 * (1 + NEAR)],
+])
+def test_sweep_on_its_ends_passes(tmp_path, frequency):
+    passes(run(tmp_path, synthetic(frequency=np.array(frequency))))

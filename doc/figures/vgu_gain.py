@@ -155,8 +155,10 @@ def main():
     output = arguments.output if arguments.output is not None else ROOT / OUTPUT
     shown = arguments.runs if arguments.runs is not None else RUNS
 
-    # Every corner is read before the plot starts, so a bad run writes nothing.
+    # The old PNG goes first, so a failed run leaves no stale figure behind.
+    # Every corner is read before the plot starts.
     try:
+        output.unlink(missing_ok=True)
         found = load(runs)
         figure, metadata = plot(found, shown)
         save(figure, metadata, output)

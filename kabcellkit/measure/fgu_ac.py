@@ -15,11 +15,13 @@ from kabcellkit.measure.vgu_ac import SPOT_HZ, TableError, split
 TABLE     = "fgu_ac.txt"
 SETTINGS  = (1.1, 1.35, 1.6)        # V of VCTRL on the VGU that loads the unit
 TOLERANCE = 1e-6                    # V
+START_HZ  = 1e6                     # ac dec 20 1e6 1e10
+STOP_HZ   = 1e10
 
 
 def read(path):
     """Frequency grid and gain table (setting by frequency) of one run."""
-    levels, grid, gain_db = split(path)
+    levels, grid, gain_db = split(path, start_hz=START_HZ, stop_hz=STOP_HZ)
     if levels.size != len(SETTINGS) or np.abs(levels - np.array(SETTINGS)).max() > TOLERANCE:
         found = ", ".join(f"{level:g}" for level in levels)
         raise TableError(f"{path}: the sweeps are at VCTRL {found} V, not at "

@@ -20,6 +20,9 @@ VCTRL_STEP      = 0.01          # V
 VCTRL_POINTS    = 181           # 0 to 1.8 V
 VCTRL_TOLERANCE = 1e-6          # V
 GRID_TOLERANCE  = 1e-9          # relative, between sweeps
+START_HZ        = 1e6           # ac dec 20 1e6 5e9
+STOP_HZ         = 5e9
+ENDS_TOLERANCE  = 2e-6          # relative; wrdata prints nine significant digits
 
 
 class TableError(RuntimeError):
@@ -30,7 +33,7 @@ class TableError(RuntimeError):
 # Reader
 # ----------------------------------------------------------------------------
 
-def split(path, columns=COLUMNS):
+def split(path, columns=COLUMNS, start_hz=START_HZ, stop_hz=STOP_HZ):
     """The sweeps of a table of "frequency gain_db setting" lines: settings, frequency grid and gain."""
     table = spice.read_table(path, columns)
     frequency, gain_db, control = table.T
@@ -40,6 +43,13 @@ def split(path, columns=COLUMNS):
     sweeps = [slice(first, last) for first, last in zip(starts[:-1], starts[1:])]
 
     grid = frequency[sweeps[0]]
+    if abs(grid[0] / start_hz - 1) > ENDS_TOLERANCE:
+        raise TableError(f"{path}: the sweep starts at {grid[0] / 1e6:.9g} MHz, "
+                         f"not at {start_hz / 1e6:g} MHz")
+    if abs(grid[-1] / stop_hz - 1) > ENDS_TOLERANCE:
+        raise TableError(f"{path}: the sweep ends at {grid[-1] / 1e6:.9g} MHz, "
+                         f"not at {stop_hz / 1e6:g} MHz")
+
     for sweep in sweeps:
         line = sweep.start + 1
         if sweep.stop - sweep.start != grid.size:
