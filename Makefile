@@ -35,8 +35,9 @@ layout: netlists
 	$(PY) -m kabcellkit.build layout
 
 # The kit's KLayout comes from PyPI into the venv, at the version of $PYTHON_EXE.
+# The layout step lists every built cell and its pairs in build/gds/rings.json.
 check-rings: layout
-	$(PY) -m kabcellkit.checks.guard_rings build/gds/vgu_pair.gds build/gds/vgu.gds --pair vgu_pair
+	$(PY) -m kabcellkit.checks.guard_rings --manifest build/gds/rings.json
 
 signoff: check-rings
 	$(SIGNOFF) run signoff/vga.toml

@@ -3,14 +3,18 @@
 # ============================================================================
 
 import argparse
+import json
 import shutil
 import sys
+import types
 from pathlib import Path
 
 from . import magic
+from .primitives import DiffPair
 from .spice import ROOT
 
 BUILD = ROOT / "build"
+RINGS = BUILD / "gds" / "rings.json"
 
 # The ring's p+ implant reaches 0.125 um past its diffusion in the GDS.
 IMPLANT_UM = 0.125
@@ -38,6 +42,35 @@ def area_row(name, width, height, budget):
     return f"{name:<12} {width:9.2f} {height:10.2f} {area:9.1f} {verdict}"
 
 
+def diff_pairs(cell):
+    """Names of every DiffPair that the cell is or holds, found through its attributes."""
+    found = set()
+    seen = set()
+    pending = [cell]
+    while pending:
+        item = pending.pop()
+        if id(item) in seen:
+            continue
+        seen.add(id(item))
+        if isinstance(item, DiffPair):
+            found.add(item.name)
+        elif isinstance(item, dict):
+            pending.extend(item.values())
+        elif isinstance(item, (list, tuple, set, frozenset)):
+            pending.extend(item)
+        elif hasattr(item, "__dict__") and not isinstance(item, (type, types.ModuleType)):
+            pending.extend(vars(item).values())
+    return sorted(found)
+
+
+def ring_manifest(cells):
+    """The cells and pairs that the guard-ring check judges."""
+    return {
+        "written_by": "kabcellkit.build layout",
+        "cells": {name: diff_pairs(cell) for name, cell in cells.items()},
+    }
+
+
 def netlists(cells):
     folder = BUILD / "spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -51,6 +84,10 @@ def netlists(cells):
 def layouts(cells):
     for folder in ("tcl", "gds"):
         (BUILD / folder).mkdir(parents=True, exist_ok=True)
+
+    # a manifest of an earlier build must not outlive a failed one
+    RINGS.unlink(missing_ok=True)
+
     budget = block_budget()
     print(f"{'cell':<12} {'width um':>9} {'height um':>10} {'area um2':>9} {'budget':>9}")
     for name, cell in cells.items():
@@ -69,6 +106,9 @@ def layouts(cells):
         width = outer.width * magic.GRID_NM / 1000 + 2 * IMPLANT_UM
         height = outer.height * magic.GRID_NM / 1000 + 2 * IMPLANT_UM
         print(area_row(name, width, height, budget.get(name)))
+
+    RINGS.write_text(json.dumps(ring_manifest(cells), indent=2) + "\n")
+    print(f"rings    {RINGS.relative_to(ROOT)}")
 
 
 def main(argv=None):

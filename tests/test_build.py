@@ -1,8 +1,13 @@
 # ============================================================================
-# test_build.py  Area table of the layout build
+# test_build.py  Area table and ring manifest of the layout build
 # ============================================================================
 
+import json
+
+import pytest
+
 from kabcellkit import build
+from kabcellkit.primitives import DiffPair
 
 
 def test_cell_within_budget():
@@ -26,3 +31,54 @@ def test_every_budget_names_a_known_cell():
     # a budget under a misspelt name would never be printed
     known = {"vgu", "fgu", "coupling", "vb_replica", "bias", "sequencer", "vga"}
     assert set(build.block_budget()) <= known
+
+
+# ----------------------------------------------------------------------------
+# Manifest of the pairs for the ring check
+# ----------------------------------------------------------------------------
+
+class Holder:
+    def __init__(self, **attributes):
+        self.__dict__.update(attributes)
+
+
+def pair(name):
+    return DiffPair(name, w=1, l=0.15, units=2)
+
+
+def test_pairs_are_found_through_attributes():
+    inner = Holder(pair=pair("deep"), numbers=[1, 2.0, "text"])
+    cell = Holder(pair=pair("top"), parts=[inner, (pair("listed"),)], table={"key": pair("valued")})
+    inner.owner = cell
+    assert build.diff_pairs(cell) == ["deep", "listed", "top", "valued"]
+    assert build.diff_pairs(pair("alone")) == ["alone"]
+    assert build.diff_pairs(Holder(number=1, name="text")) == []
+
+
+def test_block_manifest_lists_each_units_pair():
+    # imported here, because klayout missing must fail this test alone
+    from kabcellkit.checks import guard_rings
+
+    manifest = build.ring_manifest(build.block_cells())
+    cells = guard_rings.manifest_cells(json.loads(json.dumps(manifest)), "manifest")
+    assert cells["vgu_pair"] == ["vgu_pair"]
+    assert cells["vgu"] == ["vgu_pair"]
+    assert cells["fgu"] == ["fgu_pair"]
+    assert cells["coupling"] == []
+
+
+def test_failed_layout_leaves_no_manifest(tmp_path, monkeypatch):
+    class Broken:
+        ports = []
+
+        def draw(self, tcl):
+            raise RuntimeError("drawing failed")
+
+    rings = tmp_path / "gds" / "rings.json"
+    monkeypatch.setattr(build, "BUILD", tmp_path)
+    monkeypatch.setattr(build, "RINGS", rings)
+    rings.parent.mkdir()
+    rings.write_text(json.dumps({"cells": {"vgu": ["vgu_pair"]}}))
+    with pytest.raises(RuntimeError, match="drawing failed"):
+        build.layouts({"vgu": Broken()})
+    assert not rings.exists()

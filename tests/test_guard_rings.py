@@ -2,6 +2,7 @@
 # test_guard_rings.py  Ring check on generated and drawn layouts
 # ============================================================================
 
+import json
 import subprocess
 import sys
 
@@ -36,8 +37,10 @@ UNIT_W    = 1000
 UNIT_H    = 2000
 PITCH     = 1500
 BAND      = 340
-MARGIN    = 500
+MARGIN    = 1820       # a DiffPair's clearance, so its ring fills the judged band
 IMPLANT   = 125
+REACH     = 2160
+OUTSIDE   = 1000       # a second ring this far past the band is not judged
 SIDES     = ("bottom", "top", "left", "right")
 
 
@@ -81,6 +84,19 @@ class Drawing:
                 cell.shapes(self.index(implant_layer)).insert(band.enlarged(IMPLANT, IMPLANT))
         if kind == "n":
             cell.shapes(self.index(guard_rings.NWELL)).insert(outer.enlarged(360, 360))
+
+    def tap(self, box, cell=None):
+        cell = cell or self.top
+        cell.shapes(self.index(guard_rings.TAP)).insert(box)
+        cell.shapes(self.index(guard_rings.PSDM)).insert(box.enlarged(IMPLANT, IMPLANT))
+
+    def cut(self, box):
+        """Removes tap and implant under box from the top cell."""
+        for number in (guard_rings.TAP, guard_rings.PSDM):
+            index = self.index(number)
+            region = db.Region(self.top.shapes(index)) - db.Region(box)
+            self.top.shapes(index).clear()
+            self.top.shapes(index).insert(region)
 
     def write(self, path):
         self.layout.write(str(path))
@@ -129,12 +145,7 @@ def test_cut_of_one_nm_is_open(tmp_path, capsys):
     inner = around(drawing.pair("pair", 0, 0))
     drawing.ring(inner)
     middle = inner.center().x
-    tap, psdm = (drawing.index(number) for number in (guard_rings.TAP, guard_rings.PSDM))
-    for index in (tap, psdm):
-        region = db.Region(drawing.top.shapes(index))
-        region -= db.Region(db.Box(middle, inner.top - 1000, middle + 1, inner.top + 1000))
-        drawing.top.shapes(index).clear()
-        drawing.top.shapes(index).insert(region)
+    drawing.cut(db.Box(middle, inner.top - 1000, middle + 1, inner.top + 1000))
     status, line = single(tmp_path, capsys, drawing)
     assert status == 1
     assert "ring open" in line
@@ -166,18 +177,17 @@ def test_ring_around_part_of_the_pair_fails(tmp_path, capsys):
     assert "ring missing" in line
 
 
-@pytest.mark.parametrize("overlap, status, state", [
-    (0, 0, "closed"),
-    (1, 1, "open"),
-])
-def test_hole_edge_on_the_region(tmp_path, capsys, overlap, status, state):
+@pytest.mark.parametrize("overlap", [0, 1])
+def test_ring_on_the_region_edge_is_judged_outside_it(tmp_path, capsys, overlap):
+    # tap inside the device region is ignored, so a band reaching 1 nm into
+    # it still closes around the region with the rest of its width
     drawing = Drawing()
     region = drawing.pair("pair", 0, 0)
     inner = db.Box(-MARGIN, -MARGIN, region.right - overlap, region.top + MARGIN)
     drawing.ring(inner)
-    found, line = single(tmp_path, capsys, drawing)
-    assert found == status
-    assert f"ring {state}" in line
+    status, line = single(tmp_path, capsys, drawing)
+    assert status == 0
+    assert "ring closed" in line
 
 
 @pytest.mark.parametrize("kind, implant", [("n", True), ("p", False)])
@@ -199,6 +209,134 @@ def test_pair_in_a_placed_subcell(tmp_path, capsys):
     status, line = single(tmp_path, capsys, drawing)
     assert status == 0
     assert line.startswith("PASS  block  pair pair  ring closed: region (20.000, 7.000;")
+
+
+# ----------------------------------------------------------------------------
+# Band around the pair
+# ----------------------------------------------------------------------------
+
+def test_reach_is_the_pairs_clearance_and_ring_width():
+    assert guard_rings.REACH_UM == pytest.approx(REACH / 1000)
+    assert REACH == MARGIN + BAND
+
+
+@pytest.mark.parametrize("distance, status, state", [
+    (REACH - 1, 0, "closed"),
+    (REACH, 1, "missing"),
+])
+def test_ring_at_the_band_edge(tmp_path, capsys, distance, status, state):
+    drawing = Drawing()
+    drawing.ring(drawing.pair("pair", 0, 0).enlarged(distance, distance))
+    found, line = single(tmp_path, capsys, drawing)
+    assert found == status
+    assert f"ring {state}" in line
+
+
+@pytest.mark.parametrize("outer_first", [False, True])
+def test_open_ring_inside_a_closed_one_is_open(tmp_path, capsys, outer_first):
+    drawing = Drawing()
+    inner = around(drawing.pair("pair", 0, 0))
+    rings = [(inner, ["top"]), (inner.enlarged(BAND + OUTSIDE, BAND + OUTSIDE), [])]
+    for box, skip in reversed(rings) if outer_first else rings:
+        drawing.ring(box, skip=skip)
+    status, line = single(tmp_path, capsys, drawing)
+    assert status == 1
+    assert "ring open" in line
+
+
+@pytest.mark.parametrize("outer_first", [False, True])
+def test_closed_ring_inside_an_open_one_is_closed(tmp_path, capsys, outer_first):
+    drawing = Drawing()
+    inner = around(drawing.pair("pair", 0, 0))
+    rings = [(inner, []), (inner.enlarged(BAND + OUTSIDE, BAND + OUTSIDE), ["top"])]
+    for box, skip in reversed(rings) if outer_first else rings:
+        drawing.ring(box, skip=skip)
+    status, line = single(tmp_path, capsys, drawing)
+    assert status == 0
+    assert "ring closed" in line
+
+
+@pytest.mark.parametrize("gap, status, state", [
+    (0, 0, "closed"),
+    (2000, 1, "open"),
+])
+def test_gap_in_a_side_shared_with_the_tail_ring(tmp_path, capsys, gap, status, state):
+    drawing = Drawing()
+    inner = around(drawing.pair("pair", 0, 0))
+    drawing.ring(inner)
+
+    # the tail's ring below takes the pair's bottom band as its top band
+    tail = drawing.pair("tail", 0, inner.bottom - BAND - MARGIN - UNIT_H, names=("D1", "D2", "D3", "D4"))
+    drawing.ring(db.Box(inner.left, tail.bottom - MARGIN, inner.right, inner.bottom - BAND))
+    if gap:
+        middle = inner.center().x
+        drawing.cut(db.Box(middle - gap // 2, inner.bottom - 2 * BAND, middle + gap // 2, inner.bottom + BAND))
+    found, line = single(tmp_path, capsys, drawing)
+    assert found == status
+    assert f"ring {state}" in line
+
+
+def test_ring_joined_to_a_tap_grid_is_closed(tmp_path, capsys):
+    # joined PNP unit rings merge with the array's ring into one grid
+    drawing = Drawing()
+    region = drawing.pair("pair", 0, 0, names=("A1", "B2")) + drawing.pair("pair", 0, UNIT_H + PITCH,
+                                                                         names=("B3", "A4"))
+    inner = around(region)
+    drawing.ring(inner)
+    column = UNIT_W + (PITCH - UNIT_W) // 2
+    row = UNIT_H + PITCH // 2
+    drawing.tap(db.Box(column - BAND // 2, inner.bottom, column + BAND // 2, inner.top))
+    drawing.tap(db.Box(inner.left, row - BAND // 2, inner.right, row + BAND // 2))
+    status, line = single(tmp_path, capsys, drawing)
+    assert status == 0
+    assert "ring closed" in line
+
+
+def test_loose_tap_in_the_band_is_open(tmp_path, capsys):
+    drawing = Drawing()
+    region = drawing.pair("pair", 0, 0)
+    drawing.ring(around(region))
+    drawing.tap(db.Box(region.left, region.top + 400, region.right, region.top + 400 + BAND))
+    status, line = single(tmp_path, capsys, drawing)
+    assert status == 1
+    assert "ring open" in line
+    assert "1 more tap polygon" in line
+
+
+def test_open_ring_beside_loose_tap_is_open(tmp_path, capsys):
+    drawing = Drawing()
+    region = drawing.pair("pair", 0, 0)
+    drawing.ring(around(region), skip=["top"])
+    drawing.tap(db.Box(region.left, region.top + 400, region.right, region.top + 400 + BAND))
+    status, line = single(tmp_path, capsys, drawing)
+    assert status == 1
+    assert "ring open" in line
+
+
+@pytest.mark.parametrize("pair_ring", [False, True])
+def test_tap_inside_the_region_is_ignored(tmp_path, capsys, pair_ring):
+    drawing = Drawing()
+    region = drawing.pair("pair", 0, 0)
+    drawing.ring(region.enlarged(-BAND, -BAND))
+    if pair_ring:
+        drawing.ring(around(region), skip=["left"])
+    status, line = single(tmp_path, capsys, drawing)
+    assert status == 1
+    assert f"ring {'open' if pair_ring else 'missing'}" in line
+
+
+def test_halves_meeting_at_corners_are_open(tmp_path, capsys):
+    drawing = Drawing()
+    inner = around(drawing.pair("pair", 0, 0))
+    outer = inner.enlarged(BAND, BAND)
+    for box in (db.Box(outer.left, outer.bottom, inner.right, inner.bottom),
+                db.Box(outer.left, inner.bottom, inner.left, inner.top),
+                db.Box(inner.left, inner.top, outer.right, outer.top),
+                db.Box(inner.right, inner.bottom, outer.right, inner.top)):
+        drawing.tap(box)
+    status, line = single(tmp_path, capsys, drawing)
+    assert status == 1
+    assert "ring open" in line
 
 
 # ----------------------------------------------------------------------------
@@ -330,3 +468,116 @@ def test_drawn_pair_has_a_closed_ring(tmp_path, capsys):
     status, lines = run(capsys, tmp_path / "pair.gds", "--pair", "pair")
     assert status == 0, lines
     assert lines[0].startswith("PASS  pair  pair pair  ring closed")
+
+
+# ----------------------------------------------------------------------------
+# Manifest of the build
+# ----------------------------------------------------------------------------
+
+def built(folder, cells, rings=None):
+    """Writes each cell's layout and a manifest listing rings, by default the cells' own pairs.
+    cells maps a cell name to its pairs and whether each pair's ring is open."""
+    folder.mkdir(exist_ok=True)
+    for name, pairs in cells.items():
+        drawing = Drawing(name)
+        for number, (pair, gapped) in enumerate(pairs.items()):
+            drawing.ring(around(drawing.pair(pair, number * 20000, 0)), skip=["top"] if gapped else [])
+        drawing.write(folder / f"{name}.gds")
+    if rings is None:
+        rings = {name: list(pairs) for name, pairs in cells.items()}
+    manifest = folder / "rings.json"
+    manifest.write_text(json.dumps({"written_by": "test", "cells": rings}))
+    return manifest
+
+
+@pytest.mark.parametrize("order", [("unit", "block"), ("block", "unit")])
+def test_manifest_judges_every_listed_pair(tmp_path, capsys, order):
+    cells = {"unit": {"unit_pair": False}, "block": {"block_pair": True, "other_pair": False}, "plain": {}}
+    cells = {name: cells[name] for name in (*order, "plain")}
+    status, lines = run(capsys, "--manifest", built(tmp_path / "gds", cells))
+    assert status == 1
+    expected = {
+        "unit":  ["PASS  unit  pair unit_pair  ring closed"],
+        "block": ["FAIL  block  pair block_pair  ring open", "PASS  block  pair other_pair  ring closed"],
+    }
+    starts = [start for name in order for start in expected[name]]
+    assert len(lines) == len(starts)
+    for line, start in zip(lines, starts):
+        assert line.startswith(start), line
+
+
+def test_manifest_of_closed_rings_passes(tmp_path, capsys):
+    status, lines = run(capsys, "--manifest", built(tmp_path / "gds", {"unit": {"unit_pair": False}, "plain": {}}))
+    assert status == 0
+    assert len(lines) == 1
+    assert lines[0].startswith("PASS  unit  pair unit_pair  ring closed")
+
+
+@pytest.mark.parametrize("left_out", ["unit_pair", "other_pair"])
+def test_manifest_missing_a_pair_fails(tmp_path, capsys, left_out):
+    cells = {"unit": {"unit_pair": False, "other_pair": False}}
+    kept = [pair for pair in cells["unit"] if pair != left_out]
+    status, lines = run(capsys, "--manifest", built(tmp_path / "gds", cells, {"unit": kept}))
+    assert status == 2
+    assert any(line.startswith("PASS") and f"pair {kept[0]}  ring closed" in line for line in lines)
+    assert any(line.startswith("ERROR") and f"pair {left_out} is in the layout but not listed for unit" in line
+               for line in lines)
+
+
+def test_manifest_missing_a_cell_with_a_pair_fails(tmp_path, capsys):
+    folder = tmp_path / "gds"
+    built(folder, {"stray": {"stray_pair": False}})
+    manifest = built(folder, {"unit": {"unit_pair": False}})
+    status, lines = run(capsys, "--manifest", manifest)
+    assert status == 2
+    assert lines[0].startswith("PASS  unit")
+    assert lines[1].startswith("ERROR") and "pair stray_pair is in the layout but stray is not a cell" in lines[1]
+
+
+def test_manifest_pair_absent_from_the_layout_fails(tmp_path, capsys):
+    manifest = built(tmp_path / "gds", {"unit": {"unit_pair": False}}, {"unit": ["unit_pair", "nopair"]})
+    status, lines = run(capsys, "--manifest", manifest)
+    assert status == 2
+    assert "no pair nopair" in lines[-1]
+
+
+def test_manifest_cell_without_a_layout_fails(tmp_path, capsys):
+    manifest = built(tmp_path / "gds", {"unit": {"unit_pair": False}}, {"unit": ["unit_pair"], "absent": ["pair"]})
+    status, lines = run(capsys, "--manifest", manifest)
+    assert status == 2
+    assert lines[-1] == f"ERROR  {manifest.parent / 'absent.gds'}: no such file"
+
+
+def test_missing_manifest_fails(tmp_path, capsys):
+    status, lines = run(capsys, "--manifest", tmp_path / "rings.json")
+    assert status == 2
+    assert lines == [f"ERROR  {tmp_path / 'rings.json'}: no such file, so the built cells are unknown"]
+
+
+@pytest.mark.parametrize("content", [
+    b"",
+    b"{\"cells\": {\"unit\": [\"unit_pair\"]",
+    b"\xff\xfe\x00",
+    b"[]",
+    b"{}",
+    b"{\"cells\": {}}",
+    b"{\"cells\": [\"unit\"]}",
+    b"{\"cells\": {\"unit\": \"unit_pair\"}}",
+    b"{\"cells\": {\"unit\": [1]}}",
+    b"{\"cells\": {\"unit\": [\"unit_pair\", \"unit_pair\"]}}",
+    b"{\"cells\": {\"unit cell\": [\"unit_pair\"]}}",
+    b"{\"cells\": {\"unit\": []}}",
+])
+def test_garbled_manifest_fails(tmp_path, capsys, content):
+    built(tmp_path, {"unit": {"unit_pair": False}})
+    (tmp_path / "rings.json").write_bytes(content)
+    status, lines = run(capsys, "--manifest", tmp_path / "rings.json")
+    assert status == 2
+    assert len(lines) == 1 and lines[0].startswith(f"ERROR  {tmp_path / 'rings.json'}: ")
+
+
+@pytest.mark.parametrize("extra", [["cell.gds"], ["--pair", "pair"], ["--cell", "cell"]])
+def test_manifest_takes_no_other_input(tmp_path, extra):
+    with pytest.raises(SystemExit) as stop:
+        guard_rings.main(["--manifest", str(tmp_path / "rings.json"), *extra])
+    assert stop.value.code == 2

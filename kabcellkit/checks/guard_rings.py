@@ -3,12 +3,16 @@
 # ============================================================================
 
 import argparse
+import json
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from ..magic import GRID_NM
+from ..primitives.diffpair import MARGIN, PITCH, TRACK
 
 # ----------------------------------------------------------------------------
 # sky130A GDS layers
@@ -21,6 +25,19 @@ NWELL = (64, 20)
 # DiffPair names its units PAIR_A1, PAIR_B2 and PAIR_D3 (dummies).
 INSTANCE_NAME = 61
 UNIT = r"_([ABD])[0-9]+"
+SIDE_UNIT = re.compile(r"(.+)_([AB])[0-9]+$")
+
+# ----------------------------------------------------------------------------
+# Band judged around the device region, um
+# ----------------------------------------------------------------------------
+# A DiffPair keeps a margin, two met2 tracks and a margin again between its
+# outer units and its ring on every side, and GuardRing draws no band
+# narrower than 0.34 um. Only tap out to their sum is judged, so a ring
+# further out or a neighbour's ring cannot close the pair's own. A wider ring
+# is judged on its inner 0.34 um, which closes exactly where the ring does.
+CLEARANCE_UM  = (2 * MARGIN + TRACK + PITCH) * GRID_NM / 1000      # 1.82
+RING_WIDTH_UM = 0.34
+REACH_UM      = CLEARANCE_UM + RING_WIDTH_UM                       # 2.16
 
 
 class InputError(RuntimeError):
@@ -34,6 +51,7 @@ class Verdict:
     state: str          # closed, open or missing
     region: db.DBox
     ring: db.DBox = None
+    others: int = 0     # tap polygons in the band besides the loop
 
     @property
     def passed(self):
@@ -43,10 +61,13 @@ class Verdict:
         region = um(self.region)
         if self.state == "closed":
             detail = f"region {region} inside the hole of ring {um(self.ring)}"
+        elif self.others:
+            detail = (f"ring {um(self.ring)} closes around region {region} but the band holds "
+                      f"{self.others} more tap polygon{'s' if self.others > 1 else ''}")
         elif self.state == "open":
-            detail = f"tap polygon {um(self.ring)} spans region {region} but does not close around it"
+            detail = f"tap {um(self.ring)} in the band spans region {region} but does not close around it"
         else:
-            detail = f"no tap polygon spans region {region}"
+            detail = f"no tap in the band out to {REACH_UM:.3f} um spans region {region}"
         return f"{'PASS' if self.passed else 'FAIL'}  {self.cell}  pair {self.pair}  ring {self.state}: {detail}"
 
 
@@ -79,6 +100,33 @@ def read(path, cell_name=None):
     return layout, cell
 
 
+def read_manifest(path):
+    """Cells and their pairs from the manifest that the layout build writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file, so the built cells are unknown")
+    try:
+        content = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise InputError(f"{path}: not readable as JSON ({error})")
+    return manifest_cells(content, path)
+
+
+def manifest_cells(content, source):
+    cells = content.get("cells") if isinstance(content, dict) else None
+    if not isinstance(cells, dict) or not cells:
+        raise InputError(f"{source}: no table of cells")
+    for cell, pairs in cells.items():
+        if not cell.isidentifier():
+            raise InputError(f"{source}: cell name {cell!r} is not a plain name")
+        if (not isinstance(pairs, list) or len(set(map(str, pairs))) != len(pairs)
+                or not all(isinstance(pair, str) and pair.isidentifier() for pair in pairs)):
+            raise InputError(f"{source}: pairs of {cell} are not a list of distinct plain names: {pairs!r}")
+    if not any(cells.values()):
+        raise InputError(f"{source}: no cell holds a pair, so nothing would be checked")
+    return cells
+
+
 def shapes(layout, cell, number):
     index = layout.find_layer(*number)
     if index is None:
@@ -92,20 +140,37 @@ def p_taps(layout, cell):
     return (tap - shapes(layout, cell, NWELL)).merged()
 
 
-def device_region(layout, cell, pair):
-    """Union box of the pair's generator cells in the cell's coordinates."""
-    pattern = re.compile(re.escape(pair) + UNIT + "$")
-    region = db.Box()
-    sides = set()
+def named_instances(cell):
+    """Use names of every instance below the cell, with their boxes in the cell's coordinates."""
     iterator = cell.begin_instances_rec()
     while not iterator.at_end():
         instance = iterator.current_inst_element().inst()
         name = instance.property(INSTANCE_NAME)
-        match = isinstance(name, str) and pattern.match(name)
-        if match:
-            region += iterator.trans() * instance.bbox()
-            sides.add(match.group(1))
+        if isinstance(name, str):
+            yield name, iterator.trans() * instance.bbox()
         iterator.next()
+
+
+def pairs_in(cell):
+    """Prefixes that name units of both sides, as a DiffPair's do."""
+    sides = {}
+    for name, _ in named_instances(cell):
+        match = SIDE_UNIT.match(name)
+        if match:
+            sides.setdefault(match.group(1), set()).add(match.group(2))
+    return sorted(prefix for prefix, found in sides.items() if found == {"A", "B"})
+
+
+def device_region(cell, pair):
+    """Union box of the pair's generator cells in the cell's coordinates."""
+    pattern = re.compile(re.escape(pair) + UNIT + "$")
+    region = db.Box()
+    sides = set()
+    for name, box in named_instances(cell):
+        match = pattern.match(name)
+        if match:
+            region += box
+            sides.add(match.group(1))
 
     # dummies alone, as a Mirror's are named, do not make a pair
     if not {"A", "B"} <= sides:
@@ -118,23 +183,108 @@ def device_region(layout, cell, pair):
 # Judging
 # ----------------------------------------------------------------------------
 
+def encloses(polygon, box):
+    return any((db.Region(box) - db.Region(hole)).is_empty()
+               for hole in db.Region(polygon).holes().each())
+
+
 def judge(layout, cell, pair):
-    """Closed where one p-tap polygon has a hole holding the whole region, open where a polygon
-    spans the region without such a hole, missing otherwise."""
-    box = device_region(layout, cell, pair)
-    region = db.Region(box)
-    spanning = None
-    for polygon in p_taps(layout, cell).each():
-        if not box.inside(polygon.bbox()):
+    """Closed where the p-tap in the band around the region is one polygon with the region in
+    its hole, open where band tap spans the region otherwise, missing where none does."""
+    box = device_region(cell, pair)
+    reach = round(REACH_UM / layout.dbu)
+    band = db.Region(box.enlarged(reach, reach)) - db.Region(box)
+
+    # Pieces that meet only at a corner stay apart, because a ring closed
+    # through a corner alone is no ring.
+    pieces = list((p_taps(layout, cell) & band).merged(True, 0).each())
+
+    found = db.Box()
+    for piece in pieces:
+        found += piece.bbox()
+    loops = [piece for piece in pieces if encloses(piece, box)]
+    verdict = Verdict(cell.name, pair, "missing", box.to_dtype(layout.dbu))
+    if loops:
+        verdict.ring = loops[0].bbox().to_dtype(layout.dbu)
+        verdict.others = len(pieces) - 1
+        verdict.state = "open" if verdict.others else "closed"
+    elif not found.empty() and box.inside(found):
+        verdict.ring = found.to_dtype(layout.dbu)
+        verdict.state = "open"
+    return verdict
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+class Tally:
+    def __init__(self):
+        self.failed = self.errors = 0
+
+    def error(self, text):
+        print(f"ERROR  {text}")
+        self.errors += 1
+
+    def judge(self, path, layout, cell, pair):
+        try:
+            verdict = judge(layout, cell, pair)
+        except InputError as error:
+            self.error(f"{path}: {error}")
+            return
+        print(verdict.line())
+        self.failed += not verdict.passed
+
+    @property
+    def status(self):
+        return 2 if self.errors else 1 if self.failed else 0
+
+
+def check_files(paths, pairs, cell_name, tally):
+    for path in paths:
+        try:
+            layout, cell = read(path, cell_name)
+        except InputError as error:
+            tally.error(error)
             continue
-        spanning = spanning or polygon
-        for hole in db.Region(polygon).holes().each():
-            if (region - db.Region(hole)).is_empty():
-                return Verdict(cell.name, pair, "closed", box.to_dtype(layout.dbu),
-                               polygon.bbox().to_dtype(layout.dbu))
-    if spanning is None:
-        return Verdict(cell.name, pair, "missing", box.to_dtype(layout.dbu))
-    return Verdict(cell.name, pair, "open", box.to_dtype(layout.dbu), spanning.bbox().to_dtype(layout.dbu))
+        for pair in pairs:
+            tally.judge(path, layout, cell, pair)
+
+
+def check_manifest(manifest, tally):
+    """Every listed pair of every built cell, and every pair in a built layout that the list
+    leaves out."""
+    try:
+        cells = read_manifest(manifest)
+    except InputError as error:
+        tally.error(error)
+        return
+    folder = manifest.parent
+    for name, pairs in cells.items():
+        path = folder / f"{name}.gds"
+        try:
+            layout, cell = read(path, name)
+        except InputError as error:
+            tally.error(error)
+            continue
+        for pair in pairs:
+            tally.judge(path, layout, cell, pair)
+        for pair in pairs_in(cell):
+            if pair not in pairs:
+                tally.error(f"{path}: pair {pair} is in the layout but not listed for {name} in {manifest}")
+
+    # a layout beside the manifest that it does not name is stale or unlisted
+    for path in sorted(folder.glob("*.gds")):
+        if path.stem in cells:
+            continue
+        try:
+            layout, _ = read(path)
+        except InputError as error:
+            tally.error(error)
+            continue
+        for cell in layout.top_cells():
+            for pair in pairs_in(cell):
+                tally.error(f"{path}: pair {pair} is in the layout but {path.stem} is not a cell of {manifest}")
 
 
 # ----------------------------------------------------------------------------
@@ -144,30 +294,25 @@ def judge(layout, cell, pair):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kabcellkit.checks.guard_rings",
                                      description="Checks that one closed p-tap ring surrounds each pair.")
-    parser.add_argument("gds", nargs="+", type=Path, help="layouts to check")
-    parser.add_argument("--pair", action="append", required=True, metavar="PREFIX",
+    parser.add_argument("gds", nargs="*", type=Path, help="layouts to check, each with every --pair")
+    parser.add_argument("--pair", action="append", metavar="PREFIX",
                         help="name of a DiffPair, whose units are PREFIX_A1 and so on; may repeat")
     parser.add_argument("--cell", help="cell to check in every file, by default its one top cell")
+    parser.add_argument("--manifest", type=Path,
+                        help="cells and pairs written by the layout build, each cell's layout beside it")
     arguments = parser.parse_args(argv)
+    if arguments.manifest:
+        if arguments.gds or arguments.pair or arguments.cell:
+            parser.error("--manifest takes no layouts, --pair or --cell")
+    elif not arguments.gds or not arguments.pair:
+        parser.error("give layouts with at least one --pair, or --manifest")
 
-    failed = errors = 0
-    for path in arguments.gds:
-        try:
-            layout, cell = read(path, arguments.cell)
-        except InputError as error:
-            print(f"ERROR  {error}")
-            errors += 1
-            continue
-        for pair in arguments.pair:
-            try:
-                verdict = judge(layout, cell, pair)
-            except InputError as error:
-                print(f"ERROR  {path}: {error}")
-                errors += 1
-                continue
-            print(verdict.line())
-            failed += not verdict.passed
-    return 2 if errors else 1 if failed else 0
+    tally = Tally()
+    if arguments.manifest:
+        check_manifest(arguments.manifest, tally)
+    else:
+        check_files(arguments.gds, arguments.pair, arguments.cell, tally)
+    return tally.status
 
 
 if __name__ == "__main__":
