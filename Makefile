@@ -7,7 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all study netlists layout check-rings signoff figures test clean
+.PHONY: all study netlists layout check-rings check-mim signoff figures test clean
 
 all: signoff
 
@@ -38,7 +38,11 @@ layout: netlists
 check-rings: layout
 	$(PY) -m kabcellkit.checks.guard_rings build/gds/vgu_pair.gds build/gds/vgu.gds --pair vgu_pair
 
-signoff: check-rings
+# Rule capm.10 on every layout that the build wrote, because signoff's deck lacks it
+check-mim: layout
+	$(PY) -m kabcellkit.checks.capm10 build/gds
+
+signoff: check-rings check-mim
 	$(SIGNOFF) run signoff/vga.toml
 
 figures: $(VENV)/ready
