@@ -15,8 +15,8 @@ from kabcellkit.measure.vgu_ac import SPOT_HZ, TableError, split
 TABLE     = "fgu_ac.txt"
 SETTINGS  = (1.1, 1.35, 1.6)        # V of VCTRL on the VGU that loads the unit
 TOLERANCE = 1e-6                    # V
-START_HZ  = 1e6                     # ac dec 20 1e6 1e10
-STOP_HZ   = 1e10
+START_HZ  = 1e6                     # ac dec 20 1e6 5e9
+STOP_HZ   = 5e9
 
 
 def read(path):
