@@ -7,7 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all study netlists layout check-rings check-mim signoff figures test clean
+.PHONY: all study netlists layout check-rings check-mim signoff crossings figures test clean
 
 all: signoff
 
@@ -45,6 +45,10 @@ check-mim: layout
 
 signoff: check-rings check-mim
 	$(SIGNOFF) run signoff/vga.toml
+
+# Passives crossed against the transistors, on the extracted units; outside CI
+crossings: layout
+	$(SIGNOFF) sim signoff/crossings.toml vgu_ac fgu_op fgu_ac --out build/crossings
 
 figures: $(VENV)/ready
 	$(PY) doc/figures/vgu_gain.py

@@ -16,6 +16,18 @@ LIMITS = ROOT / "signoff" / "vga.limits.toml"
 KIT = "sky130A"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# The specification's corners come first, then those that the sign-off
+# configuration adds and the crossings that only run outside CI.
+SIGNOFF_CORNER_FILES = (LIMITS, ROOT / "signoff" / "vga.toml")
+CORNER_FILES         = SIGNOFF_CORNER_FILES + (ROOT / "signoff" / "crossings.toml",)
+
+# Passive sections that a corner's res and cap name in the combined library
+PASSIVE_FILES = {
+    "typ":  ("res_nom", "cap_nom", "res_typical__cap_typical"),
+    "low":  ("res_low", "cap_low", "res_low__cap_low"),
+    "high": ("res_high", "cap_high", "res_high__cap_high"),
+}
+
 
 class SimulationError(RuntimeError):
     pass
@@ -40,16 +52,51 @@ def model_library():
     return pdk_root() / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+def corners(files=CORNER_FILES):
+    """Every corner of the given files by name; a name given twice is an error."""
+    found = {}
+    for path in files:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        for corner in table.get("corner", []):
+            if corner["name"] in found:
+                raise SimulationError(f"corner {corner['name']} is defined twice, again in {path.name}")
+            found[corner["name"]] = corner
+    return found
+
+
+def passives(corner):
+    """res and cap of a corner; the two are given together or not at all."""
+    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
+    if res != cap or res not in PASSIVE_FILES:
+        raise SimulationError(f"corner {corner['name']}: res {res!r} and cap {cap!r} are no pair of the kit's")
+    return res
 
 
 def corner_header(name):
-    corner = corners()[name]
-    return (f'.lib "{model_library()}" {corner["process"]}\n'
-            f'.temp {corner["temp"]}\n')
+    """Model section of a corner with its own resistors and capacitors.
+
+    The kit's sections pair every transistor corner with typical passives, so
+    the process section is copied with its passive files swapped, as signoff
+    does for its own runs.
+    """
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"corner {name} is not defined")
+    corner = table[name]
+    library = model_library()
+    process = corner["process"]
+    found = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}\b", library.read_text(), re.M | re.S)
+    if not found:
+        raise SimulationError(f"{library} has no section {process}")
+    body = found[1]
+    for old, new in zip(PASSIVE_FILES["typ"], PASSIVE_FILES[passives(corner)]):
+        if old not in body:
+            raise SimulationError(f"section {process} of {library} does not name {old}")
+        body = body.replace(old, new)
+    body = re.sub(r"^\.include\s+(\S+)", lambda match: f'.include "{library.parent / match[1]}"',
+                  body, flags=re.M)
+    return f"* {name}: {process}, res {corner.get('res', 'typ')}, cap {corner.get('cap', 'typ')}\n{body}.temp {corner['temp']}\n"
 
 
 # ----------------------------------------------------------------------------

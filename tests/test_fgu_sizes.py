@@ -170,10 +170,11 @@ def test_garbled_figure_fails(value):
 
 def test_budget_by_hand():
     plan = fgu.budget(good(), "ss_cold", PARTS)
-    drain = 1.8 - 1.021 - 300e-6 * 0.7 / 2 * 826.0
-    assert plan["drain_v"] == pytest.approx(drain, abs=1e-9)
+    # the PTAT tail at ss_cold is 0.7235 times typical (kabcellkit.sizing.vgu.reference_ua)
+    drain = 1.8 - 1.021 - 300e-6 * 0.7235 / 2 * 826.0
+    assert plan["drain_v"] == pytest.approx(drain, abs=1e-5)
     assert plan["tail_margin_mv"] == pytest.approx(1000 * (0.231 - 0.109))
-    assert plan["input_margin_mv"] == pytest.approx(1000 * (drain - 0.231 - 0.065))
+    assert plan["input_margin_mv"] == pytest.approx(1000 * (drain - 0.231 - 0.065), abs=1e-2)
 
 
 def budget_figures(parts):
@@ -223,8 +224,12 @@ def ranked(pairs):
     return [sizes for sizes, _ in sorted(pairs, key=lambda pair: fgu.rank_key(*pair))]
 
 
-def corners(gain, margin):
-    return [{"gain_db": gain, "input_margin_mv": margin}, {"gain_db": gain + 1, "input_margin_mv": margin + 50}]
+def corners(gain, margin, crossing_gain=None):
+    found = [{"corner": "tt", "gain_db": gain, "input_margin_mv": margin},
+             {"corner": "ss_cold", "gain_db": gain + 1, "input_margin_mv": margin + 50}]
+    if crossing_gain is not None:
+        found.append({"corner": fgu.CROSSINGS[0], "gain_db": crossing_gain, "input_margin_mv": margin})
+    return found
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -232,6 +237,13 @@ def test_rank_puts_the_aim_first(order):
     low = (replace(good(), tail_ua=300.0), corners(fgu.GAIN_AIM_DB - 0.01, 300))
     high = (replace(good(), tail_ua=400.0), corners(fgu.GAIN_AIM_DB, 60))
     assert ranked([low, high][::order])[0] == high[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rank_takes_the_aim_at_the_specification_corners_only(order):
+    crossed = (replace(good(), tail_ua=350.0), corners(fgu.GAIN_AIM_DB, 60, fgu.GAIN_MIN_DB + 0.5))
+    below = (replace(good(), tail_ua=300.0), corners(fgu.GAIN_AIM_DB - 0.01, 300, fgu.GAIN_AIM_DB + 1))
+    assert ranked([crossed, below][::order])[0] == crossed[0]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -311,15 +323,6 @@ def test_resistor_length_gives_back_the_value():
         assert resstring.high_po(width, length, resstring.SHEET["res_high_po"]) == pytest.approx(ohm)
 
 
-def test_corner_header_swaps_the_passives():
-    assert fgu.corner_header("tt") == spice.corner_header("tt")
-    header = fgu.corner_header("ss_cold")
-    assert "parameters_fet_ss.spice" in header and "parameters_res_high.spice" in header
-    assert "parameters_res_nom" not in header and "res_high__cap_high.spice" in header
-    assert header.rstrip().endswith(".temp -40")
-    assert "parameters_res_low.spice" in fgu.corner_header("ff_hot")
-
-
 def test_loop_of_one_pole_by_hand():
     # 40 dB with a pole at 100 kHz crosses 0 dB near 10 MHz with 90 degrees.
     frequency = 1e3 * 10 ** (np.arange(141) / 20)
@@ -350,18 +353,6 @@ def test_vb_window_by_hand():
 def test_bad_testbench_item_fails(kind, hold_v, message):
     with pytest.raises(ValueError, match=message):
         fgu.item(good(), good_replica(), kind, hold_v)
-
-
-@pytest.mark.parametrize("text, message", [
-    (".lib tt\n.include continuous/parameters_res_nom.spice\n.endl tt\n", "no section ss"),
-    (".lib ss\n.include continuous/parameters_fet_ss.spice\n.endl ss\n", "does not name res_nom"),
-])
-def test_garbled_model_library_fails(tmp_path, monkeypatch, text, message):
-    library = tmp_path / "sky130.lib.spice"
-    library.write_text(text)
-    monkeypatch.setattr(spice, "model_library", lambda: library)
-    with pytest.raises(spice.SimulationError, match=message):
-        fgu.corner_header("ss_cold")
 
 
 def test_off_grid_sweep_fails():

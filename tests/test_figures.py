@@ -15,7 +15,7 @@ from kabcellkit import spice
 from kabcellkit.measure import vgu_ac
 
 GENERATOR = spice.ROOT / "doc" / "figures" / "vgu_gain.py"
-CORNERS   = list(spice.corners())
+CORNERS   = list(spice.corners(spice.SIGNOFF_CORNER_FILES))
 FREQUENCY = np.array([1e6, 1e7, 5e9])
 POLE_HZ   = 1e9
 

@@ -267,12 +267,21 @@ def test_corner_without_window_misses():
     assert vgu.misses({**BASE, "span_db": math.nan}) == ["no falling window"]
 
 
+# Reference currents that the vgu_ac bench printed as tail_ref_ua in its own
+# runs at these corners (signoff sim, extracted vgu), a second simulation.
+BENCH_REFERENCE_UA = {"tt": 348.49, "ss_cold": 252.13, "ff_hot": 457.15, "ss_lowrc_hot": 487.74}
+
+
+@pytest.mark.parametrize("corner", sorted(BENCH_REFERENCE_UA))
+def test_reference_matches_the_bench(corner):
+    assert vgu.reference_ua(corner) == pytest.approx(BENCH_REFERENCE_UA[corner], rel=2e-4)
+
+
 def test_tail_factor_at_corners():
     assert vgu.tail_factor("tt") == 1.0
-    assert vgu.tail_factor("ss_cold") == pytest.approx(0.7)
-    assert vgu.tail_factor("ff_hot") == pytest.approx(1.36)
-    assert 0.7 < vgu.tail_factor("ss_hot") < 1.36
-    assert 0.7 < vgu.tail_factor("ff_cold") < 1.36
+    assert vgu.tail_factor("ss_cold") == pytest.approx(0.72, abs=0.01)
+    assert vgu.tail_factor("ss_lowrc_hot") == pytest.approx(1.40, abs=0.01)
+    assert vgu.tail_factor("ff_highrc_cold") < vgu.tail_factor("ss_cold") < 1 < vgu.tail_factor("ff_hot")
     with pytest.raises(ValueError, match="nocorner"):
         vgu.tail_factor("nocorner")
 

@@ -20,9 +20,98 @@ print half
 """
 
 
-def test_corners_are_the_locked_five():
-    assert sorted(spice.corners()) == ["ff_cold", "ff_hot", "ss_cold", "ss_hot", "tt"]
-    assert ".temp -40" in spice.corner_header("ss_cold")
+LOCKED = ["ff_cold", "ff_hot", "ss_cold", "ss_hot", "tt"]
+
+
+def test_corners_hold_the_locked_five_and_the_crossings():
+    assert sorted(spice.corners([spice.LIMITS])) == LOCKED
+    every = spice.corners()
+    assert set(LOCKED) < set(every)
+    crossed = [name for name, corner in every.items()
+               if corner["process"] in ("ss", "ff") and corner.get("res") == {"ss": "low", "ff": "high"}[corner["process"]]]
+    assert len(crossed) == 4
+    assert {every[name]["process"] for name in every} == {"tt", "ss", "ff", "sf", "fs"}
+
+
+def test_corner_named_twice_fails(tmp_path):
+    path = tmp_path / "again.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(spice.SimulationError, match="tt is defined twice"):
+        spice.corners([spice.LIMITS, path])
+
+
+@pytest.mark.parametrize("name", sorted(spice.corners()))
+def test_header_loads_the_passives_of_its_corner(name):
+    corner = spice.corners()[name]
+    header = spice.corner_header(name)
+    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
+    res_file, cap_file, rescap = spice.PASSIVE_FILES[res][0], spice.PASSIVE_FILES[cap][1], spice.PASSIVE_FILES[res][2]
+    assert f"parameters_fet_{corner['process']}.spice" in header
+    assert f"continuous/parameters_{res_file}.spice" in header
+    assert f"continuous/parameters_{cap_file}.spice" in header
+    assert f"rescap/{rescap}.spice" in header and f"rescap/{rescap}__lin.spice" in header
+    others = {key for key in spice.PASSIVE_FILES if key != res}
+    for other in others:
+        assert f"parameters_{spice.PASSIVE_FILES[other][0]}.spice" not in header
+        assert f"rescap/{spice.PASSIVE_FILES[other][2]}.spice" not in header
+    assert header.rstrip().endswith(f".temp {corner['temp']}")
+
+
+def test_header_of_a_crossing_swaps_the_passives_against_the_process():
+    header = spice.corner_header("ss_lowrc_hot")
+    assert "parameters_fet_ss.spice" in header and "parameters_res_low.spice" in header
+    assert "res_low__cap_low.spice" in header and ".temp 85" in header
+    assert "parameters_res_high.spice" in spice.corner_header("ss_cold")
+
+
+@pytest.mark.parametrize("res, cap", [("low", "high"), ("high", None), ("huge", "huge")])
+def test_passives_that_are_no_pair_fail(res, cap):
+    corner = {"name": "odd", "process": "ss", "temp": 27, "res": res}
+    if cap:
+        corner["cap"] = cap
+    with pytest.raises(spice.SimulationError, match="no pair"):
+        spice.passives(corner)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".lib tt\n.include continuous/parameters_res_nom.spice\n.endl tt\n", "no section ss"),
+    (".lib ss\n.include continuous/parameters_fet_ss.spice\n.endl ss\n", "does not name res_nom"),
+])
+def test_garbled_model_library_fails(tmp_path, monkeypatch, text, message):
+    library = tmp_path / "sky130.lib.spice"
+    library.write_text(text)
+    monkeypatch.setattr(spice, "model_library", lambda: library)
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.corner_header("ss_cold")
+
+
+def test_unknown_corner_has_no_header():
+    with pytest.raises(spice.SimulationError, match="nocorner is not defined"):
+        spice.corner_header("nocorner")
+
+
+def test_resistor_follows_the_header(tmp_path):
+    # A res_high_po read at three corners of one process: high above typical above low.
+    values = {}
+    for name in ("ss_lowrc_hot", "ss_hot"):
+        deck = RESISTOR.format(header=spice.corner_header(name))
+        log = spice.run(deck, tmp_path / name, "resistor")
+        values[name] = spice.figures(log, ["ohm"])["ohm"]
+    assert values["ss_hot"] / values["ss_lowrc_hot"] > 1.2
+
+
+RESISTOR = """* resistor
+{header}
+v1 a 0 0.1
+xr a b 0 sky130_fd_pr__res_high_po_0p35 l=4.8
+vsense b 0 0
+.control
+op
+let ohm = 0.1 / i(vsense)
+print ohm
+.endc
+.end
+"""
 
 
 def test_divider_by_hand(tmp_path):

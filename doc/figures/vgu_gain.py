@@ -60,7 +60,7 @@ def load(runs):
         raise RunError(f"run folder {runs} is missing")
 
     found = {}
-    for corner in spice.corners():
+    for corner in spice.corners(spice.SIGNOFF_CORNER_FILES):
         folder = runs / corner
         if not folder.is_dir():
             raise RunError(f"corner {corner} has no run folder {folder}")

@@ -5,7 +5,6 @@
 import itertools
 import json
 import math
-import re
 from dataclasses import asdict, dataclass, replace
 
 import numpy as np
@@ -24,8 +23,12 @@ NFET       = vgu.DEVICE
 PFET       = "sky130_fd_pr__pfet_01v8"
 RL_DEVICE  = "sky130_fd_pr__res_high_po_1p41"
 SET_DEVICE = "sky130_fd_pr__res_high_po_0p35"
-CORNERS    = vgu.CORNERS
-SCREEN     = vgu.SCREEN
+# The drawn FGU left 12 mV of input margin at ss_lowrc_hot, where slow
+# devices run hot on a tail 1.40 times typical, so the study holds that
+# crossing as well as the specification's corners.
+CROSSINGS  = ("ss_lowrc_hot",)
+CORNERS    = vgu.CORNERS + CROSSINGS
+SCREEN     = vgu.SCREEN + CROSSINGS
 
 # ----------------------------------------------------------------------------
 # Limits
@@ -328,34 +331,6 @@ def reference_current(sizes, corner):
     return sizes.tail_ua * 1e-6 * vgu.tail_factor(corner) / TAIL_UNITS
 
 
-def corner_header(corner):
-    """Model section of a corner with its own resistors and capacitors.
-
-    spice.corner_header loads the process section alone, whose resistors
-    are typical. RL and the set resistor must move with the corner, so the
-    section is copied with its passive parameters swapped, because the kit
-    pairs its passive corners with typical transistors only.
-    """
-    entry = spice.corners()[corner]
-    res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
-    if res == "typ" and cap == "typ":
-        return spice.corner_header(corner)
-    library = spice.model_library()
-    process = entry["process"]
-    found = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}\b", library.read_text(), re.M | re.S)
-    if not found:
-        raise spice.SimulationError(f"{library} has no section {process}")
-    body = found[1]
-    for old, new in (("res_nom", f"res_{res}"), ("cap_nom", f"cap_{cap}"),
-                     ("res_typical__cap_typical", f"res_{res}__cap_{cap}")):
-        if old not in body:
-            raise spice.SimulationError(f"section {process} of {library} does not name {old}")
-        body = body.replace(old, new)
-    body = re.sub(r"^\.include\s+(\S+)", lambda match: f'.include "{library.parent / match[1]}"',
-                  body, flags=re.M)
-    return f"{body}.temp {entry['temp']}\n"
-
-
 # ----------------------------------------------------------------------------
 # VB replica
 # ----------------------------------------------------------------------------
@@ -570,7 +545,7 @@ def unit_deck(entries, corner):
     body = "\n".join(control)
     return f"""\
 FGU units with ideal PTAT tail references
-{corner_header(corner).strip()}
+{spice.corner_header(corner).strip()}
 
 * supply
 vdd vdd 0 {VDD}
@@ -747,10 +722,12 @@ def five_corner_misses(records):
 
 
 def rank_key(sizes, records):
-    # Candidates that keep the 10 dB aim at every screened corner come first,
-    # then the least tail current, the least pair gate area and the widest
-    # least input margin.
-    aim = least(records, "gain_db") >= GAIN_AIM_DB
+    # Candidates that keep the 10 dB aim at every screened corner of the
+    # specification come first, then the least tail current, the least pair
+    # gate area and the widest least input margin. A crossing must meet every
+    # constraint but not the aim, because no candidate of the search keeps
+    # 10 dB at ss_lowrc_hot and at the specification's corners together.
+    aim = least([entry for entry in records if entry["corner"] not in CROSSINGS], "gain_db") >= GAIN_AIM_DB
     return (not aim, sizes.tail_ua, round(sizes.pair_w * sizes.l, 6), -least(records, "input_margin_mv"))
 
 

@@ -61,11 +61,12 @@ SPOT            = 1e7
 MIRROR_W        = 32.0          # um, reference and output alike
 MIRROR_L        = 0.5
 
-# The PTAT tail is 0.7 times typical at ss_cold and 1.36 times at ff_hot. The
-# other two corners keep the process factor of their pair at their own
-# absolute temperature.
-TAIL_AT_SS_COLD = 0.7
-TAIL_AT_FF_HOT  = 1.36
+# Every tail copies a PTAT voltage across a res_high_po of the corner, as the
+# unit benches make it, so a tail follows the corner's resistor as well as
+# its temperature (0.72 times typical at ss_cold, 1.40 at ss_lowrc_hot).
+PTAT_V          = 2.0           # V at 300.15 K
+PTAT_DEVICE     = "sky130_fd_pr__res_high_po_0p35"
+PTAT_L          = 4.8           # um
 
 # ----------------------------------------------------------------------------
 # Search
@@ -214,16 +215,38 @@ def _finite(value):
 # Corners
 # ----------------------------------------------------------------------------
 
+REFERENCE_DECK = """\
+PTAT reference current of the unit benches
+{header}
+bptat ptat 0 v = {volts} * (temper + 273.15) / 300.15
+xr ptat sense 0 {device} l={length}
+vsense sense 0 0
+.control
+op
+let reference_ua = 1e6 * i(vsense)
+print reference_ua
+.endc
+.end
+"""
+
+_references = {}
+
+
+def reference_ua(corner, folder=None):
+    """PTAT reference current at a corner, simulated once per corner and kept."""
+    if corner not in spice.corners():
+        raise ValueError(f"corner {corner} is not defined")
+    if corner not in _references:
+        deck = REFERENCE_DECK.format(header=spice.corner_header(corner).strip(), volts=PTAT_V,
+                                     device=PTAT_DEVICE, length=PTAT_L)
+        log = spice.run(deck, folder or FOLDER / "reference" / corner, "reference")
+        _references[corner] = spice.figures(log, ["reference_ua"])["reference_ua"]
+    return _references[corner]
+
+
 def tail_factor(corner):
-    table = spice.corners()
-    if corner not in table:
-        raise ValueError(f"corner {corner} is not in the specification")
-    kelvin = {name: entry["temp"] + 273.15 for name, entry in table.items()}
-    process = table[corner]["process"]
-    if process == "tt":
-        return 1.0
-    anchor, factor = {"ss": ("ss_cold", TAIL_AT_SS_COLD), "ff": ("ff_hot", TAIL_AT_FF_HOT)}[process]
-    return factor * kelvin[corner] / kelvin[anchor]
+    """Tail current at a corner over the typical one."""
+    return reference_ua(corner) / reference_ua("tt")
 
 
 def side_current(sizes, corner):
