@@ -13,7 +13,7 @@ vbl vbl 0 1.25
 vpc pc 0 0
 vpcb pcb 0 {vdd}
 vc vc 0 1.35
-bptat ptat 0 v = 2.296 * (temper + 273.15) / 300.15
+bptat ptat 0 v = 2.009 * (temper + 273.15) / 300.15
 xrptat ptat sense vss sky130_fd_pr__res_high_po_0p35 l=4.8
 vsense sense 0 0
 fref vdd vbn vsense 1

@@ -11,7 +11,7 @@ FGU unit: tail and input margins with VB from the replica
 * supply and reference
 vdd vdd 0 {vdd}
 vss vss 0 0
-bptat ptat 0 v = 2.296 * (temper + 273.15) / 300.15
+bptat ptat 0 v = 2.009 * (temper + 273.15) / 300.15
 xrptat ptat sense vss sky130_fd_pr__res_high_po_0p35 l=4.8
 vsense sense 0 0
 fref vdd vbn vsense 1

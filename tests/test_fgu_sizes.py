@@ -40,6 +40,11 @@ def every(figure):
 # Committed sizes
 # ----------------------------------------------------------------------------
 
+def test_study_crossings_are_held_by_signoff():
+    assert set(fgu.CROSSINGS) <= set(spice.corners(spice.SIGNOFF_CORNER_FILES))
+    assert not set(fgu.CROSSINGS) & set(spice.corners([spice.LIMITS]))
+
+
 def test_committed_sizes_read():
     sizes, replica = fgu.read_sizes()
     assert sizes.units_per_side % 2 == 0

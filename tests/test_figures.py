@@ -24,7 +24,7 @@ SLOPE_DB_PER_V = 40.0
 EDGE_DB_PER_V  = 100.0
 TAIL_STEP_DB   = 10.0
 LOW            = 1.0                             # V
-HIGHS          = [1.38, 1.45, 1.50, 1.55, 1.60]  # V, one per corner
+HIGHS          = [1.38, 1.45, 1.50, 1.55, 1.60, 1.42]  # V, one per corner
 LIMIT_BYTES    = 100_000
 
 

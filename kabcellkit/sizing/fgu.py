@@ -237,7 +237,7 @@ def replica_misses(result):
 def check_sizes(sizes, replica, figures):
     """Every broken constraint of the study, as text; empty when the sizes hold.
 
-    figures maps each of the five corners to the unit's and the replica's
+    figures maps each of the study's corners to the unit's and the replica's
     figures, simulated or taken from the stack budget.
     """
     failures = []
@@ -716,7 +716,7 @@ def corner_misses(records):
     return [f"{entry['corner']}: {text}" for entry in records for text in misses(entry)]
 
 
-def five_corner_misses(records):
+def all_corner_misses(records):
     return [f"{entry['corner']}: {text}" for entry in records
             for text in misses(entry) + replica_misses(entry)]
 
@@ -787,7 +787,7 @@ def study():
     passing = sorted((entry for entry in screened if not entry["misses"]),
                      key=lambda entry: rank_key(entry["sizes"], entry["records"]))
 
-    # The best of the screen in rank order, at five corners with the replica.
+    # The best of the screen in rank order, at every corner with the replica.
     shortlist = passing[:CONFIRM_MAX]
     runs = [run_many("shortlist", corner, [item(entry["sizes"], replica_of(entry["sizes"]))
                                            for entry in shortlist]) for corner in CORNERS]
@@ -814,7 +814,7 @@ def study():
     replica = replace(REPLICA, set_ohm=resistor[0])
     corners = confirm(sizes, replica)
     result.update(gate_rows=rows, own_calibration=own, chosen=sizes, replica=replica,
-                  corners=corners, final_misses=five_corner_misses(corners))
+                  corners=corners, final_misses=all_corner_misses(corners))
     result["confirmed"] = not result["final_misses"]
     return result
 
@@ -865,7 +865,7 @@ def print_report(result):
         print(f"{entry['sizes'].name():<36} {gains} {least(entry['records'], 'input_margin_mv'):8.0f} "
               f"{least(entry['records'], 'bw_hz') / 1e9:6.2f}  {'; '.join(entry['misses']) or '-'}")
 
-    print("\nshortlist in rank order, with the replica at five corners")
+    print("\nshortlist in rank order, with the replica at every corner")
     for entry in result["shortlist"]:
         print(f"{entry['sizes'].name():<36} gain {least(entry['corners'], 'gain_db'):5.2f} dB, "
               f"input {least(entry['corners'], 'input_margin_mv'):4.0f} mV, "
@@ -879,10 +879,10 @@ def print_report(result):
         print(f"{row['gate_w']:>5g}/{row['gate_l']:<4g} {row['bw_min_hz'] / 1e9:10.2f} {row['peaking_db']:8.2f} "
               f"{row['gain_min_db']:8.2f}")
 
-    state = "confirmed at five corners" if result["confirmed"] else "not confirmed"
+    state = "confirmed at every corner" if result["confirmed"] else "not confirmed"
     print(f"\nrecommended, {state}:\n  {result['chosen']}\n  {result['replica']}")
     print_corners(result["corners"])
-    print(f"\nmisses at five corners: {'; '.join(result['final_misses']) or 'none'}")
+    print(f"\nmisses at every corner: {'; '.join(result['final_misses']) or 'none'}")
 
 
 def print_corners(corners):
@@ -926,7 +926,7 @@ def main(argv=None):
         corners = result["corners"] if same else confirm(sizes, replica, "committed")
         failures = check_sizes(sizes, replica, {entry["corner"]: entry for entry in corners})
         result["committed"] = {"sizes": sizes, "replica": replica, "corners": corners, "failures": failures}
-        print(f"\ncommitted sizes{', the recommendation,' if same else ''} at five corners")
+        print(f"\ncommitted sizes{', the recommendation,' if same else ''} at every corner")
         if not same:
             print(f"  {sizes}\n  {replica}")
             print_corners(corners)
