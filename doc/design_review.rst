@@ -6,11 +6,13 @@ Design Review of the Baseband VGA
 =======
 
 The design review of the VGA's architecture raised ten findings before any
-design work, and each changed the plan. This document tracks how the project covers each
-of them, and records the cases of a second review of the plan. A finding is
-covered only where the named test or run exists and passes. Where the part
-that will cover it is not built yet, the finding is open and the part stands
-in ``signoff/pending``.
+design work, and each changed the plan. A review of the architecture's
+revision, made after the first five cells were drawn, raised five more. This
+document tracks how the project covers each of them, and records the cases of
+a second review of the plan and of the crossed corners. A finding is covered
+only where the named test or run exists and passes. Where the part that will
+cover it is not built yet, the finding is open and the part stands in
+``signoff/pending``.
 
 2 Findings
 ==========
@@ -21,8 +23,9 @@ run that covers each and its status.
 ======  ==========================================  ==============================================  ======================================
 Number  Finding                                     Test or run                                     Status
 ======  ==========================================  ==============================================  ======================================
-2.1     FGU tail has no headroom                    the rows fgu_tail_margin and fgu_input_margin   covered at five corners after
-                                                    on fgu_op, and ``tests/test_fgu_sizes.py``      extraction, with VB from the replica
+2.1     FGU tail has no headroom                    the rows fgu_tail_margin and fgu_input_margin   covered at the five corners and at
+                                                    on fgu_op, and ``tests/test_fgu_sizes.py``      ss_lowrc_hot after extraction, with
+                                                                                                    VB from the replica
 2.2     The window search can take the rising edge  ``test_rising_edge_is_not_the_window``,         covered for the unit by vgu_ac at five
                                                     ``test_only_rising_edge_fails``,                corners; the ac bench at tt and
                                                     ``test_rising_line_alone_within_limit_fails``   ss_cold is not built
@@ -79,7 +82,10 @@ against 1100 um², of which the 1 pF MiM pair alone takes 1573 um². The plan to
 lay the capacitors over the transistors does not hold as drawn here: rule
 capm.10 of the kit's older KLayout deck allows no edge of nwell, diffusion,
 tap, poly, li or met1 under a MiM plate, so only met2 may run under it. The
-deck that signoff runs and Magic's rules do not check capm.10.
+deck that signoff runs and Magic's rules do not check capm.10, so the
+project's own check (``make check-mim``) runs it on every built layout and
+stands in the row ``vga:drc:capm.10`` of ``signoff/pending``, whose reason
+starts with 'tool:'.
 
 The fault mim_open_lvs (``tests/faults/mim_open_lvs.patch``) cuts the met4
 strap of one top-plate unit of OUTP in the coupling cell, and the lvs of
@@ -91,11 +97,12 @@ fgu_ac on the cut layout and found 9.19 dB at ss_hot against 9.45 dB. One
 cut unit of the two on a side leaves that row passing, so the range fault
 must cut a whole plate, and it waits for the ac bench.
 
-The FGU's tail margin is 115 mV or more and its input margin 78 mV or more
-at the five corners after extraction (``make signoff`` at commit dccde5d),
-with VB from the replica. The tail margin binds at ff_cold and the input
-margin at ss_hot, so ss_cold is not the tight corner of this stack, because
-its PTAT tail runs at 0.7 times.
+The FGU's tail margin is 114.8 mV or more and its input margin 75.2 mV or
+more at the five corners and at ss_lowrc_hot after extraction (``signoff run``
+at commit c80557b), with VB from the replica. The tail margin binds at
+ff_cold and the input margin at ss_lowrc_hot, where slow devices run hot on a
+tail 1.40 times typical (Section 5.1). ss_cold is not the tight corner of
+this stack, because its PTAT tail runs at 0.72 times.
 
 3 Cases of the Second Review
 ============================
@@ -140,3 +147,78 @@ largest source resistance it allows, and the enable and vctrl_step benches
 must drive VCTRL through that resistance rather than from an ideal source.
 The coupling cell and both benches are not built, so the rule stands in their
 rows of ``signoff/pending``.
+
+4 Review of the Revision
+========================
+
+The review of the architecture's revision raised five findings, numbered 3.1
+to 3.5 in the design review. The table below lists each with the test or run
+that covers it and its status.
+
+======  ========================================  ====================================================  ====================================
+Number  Finding                                   Test or run                                           Status
+======  ========================================  ====================================================  ====================================
+3.1     A VCTRL step settles with (Rb + 4 Rs) Cc  the vctrl_step and enable benches driving VCTRL       open: benches enable and
+                                                  through Rs at every corner                            vctrl_step, whose rows in
+                                                                                                        ``signoff/pending`` carry the Rs
+                                                                                                        rule
+3.2     The range fault could not fail gain_max   the mim_open_range fault against gain_max, whose      open: bench ac with its row
+                                                  limit is 2 dB below the lowest corner's figure        gain_max, and the fault
+3.3     A short EN-low pulse stops the bias but   enable cases after EN-low pulses of 5, 20, 50 and     open: cells bias and sequencer and
+        not the delay                             100 ns                                                bench enable; the rule that the
+                                                                                                        discharged delay node cuts the
+                                                                                                        bias stands in their rows
+3.4     The supply budget was not a sum of        the power bench at every corner and the bias_ptat     open: benches power and bias_ptat;
+        branches                                  bench's branch currents                               the FGU tail is 350 uA typical
+                                                                                                        since commit c80557b
+3.5     The ring check passes a gap on a shared   ``test_gap_in_a_side_shared_with_the_tail_ring``,     covered for every built cell with a
+        side                                      ``test_ring_joined_to_a_tap_grid_is_closed`` and      DiffPair by ``make check-rings``;
+                                                  the inner and outer ring cases in                     the PnpArray is not built
+                                                  ``tests/test_guard_rings.py``
+======  ========================================  ====================================================  ====================================
+
+5 Cases of the Crossed Corners and the Checks
+=============================================
+
+The cases below were raised with the crossed corners and the repair of the
+project's own layout checks. The table lists each with the test or run that
+covers it.
+
+==============================================  ====================================================  ====================================
+Case                                            Test or run                                           Status
+==============================================  ====================================================  ====================================
+The FGU misses its input margin at              ``make crossings`` at commit 9ddbf0c found it, and    mended: 75.2 mV at commit c80557b;
+ss_lowrc_hot (12.1 mV against 50 mV)            the corner ss_lowrc_hot of ``signoff/vga.toml``       CI runs every bench at that corner
+                                                holds it
+An open ring of a pair inside a closed ring     ``test_open_ring_inside_a_closed_one_is_open`` and    covered, with the rings in both
+further out                                     ``test_closed_ring_inside_an_open_one_is_closed``     orders of the file
+A gap in a side that a pair's ring shares with  ``test_gap_in_a_side_shared_with_the_tail_ring``      covered
+an abutting ring
+A built cell with a pair that check-rings does  ``test_manifest_missing_a_pair_fails`` and            covered; the build lists the cells
+not check (fgu was left out)                    ``test_manifest_missing_a_cell_with_a_pair_fails``    and pairs, and fgu is checked
+An edge of nwell, diffusion, tap, poly, li or   ``make check-mim``, ``tests/test_capm10.py`` and the  covered by the project's check; the
+met1 under a MiM plate (capm.10)                fault mim_met1_under_plate                            tool: row stays in
+                                                                                                      ``signoff/pending``
+==============================================  ====================================================  ====================================
+
+5.1 The Crossing That Failed a Unit
+-----------------------------------
+
+The specification's corners move the passives with the transistors. The
+crossings run slow devices with low R and C and fast devices with high R and
+C at -40 and 85 C, and sf and fs at 27 C with typical passives, on the
+extracted units (``make crossings``). One unit missed one of its own rows at
+one crossing. At ss_lowrc_hot the PTAT tails run 1.40 times typical, because
+the res_high_po of the reference is low, and slow devices run hot, so the
+FGU's follower needs a larger VGS and the input pair a larger VDSAT. With the
+400 uA tail the input devices kept 12.1 mV of VDS above VDSAT, and the gain
+fell to 6.46 dB against 9.45 dB at ss_hot. The FGU study did not hold the
+crossing, so it chose that tail.
+
+The study now screens and confirms ss_lowrc_hot beside the specification's
+corners, and its rerun chose the same pair and loads with a 350 uA tail and a
+29.99 kOhm set resistor (Section 6 of the sizing study). The extracted unit
+keeps 75.2 mV of input margin and 9.00 dB of gain there, and every own row of
+the three unit benches holds at all six crossings (Section 8 of the sizing
+study). The corner ss_lowrc_hot is kept in ``signoff/vga.toml``, so CI holds
+it from then on.
