@@ -56,11 +56,12 @@ def test_committed_sizes_hold_the_static_rules():
     assert fgu.check_sizes(sizes, replica, every(AT_LIMITS)) == []
 
 
-def test_committed_unit_at_ss_cold():
+@pytest.mark.parametrize("corner", ["ss_cold", *fgu.CROSSINGS])
+def test_committed_unit_holds(corner):
     # One deck: the unit with VB from its replica, and the replica's loop.
     sizes, replica = fgu.read_sizes()
     unit, loop = fgu.simulate([fgu.item(sizes, replica), fgu.item(sizes, replica, "loop")],
-                              "ss_cold", RUN / "ss_cold")
+                              corner, RUN / corner)
     assert unit["tail_margin_mv"] >= fgu.TAIL_MARGIN_MV
     assert unit["input_margin_mv"] >= fgu.INPUT_MARGIN_MV
     assert fgu.misses(unit) == []
@@ -69,7 +70,7 @@ def test_committed_unit_at_ss_cold():
     # The hand budget from the set node agrees with the simulated stack.
     parts = {"vgs_load": unit["vgs_load"], "rl_ohm": unit["rl_corner_ohm"], "tail_v": unit["set_v"],
              "vdsat_input": unit["vdsat_input"], "vdsat_tail": unit["vdsat_tail"]}
-    plan = fgu.budget(sizes, "ss_cold", parts)
+    plan = fgu.budget(sizes, corner, parts)
     assert plan["tail_margin_mv"] == pytest.approx(unit["tail_margin_mv"], abs=10)
     assert plan["input_margin_mv"] == pytest.approx(unit["input_margin_mv"], abs=20)
 
