@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .reading import InputError, load
+
 # ----------------------------------------------------------------------------
 # sky130A GDS layers, as the kit's KLayout deck defines them
 # ----------------------------------------------------------------------------
@@ -23,10 +25,6 @@ LAYERS = {
     "met1":  (68, None),
 }
 WILDCARD_EXCLUDED = (5, 44)
-
-
-class InputError(RuntimeError):
-    pass
 
 
 def um(edge, dbu):
@@ -54,14 +52,7 @@ def layouts(paths):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path}: not readable as a layout ({str(error).splitlines()[0]})")
+    layout = load(path)
     tops = layout.top_cells()
     if not tops:
         raise InputError(f"{path}: holds no cell")

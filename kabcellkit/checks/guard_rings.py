@@ -13,6 +13,7 @@ import klayout.db as db
 
 from ..magic import GRID_NM
 from ..primitives.diffpair import MARGIN, PITCH, TRACK
+from .reading import InputError, load
 
 # ----------------------------------------------------------------------------
 # sky130A GDS layers
@@ -38,10 +39,6 @@ SIDE_UNIT = re.compile(r"(.+)_([AB])[0-9]+$")
 CLEARANCE_UM  = (2 * MARGIN + TRACK + PITCH) * GRID_NM / 1000      # 1.82
 RING_WIDTH_UM = 0.34
 REACH_UM      = CLEARANCE_UM + RING_WIDTH_UM                       # 2.16
-
-
-class InputError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -80,14 +77,7 @@ def um(box):
 # ----------------------------------------------------------------------------
 
 def read(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path}: not readable as a layout ({str(error).splitlines()[0]})")
+    layout = load(path)
     if cell_name is None:
         tops = layout.top_cells()
         if len(tops) != 1:
