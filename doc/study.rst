@@ -150,7 +150,20 @@ threshold, the pair enters the triode region, its gm falls and its gds rises,
 and the gain falls nearly linearly in dB (Section II.B of the
 self-compensated triode paper). This section sizes the pair, the tail, the
 follower and its gate resistor, and sets VBL. Every figure below comes from
-``make study`` at commit fdaad11.
+``make study`` at commit c80557b unless another run is named. The figures
+that the study writes to ``build/study/`` but does not print (the follower's
+operating point of Section 3.3, the screen's window widths, the errors over
+15 dB, the peaking, the windows within 0.5 dB and the operating point of
+Section 3.9) come from ``make study`` at commit 5931401, which holds the same
+code and sizes and printed the same figures. The committed sizes of
+Section 3.6 still follow from the study, which recommends them again.
+
+Against the earlier run at commit fdaad11, the rerun changes the tail current
+at the four corners other than tt (Section 3.2) and nothing else. The chosen
+size is the same, and one more candidate passes the screen (Section 3.4).
+The committed unit's windows move by 10 mV or less, its spans by 0.4 dB or
+less, its slopes by 0.5 dB/V or less and its bandwidths by 0.02 GHz or less,
+and each section below says where a figure moved.
 
 3.1 Requirements
 ----------------
@@ -196,20 +209,37 @@ bandwidth is the upper -3 dB frequency relative to the 10 MHz gain, lowest
 over the settings inside the window. The output common mode is the mean over
 the window.
 
-The tail reference follows the PTAT current. It is 0.7 times typical at
-ss_cold and 1.36 times at ff_hot. The other two corners keep the process
-factor of the same corner pair and scale it by their absolute temperature,
-which gives the factors in the table below.
+Every deck of the study loads its corner through
+``kabcellkit.spice.corner_header``, the one model header of both sizing
+studies. It copies the corner's process section of the kit's combined library
+with the corner's own resistor and capacitor sections in place of the
+typical ones, as signoff does. The unit of this study holds no resistor or
+capacitor of the kit, so the passives reach it through the tail reference
+only.
+
+The tail reference follows the PTAT reference of the unit testbenches at each
+corner. ``kabcellkit.sizing.vgu.reference_ua`` runs the benches' PTAT voltage,
+2.0 V at 300.15 K and proportional to absolute temperature, across a
+res_high_po of 0.35 x 4.8 um at the corner, and the tail factor is that
+current over the one at tt. The factor therefore follows the corner's
+resistor as well as its temperature. Before commit d5d3587 the study took
+fixed factors instead, 0.7 at ss_cold and 1.36 at ff_hot, scaled by absolute
+temperature at ss_hot and ff_cold. The factors are given in the table below.
+They equal the ratios of the tail_ref_ua that the vgu_ac bench prints at the
+same corners, 348.49 uA at tt in ``make crossings`` at commit c80557b.
 
 =========  ===========  =============
 Corner     Tail factor  Tail (uA)
 =========  ===========  =============
-tt         1.000        350
-ss_cold    0.700        245
-ss_hot     1.075        376
-ff_cold    0.885        310
-ff_hot     1.360        476
+tt         1.0000       350.0
+ss_cold    0.7235       253.2
+ss_hot     1.0527       368.5
+ff_cold    0.9014       315.5
+ff_hot     1.3118       459.1
 =========  ===========  =============
+
+Against the fixed factors, the tails at ss_cold and ff_cold rise from 245
+and 310 uA, and those at ss_hot and ff_hot fall from 376 and 476 uA.
 
 3.3 Prediction
 --------------
@@ -252,11 +282,15 @@ Corner     VTH    K unit   Theta  Alpha  RMS    Theta'  Alpha'  RMS'   VD     gm
            (V)    (mA/V²)                (%)                    (%)    (V)    (mS)    VTH (V)
 =========  =====  =======  =====  =====  =====  ======  ======  =====  =====  ======  ========
 tt         0.697  1.043    0.79   1.08   27.3   0.70    1.59    8.8    0.331  1.57    0.772
-ss_cold    0.772  1.244    1.01   1.18   29.2   0.89    1.73    11.0   0.304  1.43    0.848
-ss_hot     0.671  0.893    0.57   0.87   25.8   0.52    1.28    7.1    0.284  1.43    0.745
-ff_cold    0.730  1.318    1.22   1.41   29.0   0.98    1.95    11.6   0.388  1.87    0.802
-ff_hot     0.629  0.925    0.72   1.08   25.7   0.59    1.51    7.7    0.360  1.75    0.706
+ss_cold    0.772  1.244    1.01   1.18   29.2   0.89    1.73    11.0   0.301  1.45    0.848
+ss_hot     0.671  0.893    0.57   0.87   25.8   0.52    1.28    7.1    0.287  1.41    0.745
+ff_cold    0.730  1.318    1.22   1.41   29.0   0.98    1.95    11.6   0.387  1.89    0.802
+ff_hot     0.629  0.925    0.72   1.08   25.7   0.59    1.51    7.7    0.365  1.72    0.707
 =========  =====  =======  =====  =====  =====  ======  ======  =====  =====  ======  ========
+
+The pair unit's fit does not depend on the tail, so its figures are those of
+the earlier run. The follower's figures moved with the tail by up to 5 mV
+(VD at ff_hot) and 0.03 mS.
 
 3.4 Search
 ----------
@@ -285,23 +319,28 @@ L      Unit W  Follower  c      Top tt  Top      Top     Width  Result
 0.15   1.0     3.5       0.935  1.60    1.55     1.62    0.39   width at ss_cold
 0.15   1.0     4.0       1.000  1.63    1.57     1.67    0.40   top at ff_hot
 0.15   1.0     5.0       1.118  1.67    1.61     1.72    0.42   top at tt and ff_hot
-0.15   1.25    3.5       0.837  1.54    1.51     1.55    0.36   width at ss_cold
-0.15   1.25    4.0       0.894  1.57    1.53     1.60    0.37   width at ss_cold
-0.15   1.25    5.0       1.000  1.61    1.55     1.65    0.36   width at ss_cold
-0.25   1.5     3.5       0.986  1.57    1.51     1.60    0.41   passes, margin 10 mV
+0.15   1.25    3.5       0.837  1.54    1.50     1.56    0.35   width at ss_cold
+0.15   1.25    4.0       0.894  1.57    1.53     1.61    0.37   width at ss_cold
+0.15   1.25    5.0       1.000  1.61    1.56     1.64    0.38   width at ss_cold
+0.25   1.5     3.5       0.986  1.57    1.51     1.60    0.42   passes, margin 20 mV
 0.25   1.5     4.0       1.054  1.60    1.53     1.66    0.42   top at ff_hot
-0.25   1.5     5.0       1.179  1.65    1.57     1.72    0.44   top at ff_hot
+0.25   1.5     5.0       1.179  1.65    1.57     1.71    0.44   top at ff_hot
 0.25   1.75    3.5       0.913  1.53    1.48     1.56    0.39   width at ss_cold
-0.25   1.75    4.0       0.976  1.56    1.50     1.61    0.39   width at ss_cold
-0.25   1.75    5.0       1.091  1.61    1.53     1.67    0.40   top at ff_hot
+0.25   1.75    4.0       0.976  1.56    1.50     1.62    0.40   passes, margin 0 mV
+0.25   1.75    5.0       1.091  1.61    1.54     1.67    0.42   top at ff_hot
 =====  ======  ========  =====  ======  =======  ======  =====  ================================
 
 A wider follower raises the output common mode and with it the whole
 window. A wider or shorter pair lowers the window but steepens it at
-ss_cold, where the tail runs at 0.7 times, until the window is narrower than
-0.4 V. One candidate passes, with 10 mV of margin on the width at ss_cold and
-50 mV on the top at ff_hot. The tail sets the window little (Section 3.9), so
-it is held at 350 uA to leave room in the supply budget.
+ss_cold, where the tail runs at 0.72 times, until the window is narrower than
+0.4 V. Two candidates pass. The first in rank order has 20 mV of margin on
+the width at ss_cold and 50 mV on the top at ff_hot. The second, 1.75/0.25 um
+with a follower of 4 um, is exactly 0.40 V wide at ss_cold, and it missed the
+width with 0.39 V in the earlier run. The first is confirmed at all five
+corners, so the second is not run further. The width margin of the first
+moved from 10 to 20 mV, and the other rows by 10 mV or less. The tail sets
+the window little (Section 3.9), so it is held at 350 uA to leave room in the
+supply budget.
 
 3.5 Gate Resistor and Load Ratio
 --------------------------------
@@ -320,27 +359,29 @@ Gate resistor  Lowest bandwidth  Peaking
 =============  ================  ============
 4              0.84              0.00
 8              0.89              0.00
-16             1.01              0.22
-32             1.18              0.89
+16             1.01              0.23
+32             1.17              0.90
 =============  ================  ============
 
 The follower width is then scanned about the chosen size at ss_cold, ss_hot
 and ff_hot, as the table below shows for the scan about 3.5 um. The screen's
-3.5 um falls short of the 1.2 GHz aim at ss_hot, with 1.18 GHz. The study
+3.5 um falls short of the 1.2 GHz aim at ss_hot, with 1.17 GHz. The study
 therefore takes 3.75 um, the smallest width of the scan that passes and
-reaches the aim, with 1.27 GHz, and confirms it at all five corners.
+reaches the aim, with 1.26 GHz, and confirms it at all five corners. Against
+the earlier run the bandwidths of the scan fell by up to 0.01 GHz and its
+window edges moved by 10 mV or less.
 
 ========  =====  ==========  ==========  ==========  =========  =================
 Follower  c      ss_cold     ss_hot      ff_hot      Bandwidth  Result
 W (um)           window (V)  window (V)  window (V)  (GHz)
 ========  =====  ==========  ==========  ==========  =========  =================
-2.50      0.833  1.06-1.45   0.96-1.39   0.96-1.45   0.84       width, bandwidth
-2.75      0.874  1.07-1.47   0.97-1.42   0.97-1.48   0.94       bandwidth
-3.00      0.913  1.08-1.49   0.97-1.46   0.98-1.51   1.01       passes
-3.25      0.950  1.09-1.50   0.98-1.48   0.99-1.56   1.11       passes
-3.50      0.986  1.10-1.51   0.98-1.51   1.01-1.60   1.18       passes
-3.75      1.021  1.10-1.52   0.99-1.52   1.02-1.63   1.27       passes
-4.00      1.054  1.11-1.53   0.99-1.55   1.03-1.66   1.32       top at ff_hot
+2.50      0.833  1.06-1.44   0.96-1.40   0.96-1.45   0.84       width, bandwidth
+2.75      0.874  1.07-1.47   0.97-1.43   0.97-1.49   0.94       bandwidth
+3.00      0.913  1.08-1.48   0.97-1.46   0.98-1.52   1.00       passes
+3.25      0.950  1.09-1.50   0.98-1.48   1.00-1.56   1.11       passes
+3.50      0.986  1.09-1.51   0.98-1.51   1.01-1.60   1.17       passes
+3.75      1.021  1.10-1.52   0.99-1.53   1.02-1.63   1.26       passes
+4.00      1.054  1.11-1.53   0.99-1.55   1.03-1.66   1.31       top at ff_hot
 ========  =====  ==========  ==========  ==========  =========  =================
 
 The scan is repeated about 3.75 um. It gives the same figures from 2.75 to
@@ -383,27 +424,30 @@ Corner     Source      Window (V)  Span   Slope     Error  Error     Bandwidth  
 tt         simulated   1.05-1.58   21.2   -40.1     0.71   0.65      1.69       0.347
            eq. (14)    1.03-1.65   16.5   -26.6     0.73   -         3.09       0.331
            with VDS²   1.01-1.33   16.9   -52.8     0.72   1.08      2.31       0.331
-ss_cold    simulated   1.10-1.52   21.7   -51.8     0.74   0.61      1.64       0.313
-           eq. (14)    1.08-1.54   16.6   -36.1     0.75   1.22      2.84       0.304
-           with VDS²   1.06-1.30   17.4   -72.6     0.74   1.07      2.08       0.304
-ss_hot     simulated   0.99-1.52   19.7   -37.3     0.72   0.75      1.27       0.317
-           eq. (14)    0.96-1.74   16.5   -21.1     0.74   -         2.76       0.284
-           with VDS²   0.92-1.33   17.1   -41.8     0.74   1.04      2.07       0.284
-ff_cold    simulated   1.16-1.60   21.4   -48.6     0.71   0.63      2.24       0.395
-           eq. (14)    1.12-1.57   16.4   -36.3     0.72   1.22      3.71       0.388
-           with VDS²   1.10-1.34   16.7   -69.4     0.72   1.07      2.81       0.388
-ff_hot     simulated   1.02-1.63   20.6   -33.8     0.73   0.66      1.78       0.384
-           eq. (14)    0.99-1.76   16.5   -21.4     0.74   -         3.46       0.360
-           with VDS²   0.96-1.38   17.1   -40.7     0.74   1.08      2.63       0.360
+ss_cold    simulated   1.10-1.52   21.5   -51.3     0.70   0.62      1.66       0.311
+           eq. (14)    1.08-1.54   16.4   -35.6     0.73   1.22      2.89       0.301
+           with VDS²   1.06-1.30   17.2   -71.6     0.74   1.03      2.12       0.301
+ss_hot     simulated   0.99-1.53   20.1   -37.2     0.74   0.74      1.26       0.319
+           eq. (14)    0.96-1.73   16.5   -21.4     0.73   -         2.73       0.287
+           with VDS²   0.93-1.33   17.0   -42.4     0.73   1.08      2.05       0.287
+ff_cold    simulated   1.16-1.60   21.3   -48.4     0.71   0.63      2.26       0.394
+           eq. (14)    1.12-1.58   16.5   -35.8     0.74   1.25      3.75       0.387
+           with VDS²   1.10-1.35   17.1   -68.3     0.72   1.08      2.83       0.387
+ff_hot     simulated   1.02-1.63   20.8   -34.1     0.72   0.70      1.77       0.387
+           eq. (14)    1.00-1.76   16.5   -21.7     0.75   -         3.41       0.365
+           with VDS²   0.96-1.38   17.3   -41.3     0.73   1.03      2.59       0.365
 =========  ==========  ==========  =====  ========  =====  ========  =========  ======
 
-Simulated, the unit holds 19.7 to 21.7 dB within 0.75 dB at every corner,
-with its window between 0.99 and 1.63 V and a slope of 34 to 52 dB/V. The
-error over 15 dB is 0.27 to 0.38 dB. The error over 20 dB is 0.61 to 0.75 dB,
+Simulated, the unit holds 20.1 to 21.5 dB within 0.75 dB at every corner,
+with its window between 0.99 and 1.63 V and a slope of 34 to 51 dB/V. The
+error over 15 dB is 0.30 to 0.39 dB. The error over 20 dB is 0.62 to 0.74 dB,
 so the aim of 0.5 dB over 20 dB is not reached, and the widest window within
-0.5 dB spans 16.7 to 18.8 dB. The peaking inside the window is 0.92 dB or
-less at four corners and 1.20 dB at ff_cold, which is above the 1 dB that
-the gate resistor was chosen for at 3.5 um. No corner stopped ngspice.
+0.5 dB spans 17.1 to 18.6 dB. The peaking inside the window is 0.90 dB or
+less at four corners and 1.22 dB at ff_cold, which is above the 1 dB that
+the gate resistor was chosen for at 3.5 um. No corner stopped ngspice. The
+tt rows are those of the earlier run. At the other corners the simulated
+span moved by 0.4 dB or less (19.7 to 20.1 dB at ss_hot), the window top by
+10 mV at ss_hot only, and the bandwidth by 0.02 GHz or less.
 
 3.8 Prediction Against Simulation
 ---------------------------------
@@ -415,13 +459,13 @@ output common mode, and both come from the same device models.
 The span and slope differ widely. The printed eq. (14) has no
 :math:`-V_{DS}^2/2` term, so at the triode edge its gds is
 :math:`\alpha K V_{OV}/(1 + \theta V_{OV})` instead of zero. The predicted
-gain at the bottom of the window is then -10.7 to -11.3 dB, against -3.2 to
+gain at the bottom of the window is then -10.8 to -11.4 dB, against -3.2 to
 -4.5 dB simulated, and the curve falls at 21 to 36 dB/V instead of 34 to
-52 dB/V. The prediction therefore gives 16.4 to 16.6 dB within 0.75 dB against
-19.7 to 21.7 dB, and its window top lies between 30 mV below and 220 mV above
+51 dB/V. The prediction therefore gives 16.4 to 16.5 dB within 0.75 dB against
+20.1 to 21.5 dB, and its window top lies between 20 mV below and 200 mV above
 the simulated one. With the :math:`-V_{DS}^2/2` term the gain at the edge is
 0.9 to 2.2 dB above the simulated one, but the knee is sharp, the fall is
-steeper than simulated and the window ends 190 to 260 mV early. The
+steeper than simulated and the window ends 200 to 250 mV early. The
 simulated knee is softer than either model, because near the edge the pair
 runs in moderate inversion and its channel is short. Two further causes make
 the prediction depart. The fit of theta and alpha runs over the whole triode
@@ -436,8 +480,8 @@ outputs also carry the pair's gate-drain and junction capacitance and the
 follower's junction capacitance.
 
 At ss_cold the printed prediction places the window top at 1.54 V against
-1.52 V simulated and gives 16.6 dB against 21.7 dB, so it checks the top and
-the span on the safe side. Its slope of 36.1 dB/V is lower than the 51.8 dB/V
+1.52 V simulated and gives 16.4 dB against 21.5 dB, so it checks the top and
+the span on the safe side. Its slope of 35.6 dB/V is lower than the 51.3 dB/V
 simulated, so the slope check of the committed sizes leans on the simulated
 margin to 100 dB/V.
 
@@ -452,13 +496,13 @@ Corner     PTAT    Tail node    Tail current at  Tail current at  Gain max
            (uA)    at low (V)   low (uA)         top (uA)         (dB)
 =========  ======  ===========  ===============  ===============  =========
 tt         350     0.122        250              318              -3.6
-ss_cold    245     0.137        201              222              -3.6
-ss_hot     376     0.087        193              323              -3.2
-ff_cold    310     0.209        273              288              -4.5
-ff_hot     476     0.122        295              428              -3.7
+ss_cold    253     0.134        207              229              -3.6
+ss_hot     368     0.088        191              318              -3.2
+ff_cold    315     0.208        277              293              -4.5
+ff_hot     459     0.124        291              415              -3.6
 =========  ======  ===========  ===============  ===============  =========
 
-The output common mode is 0.31 to 0.40 V at every corner, which misses its
+The output common mode is 0.31 to 0.39 V at every corner, which misses its
 range of 0.55 to 0.7 V. The follower threshold with its body effect is 0.71
 to 0.85 V (Section 3.3), so even at VBL = 1.3 V a common mode of 0.55 V needs
 the follower at or below its threshold, and at ss_cold 1.3 V less 0.85 V
@@ -466,7 +510,7 @@ leaves 0.45 V. Raising the common mode also moves the triode edge up nearly
 one for one, so a common mode of 0.55 V puts the window top above the rail.
 The tail node sits below the output common mode by the pair's VDS, at 0.09
 to 0.21 V at the bottom of the window, so the tail mirror is in its triode
-region there and carries 51 to 88 % of the PTAT current.
+region there and carries 52 to 88 % of the PTAT current.
 
 The table below gives the committed sizes with the tail at 300 and 400 uA
 and with two stronger tail mirrors, at the binding corners.
@@ -475,30 +519,30 @@ and with two stronger tail mirrors, at the binding corners.
 Corner     Tail (uA)  Mirror (um)  Window (V)  Span   Slope
                                                (dB)   (dB/V)
 =========  =========  ===========  ==========  =====  ======
-ss_cold    350        32/0.5       1.10-1.52   21.7   -51.8
-ss_cold    300        32/0.5       1.12-1.52   21.9   -54.7
-ss_cold    400        32/0.5       1.09-1.53   21.8   -49.4
-ss_cold    350        64/0.5       1.10-1.53   22.1   -51.4
-ss_cold    350        32/0.25      1.11-1.52   21.8   -53.1
-ss_hot     350        32/0.5       0.99-1.52   19.7   -37.3
-ss_hot     350        64/0.5       0.97-1.55   20.8   -35.8
-ss_hot     350        32/0.25      0.98-1.55   20.8   -36.4
-ff_hot     350        32/0.5       1.02-1.63   20.6   -33.8
-ff_hot     300        32/0.5       1.03-1.64   21.3   -35.0
-ff_hot     400        32/0.5       1.00-1.63   20.6   -32.7
-ff_hot     350        64/0.5       1.01-1.65   21.1   -32.9
-ff_hot     350        32/0.25      1.02-1.65   21.2   -33.7
+ss_cold    350        32/0.5       1.10-1.52   21.5   -51.3
+ss_cold    300        32/0.5       1.11-1.52   22.1   -53.9
+ss_cold    400        32/0.5       1.09-1.52   21.2   -49.2
+ss_cold    350        64/0.5       1.10-1.53   21.9   -50.9
+ss_cold    350        32/0.25      1.11-1.52   21.6   -52.6
+ss_hot     350        32/0.5       0.99-1.53   20.1   -37.2
+ss_hot     350        64/0.5       0.98-1.54   20.3   -36.2
+ss_hot     350        32/0.25      0.98-1.55   20.8   -36.6
+ff_hot     350        32/0.5       1.02-1.63   20.8   -34.1
+ff_hot     300        32/0.5       1.04-1.64   21.2   -35.4
+ff_hot     400        32/0.5       1.01-1.62   20.2   -33.2
+ff_hot     350        64/0.5       1.01-1.65   21.2   -33.2
+ff_hot     350        32/0.25      1.02-1.65   21.4   -34.0
 =========  =========  ===========  ==========  =====  ======
 
-Neither edge of the window moves by more than 30 mV, so the window does not
+Neither edge of the window moves by more than 20 mV, so the window does not
 hinge on the tail or its mirror. Both stronger mirrors raise the window top
 at ff_hot to 1.65 V, the limit itself. The bias cell must still size its own
 tail mirror for this low tail node.
 
 The maximum gain of the unit is -3.2 to -4.5 dB, which misses the +2 dB of the
-gain budget by 5.2 to 6.5 dB. The unit slope reaches 51.8 dB/V at ss_cold, so
-the chain of two units falls at about 104 dB/V there, above the block's
-100 dB/V. The simulated bandwidth at ss_hot is 1.27 GHz, so 0.27 GHz is left
+gain budget by 5.2 to 6.5 dB. The unit slope reaches 51.3 dB/V at ss_cold, so
+the chain of two units falls at about 103 dB/V there, above the block's
+100 dB/V. The simulated bandwidth at ss_hot is 1.26 GHz, so 0.26 GHz is left
 for the layout's capacitance.
 
 3.10 VBL From a PTAT Current
@@ -513,15 +557,15 @@ values against VBL = 1.25 V.
 Corner     VBL    Window (V)  Span   Slope   Error  Bandwidth  Output
            (V)                (dB)   (dB/V)  (dB)   (GHz)      CM (V)
 =========  =====  ==========  =====  ======  =====  =========  ======
-ss_cold    1.25   1.10-1.52   21.7   -51.8   0.74   1.64       0.313
-ss_cold    0.97   0.86-1.16   20.3   -67.5   0.75   0.64       0.121
-ss_hot     1.25   0.99-1.52   19.7   -37.3   0.72   1.27       0.317
-ss_hot     1.49   1.21-1.80   20.0   -33.9   0.69   1.65       0.500
+ss_cold    1.25   1.10-1.52   21.5   -51.3   0.70   1.66       0.311
+ss_cold    0.97   0.86-1.15   19.7   -67.9   0.71   0.64       0.120
+ss_hot     1.25   0.99-1.53   20.1   -37.2   0.74   1.26       0.319
+ss_hot     1.49   1.21-1.80   20.1   -34.1   0.73   1.64       0.502
 =========  =====  ==========  =====  ======  =====  =========  ======
 
 At -40 C the output common mode falls to 0.12 V, the tail node to 0.02 V and
-the tail current at the bottom of the window to 57 uA of 245 uA. The window
-is then 0.30 V wide and the bandwidth 0.64 GHz, both below their limits. At
+the tail current at the bottom of the window to 57 uA of 253 uA. The window
+is then 0.29 V wide and the bandwidth 0.64 GHz, both below their limits. At
 85 C the window moves up by 0.22 V at its bottom and runs into the end of the
 sweep at 1.8 V, where it is cut off inside its error limit. Both ends of the
 case are confirmed, so VBL must be held near 1.25 V over temperature and must
@@ -688,41 +732,47 @@ ff_hot     457.2         1.31
 -----------
 
 The figure below gives the 10 MHz gain of the extracted cell against VCTRL at
-the five corners, with each corner's 0.75 dB window drawn thick. It is
-written by ``make figures`` (``doc/figures/vgu_gain.py``) from the runs of
-``make signoff`` at commit 854cc83.
+the six corners of the sign-off configuration, the five of the specification
+and the crossing ss_lowrc_hot (Section 8), with each corner's 0.75 dB window
+drawn thick. It is written by ``make figures`` (``doc/figures/vgu_gain.py``)
+at commit c80557b from the vgu_ac runs of ``signoff run signoff/vga.toml`` at
+that commit.
 
 .. image:: figures/vgu_gain.png
-   :alt: 10 MHz gain of the extracted VGU cell against VCTRL at five corners
+   :alt: 10 MHz gain of the extracted VGU cell against VCTRL at six corners
 
-The table below gives the figures of the same run. The range is the widest
-window within 0.75 dB, the error is the least peak deviation over 15 dB, the
-maximum gain is the highest 10 MHz gain inside the window, and the bandwidth
-and the peaking are the lowest and the greatest over the window's settings.
+The table below gives the figures of ``make signoff`` at commit 854cc83. Its
+row ss_lowrc_hot comes from ``make crossings`` at commit c80557b, which gives
+the five other rows unchanged. The range is the widest window within
+0.75 dB, the error is the least peak deviation over 15 dB, the maximum gain
+is the highest 10 MHz gain inside the window, and the bandwidth and the
+peaking are the lowest and the greatest over the window's settings.
 
-=========  =====  =====  ==========  ======  =====  =========  ========  =========
-Corner     Range  Error  Window (V)  Slope   Max    Bandwidth  Peaking   Schematic
-           (dB)   (dB)               (dB/V)  (dB)   (MHz)      (dB)      bandwidth
-=========  =====  =====  ==========  ======  =====  =========  ========  =========
-tt         21.2   0.32   1.05-1.58   40.0    -3.6   1375       0.59      1610
-ss_cold    21.5   0.30   1.10-1.52   51.3    -3.7   1352       0.84      1551
-ss_hot     20.1   0.37   0.98-1.52   37.1    -3.1   1023       0.46      1204
-ff_cold    21.6   0.29   1.16-1.61   47.9    -4.4   1840       0.86      2112
-ff_hot     21.0   0.34   1.02-1.64   33.9    -3.5   1428       0.50      1675
-=========  =====  =====  ==========  ======  =====  =========  ========  =========
+============  =====  =====  ==========  ======  =====  =========  ========  =========
+Corner        Range  Error  Window (V)  Slope   Max    Bandwidth  Peaking   Schematic
+              (dB)   (dB)               (dB/V)  (dB)   (MHz)      (dB)      bandwidth
+============  =====  =====  ==========  ======  =====  =========  ========  =========
+tt            21.2   0.32   1.05-1.58   40.0    -3.6   1375       0.59      1610
+ss_cold       21.5   0.30   1.10-1.52   51.3    -3.7   1352       0.84      1551
+ss_hot        20.1   0.37   0.98-1.52   37.1    -3.1   1023       0.46      1204
+ff_cold       21.6   0.29   1.16-1.61   47.9    -4.4   1840       0.86      2112
+ff_hot        21.0   0.34   1.02-1.64   33.9    -3.5   1428       0.50      1675
+ss_lowrc_hot  19.0   0.46   0.97-1.50   35.9    -3.2   1042       0.38      1226
+============  =====  =====  ==========  ======  =====  =========  ========  =========
 
-Every own row of the unit holds at the five corners after extraction. The
-range is 20.1 dB or more against 15 dB, the window top is 1.64 V or lower
+Every own row of the unit holds at the six corners after extraction. The
+range is 19.0 dB or more against 15 dB, the window top is 1.64 V or lower
 against 1.65 V, the slope is 51.3 dB/V or less against 100 dB/V, and the
 bandwidth is 1023 MHz or more against 1000 MHz. The window top at ff_hot and
 the bandwidth at ss_hot are the thin margins, with 10 mV and 23 MHz to spare.
 The last column is the bandwidth of the schematic (``signoff sim
-signoff/vga.toml vgu_ac --schematic`` at each corner, at commit fdaad11), so
-the layout takes 13 to 15 % of it. Extraction leaves the range within
-0.01 dB and the window and slope unchanged.
+signoff/vga.toml vgu_ac --schematic`` at each corner, at commit fdaad11, and
+at commit 5931401 for ss_lowrc_hot), so the layout takes 13 to 15 % of it.
+Extraction leaves the range within 0.01 dB and the window and slope
+unchanged.
 
-The peaking of the drawn unit is 0.46 to 0.86 dB. The study's unit with an
-ideal 32 kOhm reaches 1.20 dB at ff_cold with the follower of 3.75 um
+The peaking of the drawn unit is 0.38 to 0.86 dB. The study's unit with an
+ideal 32 kOhm reaches 1.22 dB at ff_cold with the follower of 3.75 um
 (Section 3.7), and its gate resistor rule, run again for 3.75 um, would take
 16 kOhm with a lowest bandwidth of 1.11 GHz. The 32 kOhm is kept, because
 the capacitance that the string and its wiring add at the follower's gate
@@ -737,17 +787,20 @@ vgu_gain_range catches it, as architecture section 4.2 expects.
 5.5 Against the Study
 ---------------------
 
-The schematic of the cell gives the window of the study's simulated unit
-(Section 3.7) within 0.01 V at every corner, its span within 0.5 dB and its
-slope within 0.7 dB/V. The study's unit and the bench share the pair, the follower and the
-mirror, so the real gate resistor and the PTAT reference move the 10 MHz
-figures very little. The bandwidth is what moves. The real gate resistor
-takes the study's 1.27 to 2.24 GHz down to 1.20 to 2.11 GHz on the schematic,
-and the layout takes it down to 1.02 to 1.84 GHz.
+The schematic of the cell (``signoff sim signoff/vga.toml vgu_ac
+--schematic`` at commit 5931401) gives the window of the study's simulated
+unit (Section 3.7) within 0.01 V at every corner, its span within 0.3 dB and
+its slope within 0.5 dB/V. Against the study's earlier run at commit fdaad11
+these were 0.5 dB and 0.7 dB/V, and the study's tails now follow the bench's
+PTAT reference. The study's unit and the bench share the pair, the follower
+and the mirror, so the real gate resistor and the PTAT reference move the
+10 MHz figures very little. The bandwidth is what moves. The real gate
+resistor takes the study's 1.26 to 2.26 GHz down to 1.20 to 2.11 GHz on the
+schematic, and the layout takes it down to 1.02 to 1.84 GHz.
 
 The prediction of eq. (14) starts the window 20 to 40 mV below the simulated
-one at every corner and ends it between 30 mV below and 220 mV above it, with
-a slope 25 to 43 % flatter, for the reasons of Section 3.8. The drawn unit
+one at every corner and ends it between 20 mV below and 200 mV above it, with
+a slope 26 to 43 % flatter, for the reasons of Section 3.8. The drawn unit
 measures nearly the same window and slope as the simulated one, so the same
 differences hold against it. The predicted top at ss_cold is
 1.54 V against 1.52 V measured, so the prediction still sets the top there,
@@ -815,8 +868,25 @@ changes the pair from six to eight units per side, the tail from 300 to
 400 uA, RL from 750 to 500 Ohm and the set resistor from 33.77 to
 27.09 kOhm.
 
-Every other figure below comes from ``make study`` at commit dccde5d, except
-the hand runs of Section 6.9. The committed sizes are in
+The first run of the crossed corners (Section 8), at commit 9ddbf0c, found the
+drawn unit of those sizes with 12.05 mV of input margin against 50 mV at
+ss_lowrc_hot, slow transistors with low resistors and capacitors at 85 C.
+The study therefore holds that crossing in its screen and its confirmation
+beside the five corners of the specification. ``make study`` at commit
+d5d3587, the first with the crossing, found the committed 400 uA sizes
+missing there with 14 mV of input margin, at 7.21 dB of gain. Its
+recommendation keeps the pair and the loads, eight units of 5/0.25 um per
+side, followers of 3/0.15 um, RL of 500 Ohm and a gate pfet of 0.42/1 um,
+and takes the tail from 400 to 350 uA and the set resistor from 27.09 to
+29.99 kOhm. These are the committed sizes since commit c80557b.
+
+Every other figure below comes from ``make study`` at commit c80557b, except
+the hand runs of Section 6.9 and where another run is named. The figures
+that the study writes to ``build/study/`` but does not print (the screen's
+agreement with the replica, the set current, the calibration of the chosen
+size and the offsets of the replica's loop) come from ``make study`` at
+commit 5931401, which holds the same code and sizes and printed the same
+figures as the run at c80557b. The committed sizes are in
 ``blocks/vga/fgu_sizes.toml``, written by
 ``python -m kabcellkit.sizing.fgu --write``, and ``tests/test_fgu_sizes.py``
 holds them to the constraints of this section.
@@ -824,8 +894,8 @@ holds them to the constraints of this section.
 6.1 Requirements
 ----------------
 
-The unit and its replica are held to the requirements below at every one of
-the five corners.
+The unit and its replica are held to the requirements below at the five
+corners of the specification and at the crossing ss_lowrc_hot.
 
 ===============================  ============================================================================
 Quantity                         Requirement
@@ -859,18 +929,22 @@ the testbench leaves out.
 
 Each pair unit is its own instance. An ideal reference current feeds an
 nfet_01v8 diode of 32/0.5 um and the tail is a second device of that size,
-as in the VGU study. The reference follows the PTAT current with the factors
-of Section 3.2, which give the tail currents below for the committed 400 uA.
+as in the VGU study. The reference follows the PTAT reference of the unit
+testbenches at each corner with the factors of Section 3.2, which give the
+tail currents below for the committed 350 uA. At ss_lowrc_hot the reference's
+res_high_po is at its low corner at 85 C, so the tail runs 1.40 times
+typical, more than at any corner of the specification.
 
-=========  ===========  =============
-Corner     Tail factor  Tail (uA)
-=========  ===========  =============
-tt         1.000        400
-ss_cold    0.700        280
-ss_hot     1.075        430
-ff_cold    0.885        354
-ff_hot     1.360        544
-=========  ===========  =============
+============  ===========  =============
+Corner        Tail factor  Tail (uA)
+============  ===========  =============
+tt            1.0000       350.0
+ss_cold       0.7235       253.2
+ss_hot        1.0527       368.5
+ff_cold       0.9014       315.5
+ff_hot        1.3118       459.1
+ss_lowrc_hot  1.3996       489.9
+============  ===========  =============
 
 Each load is the follower, its gate pfet with the gate at VSS and the well at
 VDD, and RL as one res_high_po of 1.41 um width at the nominal value. Each
@@ -882,11 +956,12 @@ junctions of a one-finger unit as drawn, with AD and AS of 0.29 um times W
 and PD and PS of 2 (W + 0.29 um). The tail mirror and the replica carry
 none.
 
-The combined model library is used at every corner. Its process sections
-carry typical resistors, so the study loads the section of each corner with
-the kit's high resistors and capacitors at ss and its low ones at ff, as the
-specification's corners pair them. RL of 500 Ohm nominal is then 427 Ohm at
-ff_cold and 572 Ohm at ss_hot.
+The combined model library is used at every corner, through the corner
+header of Section 3.2 that both studies share. It loads each corner's own
+resistor and capacitor sections, the high ones at ss_cold and ss_hot and the
+low ones at ff_cold, ff_hot and ss_lowrc_hot, as signoff does. The FGU study
+had a header of its own for this until commit d5d3587. RL of 500 Ohm nominal
+is 427 Ohm at ff_cold, 436 Ohm at ss_lowrc_hot and 572 Ohm at ss_hot.
 
 An operating point gives the margins from the devices' own VDSAT, as the aid
 does. The tail margin is the tail node less the tail's VDSAT, and the input
@@ -901,7 +976,9 @@ at that corner (Section 6.3), by a behavioural source that saturates at the
 rails. A stack that cannot reach that tail voltage therefore shows as a
 miss. The shortlist and the chosen size then run with the replica itself.
 For the chosen size the two agree within 1 mV of VB and tail node, 0.01 dB
-of gain and 1.5 % of bandwidth at tt, ss_cold and ff_hot.
+of gain and 1.5 % of bandwidth at tt, ss_cold and ff_hot. At ss_lowrc_hot
+the screen's VB is 4.2 mV and its tail node 3.3 mV above the replica's, and
+its gain 0.08 dB lower.
 
 6.3 VB Replica
 --------------
@@ -915,7 +992,7 @@ coincide, and VB is TR plus the VGS of the input units with their body
 effect, which is the FGU's own.
 
 A symmetric OTA holds TR at the set node VT. Its input pair is a pfet_01v8
-pair of 16/0.5 um, because TR lies at 0.24 to 0.41 V, where an nfet pair has
+pair of 16/0.5 um, because TR lies at 0.24 to 0.39 V, where an nfet pair has
 no headroom. Diode-connected nfets of 2/1 um load the pair, one nfet mirror
 sinks the VT side's current from VB and the TR side's current reaches VB
 through a pfet mirror, so VB is the only high-impedance node. An nfet gate
@@ -925,18 +1002,20 @@ negative. At power-up TR starts below VT and VB rises.
 
 The set point is made as one voltage. A pfet mirror of four 8/1 um units,
 fed by one tail unit, gives a quarter of IREF to a res_high_po of 0.35 um
-width, so VT is IREF/4 times 27.09 kOhm nominal. The resistor is chosen at tt
+width, so VT is IREF/4 times 29.99 kOhm nominal. The resistor is chosen at tt
 so that the FGU's tail margin is 150 mV, which makes VT equal to the tail's
 VDSAT plus 150 mV there. VT tracks because IREF is the PTAT current, the
 delta-VBE across a res_high_po in the PTAT core, so VT is the delta-VBE
 times a ratio of two res_high_po resistors. It rises with absolute
-temperature and does not move with the resistor's corner. The tail's VDSAT
-rises with temperature too, because its PTAT current rises and its mobility
-falls, and it moves little with process (122 mV at ss_cold and 131 mV at
-ff_cold). VT rises by two thirds from -40 to 85 C, while the VDSAT plus
-150 mV rises by 37 to 38 %, so the tail margin is 150 mV at tt and 116 to
-183 mV at the other corners. A constant 150 mV would need a bandgap
-reference, which the bias cell does not have.
+temperature and hardly moves with the resistor's corner. Now that the
+study's reference follows the PTAT reference through a res_high_po of the
+corner, VT is 0.247 V at both cold corners, 0.388 V at ss_hot and ff_hot and
+0.384 V at ss_lowrc_hot. The tail's VDSAT rises with temperature too,
+because its PTAT current rises and its mobility falls, and it moves little
+with process (118 mV at ss_cold and 126 mV at ff_cold). VT rises by 57 % from
+-40 to 85 C, while the VDSAT plus 150 mV rises by 34 to 35 %, so the tail
+margin is 150 mV at tt and 119 to 177 mV at the other corners. A constant
+150 mV would need a bandgap reference, which the bias cell does not have.
 
 The replica has the ports below.
 
@@ -945,7 +1024,7 @@ Port   Direction  Description
 =====  =========  ==================================================
 VB     output     gate bias of both FGUs
 IREF   input      reference current into the cell, one tail unit's
-                  share of the PTAT tail (tail/8, 50 uA typical)
+                  share of the PTAT tail (tail/8, 43.75 uA typical)
 VDD    supply     1.8 V
 VSS    supply     ground, every p-well and the gate pfet's gate
 =====  =========  ==================================================
@@ -964,7 +1043,7 @@ Replica follower       1 nfet_01v8                                 1.5/0.15 um
 Replica gate pfet      1 pfet_01v8, gate at VSS                    0.42/1 um
 Bias feed              1 nfet_01v8 on the reference                4/0.5 um
 pfet mirror            4 diode units, 1 to VT, 1 to the OTA tail   8/1 um each
-Set resistor           1 res_high_po                               0.35 x 26.219 um
+Set resistor           1 res_high_po                               0.35 x 29.129 um
 OTA input pair         2 pfet_01v8                                 16/0.5 um each
 OTA loads and mirrors  4 nfet_01v8                                 2/1 um each
 OTA output mirror      2 pfet_01v8                                 8/1 um each
@@ -998,7 +1077,7 @@ several segments must keep those values.
    xpbias3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
    xpbias4 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
    xpset VT PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
-   xrset VT VSS VSS sky130_fd_pr__res_high_po_0p35 l=26.219
+   xrset VT VSS VSS sky130_fd_pr__res_high_po_0p35 l=29.129
    * amplifier
    xptail CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
    xpa NA TR CS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1
@@ -1017,8 +1096,9 @@ and the tail's VDSAT scales more slowly. It is found at tt for each tail
 current of the search with a pair of 4/0.25 um in six units, a follower of
 3/0.15 um and RL of 750 Ohm. A first run from an estimate of 320 mV for VT
 gives the error, and the resistor is scaled by the VT that closes it, as the
-table below shows. The chosen size is run the same way, from 25.60 kOhm and
-131.7 mV, and gives 27.09 kOhm and 149.7 mV.
+table below shows. The chosen size is run the same way, from 29.26 kOhm and
+142.1 mV, and gives 29.99 kOhm and 149.9 mV. The table is that of the
+earlier run, because tt did not change.
 
 =========  ============  ===========  ============  ===========
 Tail (uA)  First (kOhm)  Margin (mV)  Set (kOhm)    Margin (mV)
@@ -1032,32 +1112,33 @@ The tail node that the replica holds at each corner is given in the table
 below, with the FGU's tail margin there in mV. These voltages are the ones
 that the screen holds.
 
-=========  ===========  ===========  ===========  ===========  ===========
-Tail (uA)  tt           ss_cold      ss_hot       ff_cold      ff_hot
-=========  ===========  ===========  ===========  ===========  ===========
-300        0.310 V 150  0.229 V 119  0.382 V 184  0.233 V 115  0.387 V 174
-350        0.320 V 150  0.236 V 120  0.395 V 184  0.240 V 116  0.399 V 173
-400        0.329 V 150  0.243 V 121  0.411 V 188  0.247 V 116  0.410 V 172
-=========  ===========  ===========  ===========  ===========  ===========
+=========  ===========  ===========  ===========  ===========  ===========  ============
+Tail (uA)  tt           ss_cold      ss_hot       ff_cold      ff_hot       ss_lowrc_hot
+=========  ===========  ===========  ===========  ===========  ===========  ============
+300        0.310 V 150  0.236 V 126  0.374 V 177  0.237 V 119  0.374 V 164  0.370 V 150
+350        0.320 V 150  0.244 V 126  0.386 V 177  0.245 V 119  0.385 V 162  0.385 V 150
+400        0.329 V 150  0.251 V 127  0.401 V 180  0.252 V 119  0.396 V 161  0.404 V 156
+=========  ===========  ===========  ===========  ===========  ===========  ============
 
 The figures of the committed replica are given in the table below. TR lies
-3.1 to 4.2 mV below VT, which is the OTA's systematic offset, and the FGU's
-tail lies 0.7 to 2.0 mV above TR. The loop gain is taken with the loop
+3.0 to 4.2 mV below VT, which is the OTA's systematic offset, and the FGU's
+tail lies 0.7 to 1.9 mV above TR. The loop gain is taken with the loop
 broken at the replica's input gates, closed for the operating point by a
 large inductor and driven through a large capacitor. The device margin is
 the least VDS - VDSAT over the bias and amplifier devices, and the current
 is the replica's supply current including IREF.
 
-=========  ======  ======  =========  =========  =====  ======  =======  =======
-Corner     VT      TR      Loop gain  Unity      Phase  Device  Current  Set
-           (V)     (V)     (dB)       (MHz)      (deg)  (mV)    (uA)     (uA)
-=========  ======  ======  =========  =========  =====  ======  =======  =======
-tt         0.331   0.328   41.0       14.4       83     179     227.6    12.25
-ss_cold    0.246   0.243   42.1       12.7       83     205     157.1    8.49
-ss_hot     0.407   0.403   39.3       12.6       84     154     246.9    13.24
-ff_cold    0.250   0.247   42.1       15.6       83     204     198.7    10.76
-ff_hot     0.413   0.409   39.5       16.1       83     141     312.0    16.74
-=========  ======  ======  =========  =========  =====  ======  =======  =======
+============  ======  ======  =========  =========  =====  ======  =======  =======
+Corner        VT      TR      Loop gain  Unity      Phase  Device  Current  Set
+              (V)     (V)     (dB)       (MHz)      (deg)  (mV)    (uA)     (uA)
+============  ======  ======  =========  =========  =====  ======  =======  =======
+tt            0.322   0.319   41.0       12.9       83     204     199.4    10.76
+ss_cold       0.247   0.243   42.0       11.7       83     215     142.2    7.69
+ss_hot        0.388   0.384   39.9       11.8       83     192     211.8    11.39
+ff_cold       0.247   0.244   42.1       14.2       83     219     177.2    9.61
+ff_hot        0.388   0.384   40.0       14.4       83     188     263.7    14.21
+ss_lowrc_hot  0.384   0.379   39.4       14.2       83     152     279.8    15.03
+============  ======  ======  =========  =========  =====  ======  =======  =======
 
 6.4 Search
 ----------
@@ -1076,92 +1157,108 @@ Tail                     300, 350 or 400 uA typical
 =======================  ==================================================
 
 A candidate passes the screen when it holds every requirement of
-Section 6.1 at tt, ss_cold and ff_hot. The passing candidates are ranked by
-the rule below, which is written in ``rank_key`` of
+Section 6.1 at tt, ss_cold, ff_hot and ss_lowrc_hot. The passing candidates
+are ranked by the rule below, which is written in ``rank_key`` of
 ``kabcellkit/sizing/fgu.py``.
 
-1. Candidates whose least gain over the three corners is 10 dB or more come
-   first.
+1. Candidates whose least gain over tt, ss_cold and ff_hot, the screened
+   corners of the specification, is 10 dB or more come first. The crossing
+   ss_lowrc_hot must meet every requirement but does not count for this
+   aim.
 2. Then the least tail current, because the tails dominate the supply
    current.
 3. Then the least pair gate area per side (units times W times L), which
    sets the load on the stage before and the area.
 4. Then the widest least input margin.
 
-In rank order, the first eight run at all five corners with the replica, and
-the first that passes at all five is chosen.
+In rank order, the first eight run at all six corners with the replica, and
+the first that passes at all six is chosen.
 
-Of the 216 candidates, 55 pass the screen. Of those that do not, 109 miss
-the bandwidth aim at some corner (30 on that alone), 76 give less than half
-of their gain from the width ratio (37 on that alone), 59 miss the input
-margin (9 on that alone), 33 fall below 6 dB and 33 rise above 12 dB. No
-candidate misses the tail margin. The table below gives the screen by pair.
+Of the 216 candidates, 33 pass the screen. Of those that do not, 148 miss
+the input margin (9 on that alone), 115 fall below 6 dB, 112 miss the
+bandwidth aim at some corner (6 on that alone), 74 give less than half of
+their gain from the width ratio (20 on that alone), 36 rise above 12 dB and
+8 miss the tail margin. Every miss of the input margin, of the 6 dB floor and
+of the tail margin is at ss_lowrc_hot, 40 of the input misses and 19 of the
+gain misses at a corner of the specification as well. At ss_lowrc_hot the
+input devices of many candidates with the larger tails and RLs leave
+saturation, and the gain of the worst falls to -39.83 dB. In all, 157
+candidates miss at ss_lowrc_hot and 33 miss there alone. The table below
+gives the screen by pair.
 
 =====  ======  =====  ==========  =======  ==============
 L      Unit W  Units  Candidates  Passing  Passing at aim
 (um)   (um)
 =====  ======  =====  ==========  =======  ==============
-0.15   4       6      27          11       0
-0.15   4       8      27          11       0
-0.25   3       6      27          4        0
-0.25   3       8      27          5        0
-0.25   4       6      27          5        0
-0.25   4       8      27          7        0
-0.25   5       6      27          6        0
-0.25   5       8      27          6        1
+0.15   4       6      27          7        0
+0.15   4       8      27          7        0
+0.25   3       6      27          1        0
+0.25   3       8      27          1        0
+0.25   4       6      27          2        0
+0.25   4       8      27          5        0
+0.25   5       6      27          5        0
+0.25   5       8      27          5        1
 =====  ======  =====  ==========  =======  ==============
 
-One candidate keeps 10 dB at every screen corner, eight units of 5/0.25 um
-with a follower of 3/0.15 um, RL of 500 Ohm and 400 uA, so it ranks first
-although its tail is at the top of the range. No pair at L = 0.15 um reaches
-10 dB at every screen corner, and the best of them that passes keeps
-8.62 dB.
+One candidate keeps 10 dB at the screened corners of the specification,
+eight units of 5/0.25 um with a follower of 3/0.15 um, RL of 500 Ohm and
+350 uA, so it ranks first. It gives 9.54 dB at ss_lowrc_hot in the screen.
+No candidate that passes the screen keeps 10 dB at ss_lowrc_hot and at those
+three corners together. The best at ss_lowrc_hot, eight units of 4/0.15 um
+with a follower of 3/0.15 um, RL of 750 Ohm and 300 uA, reaches 10.07 dB
+there with 8.34 dB at ff_hot. An aim taken at all four screened corners
+would be met by no passing candidate and would sort nothing, so it is taken
+at the specification's corners only. No pair at L = 0.15 um reaches 10 dB at
+those corners, and the best of them that passes keeps 8.34 dB, which is the
+same candidate.
 
 The table below gives the shortlist in rank order with the replica at all
-five corners. Its first candidate has a 400 uA tail and the other seven
+six corners. Its first candidate has a 350 uA tail and the other seven
 300 uA.
 
-====  ================  ========  =====  =====  =========  ============  ==========================
+====  ================  ========  =====  =====  =========  ============  ======================================
 Rank  Pair              Follower  RL     Tail   Least      Least input   Result
       (um)              W (um)    (Ohm)  (uA)   gain (dB)  margin (mV)
-====  ================  ========  =====  =====  =========  ============  ==========================
-1     8 x 5/0.25        3         500    400    9.62       63            passes, chosen
-2     6 x 4/0.15        4         500    300    6.40       227           passes
-3     6 x 4/0.15        3         500    300    7.14       184           passes
-4     6 x 4/0.15        3         750    300    7.99       139           passes
-5     6 x 4/0.15        2         500    300    7.98       102           passes
-6     6 x 3/0.25        3         500    300    7.36       134           passes
-7     6 x 3/0.25        2         500    300    7.76       51            passes
-8     8 x 4/0.15        4         500    300    6.83       235           passes
-====  ================  ========  =====  =====  =========  ============  ==========================
+====  ================  ========  =====  =====  =========  ============  ======================================
+1     8 x 5/0.25        3         500    350    9.62       77            passes, chosen
+2     6 x 4/0.15        4         500    300    6.33       200           passes
+3     6 x 4/0.15        3         500    300    7.08       149           passes
+4     6 x 4/0.15        3         750    300    7.96       104           passes
+5     6 x 4/0.15        2         500    300    7.96       49            input margin 49 mV at ss_lowrc_hot
+6     6 x 3/0.25        3         500    300    7.08       92            passes
+7     8 x 4/0.15        4         500    300    6.76       209           passes
+8     8 x 4/0.15        3         500    300    7.49       158           passes
+====  ================  ========  =====  =====  =========  ============  ======================================
 
-The binding corner of the stack is ss_hot, which the screen does not run. At
-the cold corners the tail runs at 0.7 and 0.885 times, so its VDSAT and the
-RL drop are least and the input margin is widest (373 mV at ss_cold and
-441 mV at ff_cold for the chosen size). At ss_hot the tail runs at 1.075
-times through RL at its high corner, the follower's VGS is highest and the
-replica's tail margin is highest, so the input margin is least. Every
-candidate of the shortlist has its least input margin there. The aim of the
-rank counts the three screen corners only, and the chosen size gives
-9.63 dB at ss_hot, 0.37 dB under it.
+The binding corner of the stack is now ss_lowrc_hot, which the screen runs.
+At the cold corners the tail runs at 0.72 and 0.90 times, so its VDSAT and
+the RL drop are least and the input margin is widest (391 mV at ss_cold and
+466 mV at ff_cold for the chosen size). At ss_lowrc_hot the tail runs at
+1.40 times on slow devices at 85 C. The follower's VGS (1.116 V) and the
+input units' VDSAT (127 mV) are the highest of the six corners, and the RL
+drop is the highest even with RL at its low corner, so the input margin is
+least (77 mV). Every candidate of the shortlist has its least input margin
+there, and the fifth misses it. The chosen size gives 9.62 dB at
+ss_lowrc_hot and 9.83 dB at ff_cold, which the aim does not count, and
+10.05 dB or more at the other four corners.
 
 6.5 Gate Resistor
 -----------------
 
 The gate pfet sets the active inductor's peaking and leaves the operating
 point unchanged, so it is chosen after the search. The gate pfet of the
-highest least bandwidth over the five corners is taken among those whose
+highest least bandwidth over the six corners is taken among those whose
 peaking is 1 dB or less, as the table below shows for the chosen size.
 
 ==========  ================  ============  ==========
 Gate pfet   Lowest bandwidth  Peaking       Least gain
 W/L (um)    (GHz)             (dB)          (dB)
 ==========  ================  ============  ==========
-1/0.5       1.21              0.00          9.62
-0.42/0.5    1.37              0.00          9.62
-0.42/1      1.41              0.18          9.62
-0.42/2      1.35              0.77          9.62
-0.42/4      1.26              0.91          9.63
+1/0.5       1.18              0.00          9.62
+0.42/0.5    1.33              0.00          9.62
+0.42/1      1.36              0.33          9.62
+0.42/2      1.29              0.80          9.62
+0.42/4      1.21              0.93          9.63
 ==========  ================  ============  ==========
 
 The 0.42/1 um pfet is kept. Longer pfets raise the peaking and lower the
@@ -1180,12 +1277,12 @@ Item                 Value           Note
 Pair unit W/L        5/0.25 um       nf = 1, 40 um per side
 Units per side       8               rows ABBA and BAAB
 Dummies              1               each row end
-Tail                 400 uA          typical, PTAT, eight units of 4/0.5 um
+Tail                 350 uA          typical, PTAT, eight units of 4/0.5 um
 Follower W/L         3/0.15 um       nf = 1
 RL                   500 Ohm         nominal, res_high_po 1.41 um wide
 Gate pfet W/L        0.42/1 um       gate at VSS
-Replica divider      2               replica current 100 uA typical
-Set resistor         27.09 kOhm      nominal, res_high_po 0.35 um wide
+Replica divider      2               replica current 87.5 uA typical
+Set resistor         29.99 kOhm      nominal, res_high_po 0.35 um wide
 OTA input pair       16/0.5 um       pfet_01v8
 pfet mirror unit     8/1 um          pfet_01v8
 OTA nfet loads       2/1 um          nfet_01v8
@@ -1195,26 +1292,29 @@ VB capacitor         10/10 um        nfet_01v8 gate
 6.7 Results per Corner
 ----------------------
 
-The table below gives the committed unit with VB from its replica at the five
+The table below gives the committed unit with VB from its replica at the six
 corners. The ratio is the width-ratio term of the gain.
 
-=========  =====  =====  =========  =======  ======  ======  =====
-Corner     VB     Gain   Bandwidth  Peaking  Tail    Input   Ratio
-           (V)    (dB)   (GHz)      (dB)     (mV)    (mV)    (dB)
-=========  =====  =====  =========  =======  ======  ======  =====
-tt         1.147  10.79  1.57       0.12     150     248     7.71
-ss_cold    1.080  10.45  1.41       0.02     121     373     6.75
-ss_hot     1.246  9.63   1.49       0.14     183     63      7.71
-ff_cold    1.052  10.28  1.86       0.10     116     441     7.23
-ff_hot     1.218  10.31  1.87       0.19     171     122     8.29
-=========  =====  =====  =========  =======  ======  ======  =====
+============  =====  =====  =========  =======  ======  ======  =====
+Corner        VB     Gain   Bandwidth  Peaking  Tail    Input   Ratio
+              (V)    (dB)   (GHz)      (dB)     (mV)    (mV)    (dB)
+============  =====  =====  =========  =======  ======  ======  =====
+tt            1.127  10.35  1.54       0.09     150     292     7.29
+ss_cold       1.076  10.05  1.37       0.02     126     391     6.46
+ss_hot        1.208  10.17  1.36       0.13     177     134     7.41
+ff_cold       1.042  9.83   1.80       0.09     119     466     6.86
+ff_hot        1.173  10.23  1.75       0.18     162     203     7.79
+ss_lowrc_hot  1.226  9.62   1.67       0.33     147     77      8.20
+============  =====  =====  =========  =======  ======  ======  =====
 
-Every requirement holds at every corner. The gain is 9.63 to 10.79 dB, and
-the width ratio gives 65 to 80 % of it in dB. The thin margins are the tail
-at ff_cold, with 16 mV to spare, and the input at ss_hot, with 13 mV. The
-bandwidth is 1.41 GHz or more, 0.21 GHz above the aim. VB spans 1.052 to
-1.246 V, and VB less the tail node, the input units' VGS, spans 0.804 to
-0.841 V.
+Every requirement holds at every corner. The gain is 9.62 to 10.35 dB, and
+the width ratio gives 64 to 85 % of it in dB. The thin margins are the tail
+at ff_cold, with 19 mV to spare, and the input at ss_lowrc_hot, with 27 mV.
+The bandwidth is 1.36 GHz or more, 0.16 GHz above the aim, and the peaking
+0.33 dB or less. VB spans 1.042 to 1.226 V, and VB less the tail node, the
+input units' VGS, spans 0.788 to 0.844 V. In the run at commit d5d3587 the
+committed 400 uA sizes gave 14 mV of input margin and 7.21 dB at
+ss_lowrc_hot, and their input margin at ss_hot was 80 mV.
 
 6.8 Stack per Corner
 --------------------
@@ -1223,21 +1323,22 @@ The table below divides the stack of the committed unit at each corner. VDS
 of the input runs from the drain to the set node VT, and RL is the value of a
 copy of RL read with 0.1 V across it.
 
-=========  ========  =======  ======  ======  ========  ==========  ======
-Corner     VGS load  RL drop  VDS in  VT      VDSAT in  VDSAT tail  RL
-           (V)       (V)      (V)     (V)     (V)       (V)         (Ohm)
-=========  ========  =======  ======  ======  ========  ==========  ======
-tt         1.036     0.100    0.333   0.331   0.095     0.179       500
-ss_cold    1.049     0.077    0.428   0.246   0.065     0.122       553
-ss_hot     1.094     0.123    0.176   0.407   0.122     0.222       572
-ff_cold    0.975     0.076    0.499   0.250   0.069     0.131       427
-ff_hot     1.032     0.120    0.235   0.413   0.124     0.239       442
-=========  ========  =======  ======  ======  ========  ==========  ======
+============  ========  =======  ======  ======  ========  ==========  ======
+Corner        VGS load  RL drop  VDS in  VT      VDSAT in  VDSAT tail  RL
+              (V)       (V)      (V)     (V)     (V)       (V)         (Ohm)
+============  ========  =======  ======  ======  ========  ==========  ======
+tt            1.018     0.087    0.373   0.322   0.090     0.170       500
+ss_cold       1.039     0.070    0.444   0.247   0.063     0.118       553
+ss_hot        1.068     0.105    0.238   0.388   0.114     0.209       572
+ff_cold       0.963     0.067    0.523   0.247   0.066     0.126       427
+ff_hot        1.002     0.102    0.309   0.388   0.115     0.223       442
+ss_lowrc_hot  1.116     0.107    0.194   0.384   0.127     0.234       436
+============  ========  =======  ======  ======  ========  ==========  ======
 
 The stack budget of ``budget`` in the study adds these parts by hand, with
 the RL drop at the nominal PTAT side current and the tail at VT. It gives
 tail margins 2 to 3 mV above the simulated ones, because the tail sits that
-far below VT, and input margins 10 to 11 mV below them, on the safe side.
+far below VT, and input margins 9 to 10 mV below them, on the safe side.
 The test ``test_committed_unit_at_ss_cold`` holds the two within 10 and
 20 mV.
 
@@ -1245,25 +1346,28 @@ The VB window is the range of a fixed VB over which both margins hold,
 scanned in 5 mV steps with the same unit. It is given in the table below
 with the replica's VB.
 
-=========  ===========  ==========  ===========  ===========
-Corner     Window (V)   Replica VB  From the     From the
-                        (V)         lower edge   upper edge
-=========  ===========  ==========  ===========  ===========
-tt         1.085-1.370  1.147       62 mV        224 mV
-ss_cold    1.055-1.450  1.080       25 mV        370 mV
-ss_hot     1.145-1.260  1.246       101 mV       14 mV
-ff_cold    1.035-1.500  1.052       17 mV        448 mV
-ff_hot     1.130-1.295  1.218       88 mV        77 mV
-=========  ===========  ==========  ===========  ===========
+============  ===========  ==========  ===========  ===========
+Corner        Window (V)   Replica VB  From the     From the
+                           (V)         lower edge   upper edge
+============  ===========  ==========  ===========  ===========
+tt            1.065-1.400  1.127       62 mV        273 mV
+ss_cold       1.045-1.470  1.076       31 mV        394 mV
+ss_hot        1.115-1.300  1.208       93 mV        92 mV
+ff_cold       1.020-1.520  1.042       22 mV        478 mV
+ff_hot        1.100-1.345  1.173       73 mV        172 mV
+ss_lowrc_hot  1.170-1.255  1.226       56 mV        29 mV
+============  ===========  ==========  ===========  ===========
 
-The window is 115 mV wide at ss_hot and 165 mV or more elsewhere. The five
-windows overlap from 1.145 to 1.260 V, so with these ideal tail currents a
-fixed VB in that range would hold both margins of the committed size at the
-five corners too. The replica instead holds the tail margin near 150 mV and
-follows the input devices' threshold, which a fixed voltage does not. It
-sits near the lower edge of the window, the tail's, at the cold corners,
-near its middle at ff_hot and 14 mV under the upper edge, the input's, at
-ss_hot.
+The window is 85 mV wide at ss_lowrc_hot, 185 mV at ss_hot and 245 mV or
+more elsewhere. The six windows overlap from 1.170 to 1.255 V, which is the
+window of ss_lowrc_hot, so with these ideal tail currents a fixed VB in that
+range would hold both margins of the committed size at the six corners too.
+The replica instead holds the tail margin near 150 mV and follows the input
+devices' threshold, which a fixed voltage does not. It sits near the lower
+edge of the window, the tail's, at the cold corners, in its middle at ss_hot
+and 29 mV under the upper edge, the input's, at ss_lowrc_hot. For the
+400 uA sizes at commit d5d3587 the window at ss_lowrc_hot was 15 mV wide
+(1.200 to 1.215 V), with the replica's VB of 1.257 V above it.
 
 6.9 Against the Feasibility Aid
 -------------------------------
@@ -1281,8 +1385,8 @@ allow, they are a pair of 30/0.25 um in two fingers, followers of
 3/0.15 um, RL of 750 Ohm, 300 uA into a 32/0.5 um mirror, 36 kOhm gate
 resistors and VB = 1.123 V, the replica's VB at tt. The table below gives
 both beside the study. The study's column is the check of the first run's
-sizes in the run of this section, which were the committed sizes when it
-started.
+sizes in ``make study`` at commit dccde5d, which were the committed sizes
+when it started, with the fixed tail factors of that run.
 
 =========  ============================  ============================  ============================
 Corner     Aid, its example              Aid, first run's sizes        Study, first run's sizes
@@ -1317,31 +1421,32 @@ deck changed in those ways, at tt only.
 6.10 Open Points
 ----------------
 
-The replica draws 157 to 312 uA including IREF, 228 uA at tt, which is more
-than half of one FGU's tail. Its scaled half takes 100 uA of it at tt and
+The replica draws 142 to 280 uA including IREF, 199 uA at tt, which is more
+than half of one FGU's tail. Its scaled half takes 87.5 uA of it at tt and
 the bias feed, the reference and the OTA the rest. A divider of four would
-halve the scaled half and save 50 uA at tt. The eight units per side allow
-it, and it was not simulated.
+halve the scaled half and save about 44 uA at tt. The eight units per side
+allow it, and it was not simulated.
 
 The replica has no enable. With EN low the bias cell cuts IREF, and VB must
 then be pulled to VSS by a switch of its own, as architecture section 4.3
 requires.
 
 Mismatch was not simulated. The OTA's input offset and the mirror errors of
-the set current move the tail margin directly, against 16 mV of room at
-ff_cold.
+the set current move the tail margin directly, against 19 mV of room at
+ff_cold in the study, 15 mV on the extracted cell (Section 7.2) and 4.9 mV
+at the crossing ss_lowrc_cold (Section 8), which the study does not hold.
 
 The precharge switches that short the FGU's coupling nodes to VB load the
 replica's output while PC is high, and the settling of VB after PC falls
 was not simulated.
 
-At the ss corners the kit's BSIM4 parameter check writes warnings to
-``bsim4v5.out`` in the run folder, that A2 of 1.008 is set to 1 in the bin
-of the 0.42/1 um gate pfet and that Eta0 is negative in the bin of the
-2/1 um nfet loads. At the ff corners the screen and the shortlist also warn
-that Eta0 is negative in the bin of the 4/0.15 um nfets, which the chosen
-size does not use. The runs complete, and the study does not treat these as
-errors.
+At the ss corners, ss_lowrc_hot among them, the kit's BSIM4 parameter check
+writes warnings to ``bsim4v5.out`` in the run folder, that A2 of 1.008 is
+set to 1 in the bin of the 0.42/1 um gate pfet and that Eta0 is negative in
+the bin of the 2/1 um nfet loads. At the ff corners the screen and the
+shortlist also warn that Eta0 is negative in the bin of the 4/0.15 um nfets,
+which the chosen size does not use. The runs complete, and the study does
+not treat these as errors.
 
 7 The FGU, Replica and Coupling Cells
 =====================================
@@ -1349,8 +1454,12 @@ errors.
 The cells fgu, vb_replica and coupling draw the sizes of Section 6 and the
 coupling of architecture section 4.2. Every device is one instance, no ideal
 element is in any of them, and each passes drc, lvs and extraction in
-``make signoff`` at commit dccde5d. Their figures are given in the table
-below.
+``make signoff`` at commit dccde5d and again in ``signoff run
+signoff/vga.toml`` at commit c80557b, with the set resistor of 29.99 kOhm.
+Their figures are given in the table below, from the run at dccde5d. The run
+at c80557b gives the same three areas. ``make layout`` at commit 5931401
+draws vb_replica in the same 39.37 x 43.27 um, with its set resistor 29.13 um
+long in place of 26.22 um. The wiring capacitance was not measured again.
 
 ==========  ================  ==========  =======  ==============  =============
 Cell        Size (um)         Area (um²)  Devices  Wiring (fF)     Share (um²)
@@ -1378,49 +1487,190 @@ capacitance to the substrate is the smaller.
 
 The bench ``benches/fgu_op.sp`` takes the operating point of one FGU with its
 gates at VB from the replica. Both take their references from a PTAT voltage
-across a res_high_po resistor, as vgu_ac does, with 400 uA into the tail's
-diode and one unit's share into the replica. The margins are read from
-shadow devices that copy the terminal voltages of a tail unit and of an input
-unit on each side, because the devices of an extracted cell cannot be probed
-by name. The bench ``benches/fgu_ac.sp`` drives the FGU's gates with 1 V
+across a res_high_po resistor, as vgu_ac does, with 350 uA into the tail's
+diode at tt (a PTAT voltage of 2.009 V at 300.15 K) and one unit's share
+into the replica. The margins are read from shadow devices that copy the
+terminal voltages of a tail unit and of an input unit on each side, because
+the devices of an extracted cell cannot be probed by name. The bench ``benches/fgu_ac.sp`` drives the FGU's gates with 1 V
 differential on VB and takes the gain at the gates of a VGU behind a coupling
-cell out of precharge, at VCTRL of 1.1, 1.35 and 1.6 V, and its post script
+cell out of precharge, at VCTRL of 1.1, 1.35 and 1.6 V, in an AC sweep from
+1 MHz to 5 GHz at 20 points per decade. Its post script
 ``kabcellkit/measure/fgu_ac.py`` prints the least 10 MHz gain and the least
-upper -3 dB frequency of the three.
+upper -3 dB frequency of the three, and gives no value when a setting does
+not fall 3 dB within the sweep. The sweep ended at 10 GHz until commit
+198950d.
 
 7.2 Results
 -----------
 
-The table below gives the figures of the extracted cells in ``make signoff``
-at commit dccde5d, with the schematic's bandwidth beside them (``signoff sim``
-with ``--schematic`` at each corner). The operating point of the schematic
-gives the same margins.
+The table below gives the figures of the extracted cells at the six corners
+of the sign-off configuration, from ``signoff sim signoff/vga.toml fgu_op
+fgu_ac --out build/sim_extracted`` at commit 5931401 after ``make layout``.
+That commit holds the same circuits, sizes and benches as c80557b and adds
+only documents and a redrawn plot, and the figures equal those of ``make
+crossings`` at commit c80557b at the same corners. VB is the vb_v that
+fgu_op prints. The schematic's bandwidth comes from ``signoff sim
+signoff/vga.toml fgu_ac --schematic --out build/sim_schematic`` at the same
+commit, and ``signoff sim signoff/vga.toml fgu_op --schematic`` gives the
+same margins and VB as the extracted cells.
 
-=========  =====  =====  ===========  ===========  =========  =========
-Corner     VB     Gain   Bandwidth    Schematic    Tail       Input
-           (V)    (dB)   (MHz)        bandwidth    margin     margin
-                                      (MHz)        (mV)       (mV)
-=========  =====  =====  ===========  ===========  =========  =========
-tt         1.147  10.33  1252         5834         144        246
-ss_cold    1.088  10.05  1126         5224         123        355
-ss_hot     1.227  9.45   1161         5038         170        78
-ff_cold    1.064  9.97   1447         6893         115        432
-ff_hot     1.204  9.93   1455         6579         154        149
-=========  =====  =====  ===========  ===========  =========  =========
+============  =====  =====  ===========  ===========  =========  =========
+Corner        VB     Gain   Bandwidth    Schematic    Tail       Input
+              (V)    (dB)   (MHz)        bandwidth    margin     margin
+                                         (MHz)        (mV)       (mV)
+============  =====  =====  ===========  ===========  =========  =========
+tt            1.127  9.89   1204         above 5000   145        290
+ss_cold       1.072  9.52   1084         above 5000   122        388
+ss_hot        1.202  9.70   1069         4895         171        132
+ff_cold       1.048  9.43   1397         above 5000   115        466
+ff_hot        1.180  9.73   1388         above 5000   157        202
+ss_lowrc_hot  1.220  9.00   1346         above 5000   140        75
+============  =====  =====  ===========  ===========  =========  =========
 
-Every own row of the unit holds at the five corners after extraction: the
-gain is 9.45 dB or more against 6 dB, the bandwidth 1126 MHz or more against
+Every own row of the unit holds at the six corners after extraction: the
+gain is 9.00 dB or more against 6 dB, the bandwidth 1069 MHz or more against
 1000 MHz, the tail margin 115 mV or more against 100 mV and the input margin
-78 mV or more against 50 mV. The tail margin binds at ff_cold and the input
-margin at ss_hot, not at ss_cold. The schematic's bandwidth is four to five
-times the extracted one, because its devices carry no junctions and its
-cells no wiring, while the active inductor's peaking makes the response fall
-steeply once they are added. The first sizes of the study, with 60 fF and no
-junctions, reached only 885 to 940 MHz at ss_cold when drawn, and Section 6
-gives how the study was changed for it.
+75 mV or more against 50 mV. The tail margin binds at ff_cold and the input
+margin at ss_lowrc_hot. Against the 400 uA sizes at commit dccde5d, the gain
+fell by 0.2 to 0.5 dB at four corners of the specification and rose by
+0.25 dB at ss_hot, the bandwidth fell by 42 to 92 MHz, and the input margin
+rose by 33 to 54 mV.
+
+On the schematic the gain of every setting stays within 3 dB of its 10 MHz
+value up to the end of the sweep at 5 GHz at every corner but ss_hot. At
+ss_hot the settings of 1.35 and 1.6 V fall 3 dB at 4956 and 4895 MHz, and
+the setting of 1.1 V does not. The post script therefore gives no value at
+any corner of the schematic run, for fgu_gain as well as fgu_bandwidth, and
+the figures above were read from that run's sweep tables with the post
+script's own functions, setting by setting. The schematic's bandwidth is at
+least 3.6 times the extracted one, because its devices carry no
+junctions and its cells no wiring, while the active inductor's peaking makes
+the response fall steeply once they are added. The first sizes of the
+study, with 60 fF and no junctions, reached only 885 to 940 MHz at ss_cold
+when drawn, and Section 6 gives how the study was changed for it.
 
 With the fault mim_open_lvs planted, signoff still extracts the coupling cell
 and runs the benches on it: a trial entry with the same patch against the
-row fgu_gain ran fgu_ac on the cut layout and found 9.19 dB at ss_hot against
-9.45 dB, so one cut unit of two leaves that row passing. This trial was a
-fault entry added by hand for one run and not kept.
+row fgu_gain ran fgu_ac on the cut layout of the 400 uA sizes at commit
+dccde5d and found 9.19 dB at ss_hot against 9.45 dB, so one cut unit of two
+leaves that row passing. This trial was a fault entry added by hand for one
+run and not kept.
+
+8 Crossed Corners
+=================
+
+The specification moves the kit's resistors and capacitors with its
+transistors, high at ss and low at ff. The crossed corners move them against
+the transistors. The units' tails copy a PTAT voltage across a res_high_po,
+so a low resistor raises every tail on slow devices, whose stack is the
+tightest, and a high resistor starves fast ones. ``make crossings`` runs the
+units' own benches vgu_ac, fgu_op and fgu_ac on the extracted cells at every
+corner of ``signoff/crossings.toml``, which includes ``signoff/vga.toml``
+and adds the crossings that run outside CI. The crossing ss_lowrc_hot is a
+corner of ``signoff/vga.toml`` itself (Section 8.3).
+
+8.1 Corners
+-----------
+
+The crossings are given in the table below with the PTAT reference current
+of the vgu_ac bench at each, from ``make crossings`` at commit c80557b. The
+reference is 348.5 uA at tt, and the ratio is the tail factor that both
+studies take at the corners they hold.
+
+==============  ===========  ==========  =========  ==============  =====  ==============
+Corner          Transistors  Temp (C)    R and C    Reference (uA)  Ratio  Run
+==============  ===========  ==========  =========  ==============  =====  ==============
+ss_lowrc_cold   ss           -40         low        335.1           0.962  make crossings
+ss_lowrc_hot    ss           85          low        487.7           1.400  sign-off and CI
+ff_highrc_cold  ff           -40         high       236.3           0.678  make crossings
+ff_highrc_hot   ff           85          high       343.8           0.987  make crossings
+sf              sf           27          typical    348.5           1.000  make crossings
+fs              fs           27          typical    348.5           1.000  make crossings
+==============  ===========  ==========  =========  ==============  =====  ==============
+
+8.2 Results
+-----------
+
+The table below gives every own row of the two units on the extracted cells
+at all 11 corners, from ``make crossings`` at commit c80557b. The columns
+are the rows vgu_gain_range, vgu_vctrl_high, vgu_slope, vgu_bandwidth,
+fgu_gain, fgu_bandwidth, fgu_tail_margin and fgu_input_margin in that order,
+and the first line gives their limits. The first six corners are those of
+the sign-off configuration, and the last five run outside CI.
+
+==============  ========  ========  ========  ========  ========  ========  ========  ========
+Corner          Range     Top       Slope     VGU bw    Gain      FGU bw    Tail      Input
+                (dB)      (V)       (dB/V)    (MHz)     (dB)      (MHz)     (mV)      (mV)
+==============  ========  ========  ========  ========  ========  ========  ========  ========
+Limit           ≥ 15      ≤ 1.65    ≤ 100     ≥ 1000    ≥ 6       ≥ 1000    ≥ 100     ≥ 50
+tt              21.21     1.58      40.01     1375      9.893     1204      144.8     290.1
+ss_cold         21.54     1.52      51.29     1352      9.516     1084      122.0     387.7
+ss_hot          20.05     1.52      37.13     1023      9.704     1069      170.9     132.3
+ff_cold         21.57     1.61      47.94     1840      9.429     1397      114.8     466.0
+ff_hot          21.04     1.64      33.93     1428      9.731     1388      156.5     202.3
+ss_lowrc_hot    19.03     1.50      35.91     1042      9.001     1346      139.9     75.24
+ss_lowrc_cold   21.13     1.52      46.96     1415      9.672     1320      104.9     353.8
+ff_highrc_cold  22.27     1.60      53.02     1606      9.251     1132      131.0     496.6
+ff_highrc_hot   21.38     1.64      36.86     1400      9.725     1134      186.3     250.1
+sf              21.59     1.60      39.25     1447      9.967     1247      143.1     330.8
+fs              21.22     1.57      40.80     1276      9.795     1166      146.3     249.0
+==============  ========  ========  ========  ========  ========  ========  ========  ========
+
+Every own row holds at every corner. The least gain of both units is at
+ss_lowrc_hot, 19.03 dB of range for the VGU and 9.001 dB for the FGU. The
+VGU's window top reaches 1.64 V at ff_hot and ff_highrc_hot, and its slope
+is steepest at ff_highrc_cold with 53.02 dB/V, where a chain of two units
+would fall at about 106 dB/V. The FGU's bandwidth is 1132 and 1134 MHz at the
+two ff_highrc corners, above its least of 1069 MHz at ss_hot. The FGU's tail
+margin at ss_lowrc_cold, 104.9 mV against 100 mV, is less than at any corner
+of the sign-off, where its least is 114.8 mV at ff_cold. The tail runs at
+0.96 times typical there, against 0.72 at ss_cold, on slow devices at
+-40 C. The replica's set node VT does not follow the resistor's corner
+(Section 6.3), so the larger VDSAT of the larger tail is expected to come out
+of the margin. Neither study holds this crossing, and that cause was not
+checked by simulation.
+
+8.3 The Miss at ss_lowrc_hot
+----------------------------
+
+The first run of the crossings was made on the cells and benches of commit
+9ddbf0c, which holds neither ``signoff/crossings.toml`` nor the make target.
+It found one miss, the FGU's input margin at ss_lowrc_hot with the 400 uA
+sizes. The
+table below gives the FGU's rows there in that run and in the run at
+c80557b with the 350 uA sizes, against the limits of Section 8.2. The VGU's
+rows were the same in both runs at every corner.
+
+================  =============  =============
+Row               9ddbf0c        c80557b
+                  (400 uA)       (350 uA)
+================  =============  =============
+fgu_gain          6.463 dB       9.001 dB
+fgu_bandwidth     1671 MHz       1346 MHz
+fgu_tail_margin   138.6 mV       139.9 mV
+fgu_input_margin  12.05 mV       75.24 mV
+================  =============  =============
+
+At ss_lowrc_hot the PTAT tail runs 1.40 times typical, because the
+reference's res_high_po is at its low corner, and the devices are slow and
+hot. The follower's VGS and the input units' VDSAT grow with the current,
+and the input devices come near the triode region, so their gm and the gain
+fall with the margin. ``make study`` at commit d5d3587 shows it on the
+400 uA sizes. At ss_lowrc_hot their follower VGS is 1.143 V and their input
+VDSAT 136 mV, against 1.090 V and 121 mV at ss_hot, and 0.141 V across the
+input units leaves 14 mV of input margin. At ss_hot, with the resistor high,
+the tail runs 1.05 times and the same sizes keep 80 mV.
+
+The FGU study now holds ss_lowrc_hot in its screen and its confirmation
+(Section 6.4), and its recommendation takes the tail to 350 uA and the set
+resistor to 29.99 kOhm, with the pair and the loads unchanged. On the
+extracted cell the input margin at ss_lowrc_hot is then 75.24 mV and the gain
+9.001 dB. The VGU study does not hold the crossing, and the VGU's rows hold
+there on the extracted cell.
+
+ss_lowrc_hot is now a corner of ``signoff/vga.toml``, so CI runs every bench
+there. ``signoff run signoff/vga.toml`` at commit c80557b gave the own rows
+at its six corners with the values of the first six lines of the table in
+Section 8.2. A crossing at which a unit misses one of its own rows is moved
+into ``signoff/vga.toml`` in the same way once it is mended, and the other
+five stay in ``signoff/crossings.toml``.
