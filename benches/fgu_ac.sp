@@ -56,7 +56,7 @@ let value = 0
 foreach setting 1.1 1.35 1.6
   alter vc dc = $setting
   let value = $setting
-  ac dec 20 1e6 5e9
+  ac dec 20 1e6 1e10
   let gain = db(v(gp) - v(gn))
   let vctrl = gain * 0 + value
   wrdata fgu_ac.txt gain vctrl

@@ -13,7 +13,7 @@ import pytest
 from kabcellkit import spice
 from kabcellkit.measure import fgu_ac, vgu_ac
 
-GRID = np.logspace(6.0, math.log10(5e9), 74)
+GRID = np.logspace(6.0, 10.0, 81)
 
 
 def response(gain_db, corner_hz, grid=GRID):
@@ -85,8 +85,8 @@ def test_missing_table_and_folder_fail(tmp_path):
 # Sweep ends
 # ----------------------------------------------------------------------------
 
-# One end of the grid moves by twice the tolerance, or by half. A grid that
-# runs on to 10 GHz is long here.
+# One end of the grid moves by twice the tolerance, or by half. The bench
+# sweeps to 10 GHz, so the vgu_ac grid that ends at 5 GHz is short here.
 PAST = 2 * vgu_ac.ENDS_TOLERANCE
 NEAR = vgu_ac.ENDS_TOLERANCE / 2
 
@@ -106,9 +106,9 @@ def run_on(tmp_path, grid):
 @pytest.mark.parametrize("grid, message", [
     (moved(start=1 + PAST),                  "starts at 1.000004 MHz, not at 1 MHz"),
     (moved(start=1 - PAST),                  "starts at 0.999996 MHz, not at 1 MHz"),
-    (moved(stop=1 - PAST),                   "ends at 4999.98 MHz, not at 5000 MHz"),
-    (moved(stop=1 + PAST),                   "ends at 5000.02 MHz, not at 5000 MHz"),
-    (np.logspace(6.0, 10.0, 81),             "ends at 10000 MHz, not at 5000 MHz"),
+    (moved(stop=1 - PAST),                   "ends at 9999.96 MHz, not at 10000 MHz"),
+    (moved(stop=1 + PAST),                   "ends at 10000.04 MHz, not at 10000 MHz"),
+    (np.logspace(6.0, math.log10(5e9), 74),  "ends at 5000 MHz, not at 10000 MHz"),
 ])
 def test_sweep_off_its_ends_fails(tmp_path, grid, message):
     result = run_on(tmp_path, grid)

@@ -43,6 +43,7 @@ COLOURS = {
     "ss_hot":  "tab:purple",
     "ff_cold": "tab:red",
     "ff_hot":  "tab:orange",
+    "ss_lowrc_hot": "tab:green",
 }
 
 

@@ -725,8 +725,8 @@ def rank_key(sizes, records):
     # Candidates that keep the 10 dB aim at every screened corner of the
     # specification come first, then the least tail current, the least pair
     # gate area and the widest least input margin. A crossing must meet every
-    # constraint but not the aim, because no candidate of the search keeps
-    # 10 dB at ss_lowrc_hot and at the specification's corners together.
+    # constraint but not the aim, because no candidate that passes the screen
+    # keeps 10 dB at ss_lowrc_hot and at the specification's corners together.
     aim = least([entry for entry in records if entry["corner"] not in CROSSINGS], "gain_db") >= GAIN_AIM_DB
     return (not aim, sizes.tail_ua, round(sizes.pair_w * sizes.l, 6), -least(records, "input_margin_mv"))
 
