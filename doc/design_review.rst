@@ -187,9 +187,9 @@ covers it.
 ==============================================  ====================================================  ====================================
 Case                                            Test or run                                           Status
 ==============================================  ====================================================  ====================================
-The FGU misses its input margin at              ``make crossings`` at commit 9ddbf0c found it, and    mended: 75.2 mV at commit c80557b;
-ss_lowrc_hot (12.1 mV against 50 mV)            the corner ss_lowrc_hot of ``signoff/vga.toml``       CI runs every bench at that corner
-                                                holds it
+The FGU misses its input margin at              the first crossing run, on the cells and benches of   mended: 75.2 mV at commit c80557b;
+ss_lowrc_hot (12.1 mV against 50 mV)            commit 9ddbf0c, found it, and the corner              CI runs every bench at that corner
+                                                ss_lowrc_hot of ``signoff/vga.toml`` holds it
 An open ring of a pair inside a closed ring     ``test_open_ring_inside_a_closed_one_is_open`` and    covered, with the rings in both
 further out                                     ``test_closed_ring_inside_an_open_one_is_closed``     orders of the file
 A gap in a side that a pair's ring shares with  ``test_gap_in_a_side_shared_with_the_tail_ring``      covered
@@ -207,8 +207,9 @@ met1 under a MiM plate (capm.10)                fault mim_met1_under_plate      
 The specification's corners move the passives with the transistors. The
 crossings run slow devices with low R and C and fast devices with high R and
 C at -40 and 85 C, and sf and fs at 27 C with typical passives, on the
-extracted units (``make crossings``). One unit missed one of its own rows at
-one crossing. At ss_lowrc_hot the PTAT tails run 1.40 times typical, because
+extracted units (``make crossings``; the first run was made with the same
+corners on the cells and benches of commit 9ddbf0c, before the target
+existed). One unit missed one of its own rows at one crossing. At ss_lowrc_hot the PTAT tails run 1.40 times typical, because
 the res_high_po of the reference is low, and slow devices run hot, so the
 FGU's follower needs a larger VGS and the input pair a larger VDSAT. With the
 400 uA tail the input devices kept 12.1 mV of VDS above VDSAT, and the gain

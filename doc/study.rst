@@ -1494,37 +1494,37 @@ terminal voltages of a tail unit and of an input unit on each side, because
 the devices of an extracted cell cannot be probed by name. The bench ``benches/fgu_ac.sp`` drives the FGU's gates with 1 V
 differential on VB and takes the gain at the gates of a VGU behind a coupling
 cell out of precharge, at VCTRL of 1.1, 1.35 and 1.6 V, in an AC sweep from
-1 MHz to 5 GHz at 20 points per decade. Its post script
+1 MHz to 10 GHz at 20 points per decade. Its post script
 ``kabcellkit/measure/fgu_ac.py`` prints the least 10 MHz gain and the least
 upper -3 dB frequency of the three, and gives no value when a setting does
-not fall 3 dB within the sweep. The sweep ended at 10 GHz until commit
-198950d.
+not fall 3 dB within the sweep or the sweep does not run from 1 MHz to
+10 GHz. The sweep reaches past 5 GHz because the schematic's bandwidth lies
+at 4.9 to 6.7 GHz. From commit 198950d to a864f1c it ended at 5 GHz, which
+left the schematic run without a value.
 
 7.2 Results
 -----------
 
 The table below gives the figures of the extracted cells at the six corners
 of the sign-off configuration, from ``signoff sim signoff/vga.toml fgu_op
-fgu_ac --out build/sim_extracted`` at commit 5931401 after ``make layout``.
-That commit holds the same circuits, sizes and benches as c80557b and adds
-only documents and a redrawn plot, and the figures equal those of ``make
-crossings`` at commit c80557b at the same corners. VB is the vb_v that
-fgu_op prints. The schematic's bandwidth comes from ``signoff sim
-signoff/vga.toml fgu_ac --schematic --out build/sim_schematic`` at the same
-commit, and ``signoff sim signoff/vga.toml fgu_op --schematic`` gives the
-same margins and VB as the extracted cells.
+fgu_ac --out build/sim_extracted`` at commit a864f1c after ``make layout``.
+VB is the vb_v that fgu_op prints. The schematic's bandwidth comes from
+``signoff sim signoff/vga.toml fgu_ac --schematic --out build/sim_schematic``
+at the same commit, and ``signoff sim signoff/vga.toml fgu_op --schematic``
+at commit 5931401, which holds the same circuits, gives the same margins and
+VB as the extracted cells.
 
 ============  =====  =====  ===========  ===========  =========  =========
 Corner        VB     Gain   Bandwidth    Schematic    Tail       Input
               (V)    (dB)   (MHz)        bandwidth    margin     margin
                                          (MHz)        (mV)       (mV)
 ============  =====  =====  ===========  ===========  =========  =========
-tt            1.127  9.89   1204         above 5000   145        290
-ss_cold       1.072  9.52   1084         above 5000   122        388
-ss_hot        1.202  9.70   1069         4895         171        132
-ff_cold       1.048  9.43   1397         above 5000   115        466
-ff_hot        1.180  9.73   1388         above 5000   157        202
-ss_lowrc_hot  1.220  9.00   1346         above 5000   140        75
+tt            1.127  9.89   1204         5679         145        290
+ss_cold       1.072  9.52   1083         5159         122        388
+ss_hot        1.202  9.70   1069         4894         171        132
+ff_cold       1.048  9.43   1396         6726         115        466
+ff_hot        1.180  9.73   1387         6499         157        202
+ss_lowrc_hot  1.220  9.00   1346         5849         140        75
 ============  =====  =====  ===========  ===========  =========  =========
 
 Every own row of the unit holds at the six corners after extraction: the
@@ -1533,19 +1533,13 @@ gain is 9.00 dB or more against 6 dB, the bandwidth 1069 MHz or more against
 75 mV or more against 50 mV. The tail margin binds at ff_cold and the input
 margin at ss_lowrc_hot. Against the 400 uA sizes at commit dccde5d, the gain
 fell by 0.2 to 0.5 dB at four corners of the specification and rose by
-0.25 dB at ss_hot, the bandwidth fell by 42 to 92 MHz, and the input margin
-rose by 33 to 54 mV.
+0.25 dB at ss_hot, the bandwidth fell by 43 to 92 MHz, and the input margin
+rose by 33 to 54 mV. The extracted figures equal those of ``make crossings``
+at commit c80557b, whose fgu_ac sweep ended at 5 GHz, within 1.1 MHz.
 
-On the schematic the gain of every setting stays within 3 dB of its 10 MHz
-value up to the end of the sweep at 5 GHz at every corner but ss_hot. At
-ss_hot the settings of 1.35 and 1.6 V fall 3 dB at 4956 and 4895 MHz, and
-the setting of 1.1 V does not. The post script therefore gives no value at
-any corner of the schematic run, for fgu_gain as well as fgu_bandwidth, and
-the figures above were read from that run's sweep tables with the post
-script's own functions, setting by setting. The schematic's bandwidth is at
-least 3.6 times the extracted one, because its devices carry no
-junctions and its cells no wiring, while the active inductor's peaking makes
-the response fall steeply once they are added. The first sizes of the
+The schematic's bandwidth is 4.3 to 4.8 times the extracted one, because
+its devices carry no junctions and its cells no wiring, while the active
+inductor's peaking makes the response fall steeply once they are added. The first sizes of the
 study, with 60 fF and no junctions, reached only 885 to 940 MHz at ss_cold
 when drawn, and Section 6 gives how the study was changed for it.
 
