@@ -735,8 +735,8 @@ The figure below gives the 10 MHz gain of the extracted cell against VCTRL at
 the six corners of the sign-off configuration, the five of the specification
 and the crossing ss_lowrc_hot (Section 8), with each corner's 0.75 dB window
 drawn thick. It is written by ``make figures`` (``doc/figures/vgu_gain.py``)
-at commit c80557b from the vgu_ac runs of ``signoff run signoff/vga.toml`` at
-that commit.
+at commit a864f1c from the vgu_ac runs of ``signoff run signoff/vga.toml`` at
+commit c80557b, which holds the same vgu cell and bench.
 
 .. image:: figures/vgu_gain.png
    :alt: 10 MHz gain of the extracted VGU cell against VCTRL at six corners
