@@ -38,11 +38,11 @@ COLUMNS = [
 ]
 
 COLOURS = {
-    "tt":      "black",
-    "ss_cold": "tab:blue",
-    "ss_hot":  "tab:purple",
-    "ff_cold": "tab:red",
-    "ff_hot":  "tab:orange",
+    "tt":           "black",
+    "ss_cold":      "tab:blue",
+    "ss_hot":       "tab:purple",
+    "ff_cold":      "tab:red",
+    "ff_hot":       "tab:orange",
     "ss_lowrc_hot": "tab:green",
 }
 

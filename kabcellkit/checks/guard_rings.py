@@ -225,6 +225,18 @@ class Tally:
         print(verdict.line())
         self.failed += not verdict.passed
 
+    def judge_file(self, path, cell_name, pairs):
+        """Judges each pair in one layout; returns the layout and its cell, or None where it
+        cannot be read. The cell lives only as long as its layout, so both go back."""
+        try:
+            layout, cell = read(path, cell_name)
+        except InputError as error:
+            self.error(error)
+            return None
+        for pair in pairs:
+            self.judge(path, layout, cell, pair)
+        return layout, cell
+
     @property
     def status(self):
         return 2 if self.errors else 1 if self.failed else 0
@@ -232,13 +244,7 @@ class Tally:
 
 def check_files(paths, pairs, cell_name, tally):
     for path in paths:
-        try:
-            layout, cell = read(path, cell_name)
-        except InputError as error:
-            tally.error(error)
-            continue
-        for pair in pairs:
-            tally.judge(path, layout, cell, pair)
+        tally.judge_file(path, cell_name, pairs)
 
 
 def check_manifest(manifest, tally):
@@ -252,13 +258,10 @@ def check_manifest(manifest, tally):
     folder = manifest.parent
     for name, pairs in cells.items():
         path = folder / f"{name}.gds"
-        try:
-            layout, cell = read(path, name)
-        except InputError as error:
-            tally.error(error)
+        read_back = tally.judge_file(path, name, pairs)
+        if read_back is None:
             continue
-        for pair in pairs:
-            tally.judge(path, layout, cell, pair)
+        _, cell = read_back
         for pair in pairs_in(cell):
             if pair not in pairs:
                 tally.error(f"{path}: pair {pair} is in the layout but not listed for {name} in {manifest}")

@@ -16,7 +16,7 @@ TABLE     = "fgu_ac.txt"
 SETTINGS  = (1.1, 1.35, 1.6)        # V of VCTRL on the VGU that loads the unit
 TOLERANCE = 1e-6                    # V
 # The sweep runs on to 10 GHz, because the schematic's bandwidth lies at
-# 4.9 to 6.9 GHz and a sweep that stops at 5 GHz leaves it no -3 dB point.
+# 4.9 to 6.7 GHz and a sweep that stops at 5 GHz leaves it no -3 dB point.
 START_HZ  = 1e6                     # ac dec 20 1e6 1e10
 STOP_HZ   = 1e10
 

@@ -232,14 +232,14 @@ print reference_ua
 _references = {}
 
 
-def reference_ua(corner, folder=None):
+def reference_ua(corner):
     """PTAT reference current at a corner, simulated once per corner and kept."""
     if corner not in spice.corners():
         raise ValueError(f"corner {corner} is not defined")
     if corner not in _references:
         deck = REFERENCE_DECK.format(header=spice.corner_header(corner).strip(), volts=PTAT_V,
                                      device=PTAT_DEVICE, length=PTAT_L)
-        log = spice.run(deck, folder or FOLDER / "reference" / corner, "reference")
+        log = spice.run(deck, FOLDER / "reference" / corner, "reference")
         _references[corner] = spice.figures(log, ["reference_ua"])["reference_ua"]
     return _references[corner]
 
