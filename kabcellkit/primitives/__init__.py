@@ -4,6 +4,7 @@
 
 from .base import ParameterError, Primitive
 from .diffpair import DiffPair
+from .gate import Gate
 from .guardring import GuardRing
 from .mimarray import MimArray
 from .mirror import Mirror
@@ -11,5 +12,5 @@ from .mos import Mos
 from .resstring import ResString
 from .transgate import TransmissionGate
 
-__all__ = ["DiffPair", "GuardRing", "MimArray", "Mirror", "Mos", "ParameterError", "Primitive", "ResString",
+__all__ = ["DiffPair", "Gate", "GuardRing", "MimArray", "Mirror", "Mos", "ParameterError", "Primitive", "ResString",
            "TransmissionGate"]
