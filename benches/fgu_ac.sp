@@ -41,7 +41,7 @@ xv7 vbv vbv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 xv8 vbv vbv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 
 * stage: FGU, coupling, VGU, 1 V differential at the FGU's gates
-xrep vb vdd vss iref vb_replica
+xrep vb vdd vss iref 0 vb_replica
 vip inp vb dc 0 ac 0.5
 vin inn vb dc 0 ac -0.5
 xfgu inp inn fp fn vbn vdd vss fgu

@@ -26,7 +26,7 @@ xd7 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 xd8 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 
 * replica and unit
-xrep vb vdd vss iref vb_replica
+xrep vb vdd vss iref 0 vb_replica
 xdut vb vb outp outn vbn vdd vss fgu
 
 * shadows of a tail unit and of an input unit on each side

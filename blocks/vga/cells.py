@@ -8,9 +8,11 @@ from pathlib import Path
 from kabcellkit.primitives import DiffPair
 from kabcellkit.sizing import fgu as fgu_study
 
+from .bias import Bias
 from .coupling import Coupling
 from .fgu import Fgu
 from .replica import VbReplica
+from .sequencer import Sequencer
 from .vgu import Vgu
 
 SIZES = Path(__file__).resolve().parent / "sizes.toml"
@@ -44,6 +46,8 @@ def cells(sizes=None):
         "vgu": Vgu("vgu", sizes),
         "coupling": Coupling("coupling"),
         **fgu_cells(),
+        "bias": Bias("bias"),
+        "sequencer": Sequencer("sequencer"),
     }
 
 

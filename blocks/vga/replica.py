@@ -14,7 +14,11 @@ from kabcellkit.sizing import fgu
 from .floorplan import BAND, EDGE_CLEAR, ROW_GAP, SIDE_GAP, VIA1, Floorplan
 from .rows import DeviceRow, gate_key
 
-PORTS = ["VB", "VDD", "VSS", "IREF"]
+STUDY_PORTS = ["VB", "VDD", "VSS", "IREF"]
+PORTS = STUDY_PORTS + ["ONB"]
+
+# With the bias cut, nothing drives VB, so a pull on ONB takes it to VSS.
+PULL = "xpull VB ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1"
 
 # ----------------------------------------------------------------------------
 # Drawing, internal units (5 nm)
@@ -198,8 +202,9 @@ class VbReplica(Floorplan):
         self.kit = kit
         self.study = fgu.replica_subckt(sizes, replica)
         self.study_name, self.study_ports, self.devices = parse(self.study)
-        if self.study_ports != PORTS:
-            raise ValueError(f"the study's ports {self.study_ports} are not {PORTS}")
+        if self.study_ports != STUDY_PORTS:
+            raise ValueError(f"the study's ports {self.study_ports} are not {STUDY_PORTS}")
+        self.devices.append(parse_line(PULL))
 
         # transistors by kind, MOS capacitors (drain on source) apart
         mos = [device for device in self.devices if not device.resistor]
@@ -293,7 +298,7 @@ class VbReplica(Floorplan):
             if not words or words[0].lower() in (".subckt", ".ends"):
                 continue
             lines.append(line if line.startswith("*") else self.device_line(devices[words[0]]))
-        lines.append(f".ends {self.name}")
+        lines += ["* power-down", self.device_line(self.devices[-1]), f".ends {self.name}"]
         parts = [self.strings[device.name].spice() for device in self.devices if device.resistor]
         return "".join(parts) + "\n".join(lines) + "\n"
 
@@ -437,7 +442,7 @@ class VbReplica(Floorplan):
         outer = Rect(min(block.outer.x0 for block in blocks), min(block.outer.y0 for block in blocks),
                      max(block.outer.x1 for block in blocks), max(block.outer.y1 for block in blocks))
         pins = {"VB": pfets.pins["VB"], "VDD": pfets.pins[self.supply], "VSS": nfets.pins[self.ground],
-                "IREF": nfets.pins["IREF"]}
+                "IREF": nfets.pins["IREF"], "ONB": nfets.pins["ONB"]}
         return Drawn(outer, pins)
 
     # ------------------------------------------------------------------------
