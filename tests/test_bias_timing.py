@@ -1,0 +1,151 @@
+# ============================================================================
+# test_bias_timing.py  Post scripts of the bias_ptat and sequencer testbenches
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from kabcellkit import spice
+from kabcellkit.measure import bias_ptat, sequencer, settling
+
+STEP = 1e-9
+VDD = 1.8
+
+
+def record(path, time, *signals):
+    """A wrdata file: time and value for each vector, side by side."""
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def ramp(time, start, rise, low=0.0, high=VDD):
+    return np.clip(low + (high - low) * (time - start) / rise, min(low, high), max(low, high))
+
+
+def settling_curve(time, start, tau, final):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
+
+# ----------------------------------------------------------------------------
+# bias_ptat
+# ----------------------------------------------------------------------------
+
+def bias_record(path, taus):
+    time = np.arange(0, 3e-6 + STEP / 2, STEP)
+    en = ramp(time, 1e-6, 1e-9)
+    tail, vb, vbl = (settling_curve(time, 1e-6, tau, final)
+                     for tau, final in zip(taus, (350.0, 1.1, 1.25)))
+    return record(path, time, en, tail, vb, vbl)
+
+
+@pytest.mark.parametrize("taus, slowest", [
+    ((40e-9, 20e-9, 10e-9), 40e-9),
+    ((10e-9, 20e-9, 40e-9), 40e-9),
+    ((10e-9, 40e-9, 20e-9), 40e-9),
+])
+def test_startup_is_the_slowest_signal(tmp_path, taus, slowest):
+    found = bias_ptat.figures(*bias_ptat.read(bias_record(tmp_path / "b.txt", taus)))
+    # 1 % of a first-order step: tau ln 100, from EN's 50 % point half a step after 1 us
+    expected = slowest * np.log(100) - 0.5e-9
+    assert found["startup_us"] == pytest.approx(expected * 1e6, rel=0.01)
+
+
+def test_unsettled_tail_fails(tmp_path):
+    path = bias_record(tmp_path / "b.txt", (2e-6, 20e-9, 20e-9))
+    with pytest.raises(settling.NotSettled):
+        bias_ptat.figures(*bias_ptat.read(path))
+
+
+def test_wrong_vector_count_fails(tmp_path):
+    time = np.arange(0, 1e-6, STEP)
+    path = record(tmp_path / "b.txt", time, time, time)
+    with pytest.raises(settling.RecordError, match="not 4"):
+        bias_ptat.read(path)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        bias_ptat.read(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0 0 1 0 2 0 3\n1e-9 0 1e-9 x 1e-9 2 1e-9 3\n")
+    with pytest.raises(spice.SimulationError, match="not numeric"):
+        bias_ptat.read(garbled)
+
+
+def test_short_window_fails():
+    time = np.arange(0, 1e-8, STEP)
+    with pytest.raises(settling.RecordError, match="fewer than"):
+        bias_ptat.window(time, {"en": time}, 1e-9)
+
+
+def test_post_script_prints_figures_and_fails_without_its_table(tmp_path, monkeypatch, capsys):
+    bias_record(tmp_path / bias_ptat.TABLE, (20e-9, 20e-9, 20e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bias_ptat.main() == 0
+    assert capsys.readouterr().out.startswith("startup_us = ")
+    (tmp_path / bias_ptat.TABLE).unlink()
+    assert bias_ptat.main() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert bias_ptat.main() == 1
+
+
+# ----------------------------------------------------------------------------
+# sequencer
+# ----------------------------------------------------------------------------
+
+def sequencer_record(path, first_tpc=0.7e-6, second_tpc=0.65e-6, reset_tau=3e-9, pc_falls=True):
+    time = np.arange(0, 6e-6 + STEP / 2, STEP)
+    en = ramp(time, 1e-6, 1e-9) - ramp(time, 4e-6, 1e-9) + ramp(time, 4.1e-6, 1e-9)
+    pc = np.full_like(time, VDD)
+    if pc_falls:
+        pc -= ramp(time, 1e-6 + first_tpc, 1e-9)
+        pc += ramp(time, 4e-6, 1e-9)
+        pc -= ramp(time, 4.1e-6 + second_tpc, 1e-9)
+    tail = settling_curve(time, 1e-6, 30e-9, 350.0)
+    vb = settling_curve(time, 1e-6, 20e-9, 1.1)
+    vbl = settling_curve(time, 1e-6, 10e-9, 1.25)
+    d = np.where(time < 4e-6, settling_curve(time, 1e-6, 1.7e-6, VDD),
+                 VDD * (1 - np.exp(-3e-6 / 1.7e-6)) * np.exp(-np.maximum(time - 4e-6, 0) / reset_tau))
+    return record(path, time, en, pc, tail, vb, vbl, d)
+
+
+def test_sequencer_figures_against_hand_values(tmp_path):
+    found = sequencer.figures(*bias_ptat.read(sequencer_record(tmp_path / "s.txt"), sequencer.VECTORS))
+    # PC's 50 % point lies half a step after each ramp's start, as EN's does
+    assert found["tpc_us"] == pytest.approx(0.7, abs=1e-3)
+    assert found["tpc_after_pulse_us"] == pytest.approx(0.65, abs=1e-3)
+    assert found["tpc_kept"] == pytest.approx(0.65 / 0.7, rel=2e-3)
+    assert found["startup_us"] == pytest.approx(0.03 * np.log(100), rel=0.02)
+    assert found["tpc_over_startup"] == pytest.approx(0.7 / (0.03 * np.log(100)), rel=0.02)
+    # D from 1.73 V through 5 % of VDD with a 3 ns time constant
+    start = VDD * (1 - np.exp(-3e-6 / 1.7e-6))
+    assert found["reset_ns"] == pytest.approx(3 * np.log(start / (0.05 * VDD)), abs=0.6)
+
+
+@pytest.mark.parametrize("first, second", [(0.7e-6, 0.3e-6), (0.3e-6, 0.7e-6)])
+def test_kept_share_follows_the_order(tmp_path, first, second):
+    found = sequencer.figures(*bias_ptat.read(
+        sequencer_record(tmp_path / "s.txt", first_tpc=first, second_tpc=second), sequencer.VECTORS))
+    assert found["tpc_kept"] == pytest.approx(second / first, rel=5e-3)
+
+
+def test_pc_that_never_falls_fails(tmp_path):
+    path = sequencer_record(tmp_path / "s.txt", pc_falls=False)
+    with pytest.raises(settling.NoCrossing):
+        sequencer.figures(*bias_ptat.read(path, sequencer.VECTORS))
+
+
+def test_delay_node_that_is_not_reset_fails(tmp_path):
+    path = sequencer_record(tmp_path / "s.txt", reset_tau=1e-3)
+    with pytest.raises(settling.NoCrossing):
+        sequencer.figures(*bias_ptat.read(path, sequencer.VECTORS))
+
+
+def test_sequencer_table_with_a_vector_missing_fails(tmp_path):
+    time = np.arange(0, 1e-6, STEP)
+    path = record(tmp_path / "s.txt", time, time, time, time, time, time)
+    with pytest.raises(settling.RecordError, match="not 6"):
+        bias_ptat.read(path, sequencer.VECTORS)
