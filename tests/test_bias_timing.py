@@ -120,9 +120,9 @@ def test_sequencer_figures_against_hand_values(tmp_path):
     assert found["tpc_kept"] == pytest.approx(0.65 / 0.7, rel=2e-3)
     assert found["startup_us"] == pytest.approx(0.03 * np.log(100), rel=0.02)
     assert found["tpc_over_startup"] == pytest.approx(0.7 / (0.03 * np.log(100)), rel=0.02)
-    # D from 1.73 V through 5 % of VDD with a 3 ns time constant
+    # D from 1.50 V with a 3 ns time constant, read 50 ns after EN's 50 % point
     start = VDD * (1 - np.exp(-3e-6 / 1.7e-6))
-    assert found["reset_ns"] == pytest.approx(3 * np.log(start / (0.05 * VDD)), abs=0.6)
+    assert found["d_left_pct"] == pytest.approx(100 * start * np.exp(-50.5 / 3) / VDD, rel=0.05)
 
 
 @pytest.mark.parametrize("first, second", [(0.7e-6, 0.3e-6), (0.3e-6, 0.7e-6)])
@@ -138,10 +138,23 @@ def test_pc_that_never_falls_fails(tmp_path):
         sequencer.figures(*bias_ptat.read(path, sequencer.VECTORS))
 
 
-def test_delay_node_that_is_not_reset_fails(tmp_path):
+@pytest.mark.parametrize("tau, least, most", [(17.5e-9, 4.5, 5.0), (18e-9, 5.0, 5.5)])
+def test_charge_left_either_side_of_the_limit(tmp_path, tau, least, most):
+    path = sequencer_record(tmp_path / "s.txt", reset_tau=tau)
+    found = sequencer.figures(*bias_ptat.read(path, sequencer.VECTORS))
+    assert least < found["d_left_pct"] < most
+
+
+def test_delay_node_that_is_not_reset_keeps_its_charge(tmp_path):
     path = sequencer_record(tmp_path / "s.txt", reset_tau=1e-3)
-    with pytest.raises(settling.NoCrossing):
-        sequencer.figures(*bias_ptat.read(path, sequencer.VECTORS))
+    found = sequencer.figures(*bias_ptat.read(path, sequencer.VECTORS))
+    assert found["d_left_pct"] > 80
+
+
+def test_reading_past_the_record_fails():
+    time = np.arange(0, 1e-6, STEP)
+    with pytest.raises(settling.RecordError, match="outside the record"):
+        sequencer.value_at(time, time, 2e-6)
 
 
 def test_sequencer_table_with_a_vector_missing_fails(tmp_path):
