@@ -7,7 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all study netlists layout check-rings check-mim signoff crossings figures test clean
+.PHONY: all study netlists layout check-rings check-mim signoff crossings bias-temperature figures test clean
 
 all: signoff
 
@@ -49,6 +49,15 @@ signoff: check-rings check-mim
 # Passives crossed against the transistors, on the extracted units; outside CI
 crossings: layout
 	$(SIGNOFF) sim signoff/crossings.toml vgu_ac fgu_op fgu_ac --out build/crossings
+
+# Tail current and VBL from -40 to 85 C at three corners, on the extracted cells
+TEMPERATURES := -40,-25,-10,5,20,35,50,65,85
+bias-temperature: layout
+	for corner in tt ss_hot ff_hot; do \
+	  $(SIGNOFF) sim signoff/vga.toml bias_ptat --corner $$corner --at temp=$(TEMPERATURES) \
+	    --out build/figures/bias_temperature/$$corner || exit 1; \
+	done
+	$(PY) doc/figures/bias_temperature.py
 
 figures: $(VENV)/ready
 	$(PY) doc/figures/vgu_gain.py
