@@ -35,7 +35,7 @@ layout: netlists
 	$(PY) -m kabcellkit.build layout
 
 # The kit's KLayout comes from PyPI into the venv, at the version of $PYTHON_EXE.
-# The layout step lists every built cell and its pairs in build/gds/rings.json.
+# The layout step lists every built cell with its pairs and PNP arrays in build/gds/rings.json.
 check-rings: layout
 	$(PY) -m kabcellkit.checks.guard_rings --manifest build/gds/rings.json
 

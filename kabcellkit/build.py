@@ -10,7 +10,7 @@ import types
 from pathlib import Path
 
 from . import magic
-from .primitives import DiffPair
+from .primitives import DiffPair, PnpArray
 from .spice import ROOT
 
 BUILD = ROOT / "build"
@@ -42,8 +42,9 @@ def area_row(name, width, height, budget):
     return f"{name:<12} {width:9.2f} {height:10.2f} {area:9.1f} {verdict}"
 
 
-def diff_pairs(cell):
-    """Names of every DiffPair that the cell is or holds, found through its attributes."""
+def held(cell, primitive):
+    """Names of every primitive of the class that the cell is or holds, found through its
+    attributes."""
     found = set()
     seen = set()
     pending = [cell]
@@ -52,7 +53,7 @@ def diff_pairs(cell):
         if id(item) in seen:
             continue
         seen.add(id(item))
-        if isinstance(item, DiffPair):
+        if isinstance(item, primitive):
             found.add(item.name)
         elif isinstance(item, dict):
             pending.extend(item.values())
@@ -63,11 +64,20 @@ def diff_pairs(cell):
     return sorted(found)
 
 
+def diff_pairs(cell):
+    return held(cell, DiffPair)
+
+
+def pnp_arrays(cell):
+    return held(cell, PnpArray)
+
+
 def ring_manifest(cells):
-    """The cells and pairs that the guard-ring check judges."""
+    """The cells, pairs and PNP arrays that the guard-ring check judges."""
     return {
         "written_by": "kabcellkit.build layout",
-        "cells": {name: diff_pairs(cell) for name, cell in cells.items()},
+        "cells": {name: {"pairs": diff_pairs(cell), "pnp_arrays": pnp_arrays(cell)}
+                  for name, cell in cells.items()},
     }
 
 

@@ -7,7 +7,7 @@ import json
 import pytest
 
 from kabcellkit import build
-from kabcellkit.primitives import DiffPair
+from kabcellkit.primitives import DiffPair, PnpArray
 
 
 def test_cell_within_budget():
@@ -34,7 +34,7 @@ def test_every_budget_names_a_known_cell():
 
 
 # ----------------------------------------------------------------------------
-# Manifest of the pairs for the ring check
+# Manifest of the pairs and PNP arrays for the ring check
 # ----------------------------------------------------------------------------
 
 class Holder:
@@ -55,16 +55,36 @@ def test_pairs_are_found_through_attributes():
     assert build.diff_pairs(Holder(number=1, name="text")) == []
 
 
+def test_pnp_arrays_are_found_through_attributes():
+    inner = Holder(array=PnpArray("deep"), pair=pair("pair"))
+    cell = Holder(parts=[inner, PnpArray("vbl", outer=0)], table={"key": PnpArray("valued")})
+    inner.owner = cell
+    assert build.pnp_arrays(cell) == ["deep", "valued", "vbl"]
+    assert build.diff_pairs(cell) == ["pair"]
+    assert build.pnp_arrays(PnpArray("alone")) == ["alone"]
+    assert build.pnp_arrays(pair("pair")) == []
+
+
 def test_block_manifest_lists_each_units_pair():
     # imported here, because klayout missing must fail this test alone
     from kabcellkit.checks import guard_rings
 
     manifest = build.ring_manifest(build.block_cells())
     cells = guard_rings.manifest_cells(json.loads(json.dumps(manifest)), "manifest")
-    assert cells["vgu_pair"] == ["vgu_pair"]
-    assert cells["vgu"] == ["vgu_pair"]
-    assert cells["fgu"] == ["fgu_pair"]
-    assert cells["coupling"] == []
+    assert cells["vgu_pair"] == {"pairs": ["vgu_pair"], "pnp_arrays": []}
+    assert cells["vgu"] == {"pairs": ["vgu_pair"], "pnp_arrays": []}
+    assert cells["fgu"] == {"pairs": ["fgu_pair"], "pnp_arrays": []}
+    assert cells["coupling"] == {"pairs": [], "pnp_arrays": []}
+
+
+def test_manifest_lists_a_cells_pnp_arrays():
+    from kabcellkit.checks import guard_rings
+
+    cells = {"bias": Holder(core=PnpArray("bias_pnp"), vbl=PnpArray("bias_vbl", outer=0)),
+             "vgu_pair": pair("vgu_pair")}
+    listed = guard_rings.manifest_cells(json.loads(json.dumps(build.ring_manifest(cells))), "manifest")
+    assert listed["bias"] == {"pairs": [], "pnp_arrays": ["bias_pnp", "bias_vbl"]}
+    assert listed["vgu_pair"] == {"pairs": ["vgu_pair"], "pnp_arrays": []}
 
 
 def test_failed_layout_leaves_no_manifest(tmp_path, monkeypatch):
@@ -78,7 +98,7 @@ def test_failed_layout_leaves_no_manifest(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "BUILD", tmp_path)
     monkeypatch.setattr(build, "RINGS", rings)
     rings.parent.mkdir()
-    rings.write_text(json.dumps({"cells": {"vgu": ["vgu_pair"]}}))
+    rings.write_text(json.dumps({"cells": {"vgu": {"pairs": ["vgu_pair"], "pnp_arrays": []}}}))
     with pytest.raises(RuntimeError, match="drawing failed"):
         build.layouts({"vgu": Broken()})
     assert not rings.exists()

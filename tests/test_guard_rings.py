@@ -10,7 +10,7 @@ import pytest
 
 from kabcellkit import magic
 from kabcellkit.magic import Tcl
-from kabcellkit.primitives import DiffPair
+from kabcellkit.primitives import DiffPair, PnpArray, pnparray
 from layout_reading import require_magic
 
 # A failed import here would stop the collection of the whole suite, so each
@@ -43,13 +43,21 @@ REACH     = 2160
 OUTSIDE   = 1000       # a second ring this far past the band is not judged
 SIDES     = ("bottom", "top", "left", "right")
 
+# PNP kit cell and its array
+NWELL_BASE = 765       # base well inside the kit cell's box
+PNP_CELL   = 6700
+PNP_STEP   = 6440
+PNP_TAP    = 130       # collector tap inside the kit cell's box
+PNP_TAP_W  = 505
+PNP_REACH  = 210
+
 
 class Drawing:
     def __init__(self, top="cell"):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.unit = self.layout.create_cell("sky130_fd_pr__nfet_01v8_UNIT")
-        self.unit.shapes(self.index(DIFF)).insert(db.Box(0, 0, UNIT_W, UNIT_H))
+        # unit cells are made on first use, because an unused one is a second top cell
+        self.unit = self.pnp_unit = None
         self.top = self.layout.create_cell(top)
 
     def index(self, number):
@@ -58,12 +66,42 @@ class Drawing:
     def pair(self, prefix, x, y, names=("A1", "B2", "B3", "A4"), cell=None, named=True):
         """Units side by side from (x, y); returns their union box."""
         cell = cell or self.top
+        if self.unit is None:
+            self.unit = self.layout.create_cell("sky130_fd_pr__nfet_01v8_UNIT")
+            self.unit.shapes(self.index(DIFF)).insert(db.Box(0, 0, UNIT_W, UNIT_H))
         for position, name in enumerate(names):
             instance = cell.insert(db.CellInstArray(self.unit.cell_index(),
                                                     db.Trans(x + position * PITCH, y)))
             if named:
                 instance.set_property(guard_rings.INSTANCE_NAME, f"{prefix}_{name}")
         return db.Box(x, y, x + (len(names) - 1) * PITCH + UNIT_W, y + UNIT_H)
+
+    def pnp(self, prefix, x, y, outer=8, centre=True):
+        """A PnpArray's kit cells from (x, y), each with its own collector tap ring, named as the
+        primitive names them unless centre is False; returns their union box."""
+        if self.pnp_unit is None:
+            self.pnp_unit = self.layout.create_cell("sky130_fd_pr__rf_pnp_05v5_W3p40L3p40")
+            shapes = self.pnp_unit.shapes
+            box = db.Box(0, 0, PNP_CELL, PNP_CELL)
+            shapes(self.index(guard_rings.PSDM)).insert(box)
+            collector = db.Region(box.enlarged(-PNP_TAP, -PNP_TAP)) - db.Region(
+                box.enlarged(-PNP_TAP - PNP_TAP_W, -PNP_TAP - PNP_TAP_W))
+            shapes(self.index(guard_rings.TAP)).insert(collector)
+            shapes(self.index(guard_rings.NWELL)).insert(box.enlarged(-NWELL_BASE, -NWELL_BASE))
+        size = 3 if outer else 1
+        number = 0
+        for row in range(size):
+            for column in range(size):
+                if (row, column) == (size // 2, size // 2):
+                    name = "Q0" if centre else "Q9"
+                else:
+                    number += 1
+                    name = f"Q{number}"
+                instance = self.top.insert(db.CellInstArray(
+                    self.pnp_unit.cell_index(), db.Trans(x + column * PNP_STEP, y + row * PNP_STEP)))
+                instance.set_property(guard_rings.INSTANCE_NAME, f"{prefix}_{name}")
+        side = (size - 1) * PNP_STEP + PNP_CELL
+        return db.Box(x, y, x + side, y + side)
 
     def ring(self, inner, skip=(), kind="p", cell=None, implant=True):
         """Four bands around inner, as GuardRing draws them, less the sides in skip."""
@@ -105,6 +143,11 @@ class Drawing:
 
 def around(box):
     return box.enlarged(MARGIN, MARGIN)
+
+
+def abutting(box):
+    """Inner box of a PnpArray's ring, whose tap abuts the kit cells' collector taps."""
+    return box.enlarged(-PNP_TAP, -PNP_TAP)
 
 
 def run(capsys, *arguments):
@@ -376,6 +419,144 @@ def test_two_files_one_open(tmp_path, capsys, first_open):
 
 
 # ----------------------------------------------------------------------------
+# PNP arrays
+# ----------------------------------------------------------------------------
+
+def single_pnp(tmp_path, capsys, drawing, name="pnp"):
+    status, lines = run(capsys, drawing.write(tmp_path / "cell.gds"), "--pnp", name)
+    assert len(lines) == 1, lines
+    return status, lines[0]
+
+
+def gap(region, side, width=500):
+    """A box across the ring's band in the middle of one side of the region."""
+    middle = region.center()
+    half, across = width // 2, BAND + 500
+    return {
+        "bottom": db.Box(middle.x - half, region.bottom - across, middle.x + half, region.bottom + across),
+        "top":    db.Box(middle.x - half, region.top - across, middle.x + half, region.top + across),
+        "left":   db.Box(region.left - across, middle.y - half, region.left + across, middle.y + half),
+        "right":  db.Box(region.right - across, middle.y - half, region.right + across, middle.y + half),
+    }[side]
+
+
+def test_pnp_reach_is_the_ring_outside_the_kit_cells():
+    assert guard_rings.PNP_REACH_UM == pytest.approx(PNP_REACH / 1000)
+    assert PNP_REACH == BAND - PNP_TAP
+    assert pnparray.TAP_INSET * magic.GRID_NM == PNP_TAP
+    assert pnparray.STEP * magic.GRID_NM == PNP_STEP
+    assert pnparray.CELL * magic.GRID_NM == PNP_CELL
+
+
+@pytest.mark.parametrize("outer", [8, 0])
+def test_pnp_closed_ring_passes(tmp_path, capsys, outer):
+    drawing = Drawing()
+    drawing.ring(abutting(drawing.pnp("pnp", 0, 0, outer)))
+    status, line = single_pnp(tmp_path, capsys, drawing)
+    assert status == 0
+    assert line.startswith("PASS  cell  pnp pnp  ring closed")
+
+
+@pytest.mark.parametrize("outer", [8, 0])
+@pytest.mark.parametrize("side", SIDES)
+def test_pnp_gap_cut_in_the_ring_is_open(tmp_path, capsys, outer, side):
+    drawing = Drawing()
+    region = drawing.pnp("pnp", 0, 0, outer)
+    drawing.ring(abutting(region))
+    drawing.cut(gap(region, side))
+    status, line = single_pnp(tmp_path, capsys, drawing)
+    assert status == 1
+    assert line.startswith("FAIL  cell  pnp pnp  ring open")
+
+
+@pytest.mark.parametrize("side, state", [
+    ("bottom", "missing"),
+    ("top",    "missing"),
+    ("left",   "open"),
+    ("right",  "open"),
+])
+def test_pnp_ring_without_a_side_fails(tmp_path, capsys, side, state):
+    # The side bands of an abutting ring end 0.13 um inside the region, so
+    # without its top or bottom band the band tap no longer spans the region
+    # and the verdict reads missing rather than open.
+    drawing = Drawing()
+    drawing.ring(abutting(drawing.pnp("pnp", 0, 0)), skip=[side])
+    status, line = single_pnp(tmp_path, capsys, drawing)
+    assert status == 1
+    assert line.startswith(f"FAIL  cell  pnp pnp  ring {state}")
+
+
+def test_pnp_collector_rings_alone_are_missing(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.pnp("pnp", 0, 0)
+    status, line = single_pnp(tmp_path, capsys, drawing)
+    assert status == 1
+    assert line.startswith("FAIL  cell  pnp pnp  ring missing")
+
+
+@pytest.mark.parametrize("distance, status, state", [
+    (PNP_REACH - 1, 0, "closed"),
+    (PNP_REACH, 1, "missing"),
+])
+def test_pnp_ring_at_the_band_edge(tmp_path, capsys, distance, status, state):
+    drawing = Drawing()
+    drawing.ring(drawing.pnp("pnp", 0, 0).enlarged(distance, distance))
+    found, line = single_pnp(tmp_path, capsys, drawing)
+    assert found == status
+    assert f"ring {state}" in line
+
+
+def test_pnp_ring_at_a_pairs_clearance_is_missing(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.ring(around(drawing.pnp("pnp", 0, 0)))
+    status, line = single_pnp(tmp_path, capsys, drawing)
+    assert status == 1
+    assert "ring missing" in line
+
+
+def test_pnp_without_its_centre_fails(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.ring(abutting(drawing.pnp("pnp", 0, 0, centre=False)))
+    status, lines = run(capsys, drawing.write(tmp_path / "cell.gds"), "--pnp", "pnp")
+    assert status == 2
+    assert lines == [f"ERROR  {tmp_path / 'cell.gds'}: cell: no pnp pnp, "
+                     "which needs units named pnp_Q0 at the centre"]
+
+
+@pytest.mark.parametrize("option, name, message", [
+    ("--pnp", "pair", "no pnp pair"),
+    ("--pair", "pnp", "no pair pnp"),
+])
+def test_name_of_the_other_kind_fails(tmp_path, capsys, option, name, message):
+    drawing = Drawing()
+    drawing.ring(around(drawing.pair("pair", 0, 0)))
+    drawing.ring(abutting(drawing.pnp("pnp", 20000, 0)))
+    status, lines = run(capsys, drawing.write(tmp_path / "cell.gds"), option, name)
+    assert status == 2
+    assert message in lines[0]
+
+
+@pytest.mark.parametrize("open_one", ["pair", "pnp"])
+@pytest.mark.parametrize("pnp_first", [False, True])
+def test_pair_and_pnp_one_open(tmp_path, capsys, open_one, pnp_first):
+    drawing = Drawing()
+    drawing.ring(around(drawing.pair("pair", 0, 0)), skip=["top"] if open_one == "pair" else [])
+    region = drawing.pnp("pnp", 20000, 0)
+    drawing.ring(abutting(region))
+    if open_one == "pnp":
+        drawing.cut(gap(region, "top"))
+    options = [["--pair", "pair"], ["--pnp", "pnp"]]
+    if pnp_first:
+        options.reverse()
+    status, lines = run(capsys, drawing.write(tmp_path / "cell.gds"), *options[0], *options[1])
+    assert status == 1
+    assert len(lines) == 2
+    for (option, name), line in zip(options, lines):
+        state = "open" if name == open_one else "closed"
+        assert f"  {option[2:]} {name}  ring {state}" in line
+
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
@@ -470,21 +651,70 @@ def test_drawn_pair_has_a_closed_ring(tmp_path, capsys):
     assert lines[0].startswith("PASS  pair  pair pair  ring closed")
 
 
+def drawn_pnp(folder, outer):
+    require_magic()
+    array = PnpArray("pnp", outer=outer)
+    tcl = Tcl("pnp")
+    drawn = array.draw(tcl)
+    tcl.pins(drawn, array.ports)
+    magic.run(magic.script([tcl], ".", "pnp.gds"), folder, "pnp")
+    return folder / "pnp.gds", drawn.outer
+
+
+@pytest.mark.parametrize("outer", [8, 0])
+def test_drawn_pnp_array_has_a_closed_ring(tmp_path, capsys, outer):
+    path, _ = drawn_pnp(tmp_path, outer)
+    status, lines = run(capsys, path, "--pnp", "pnp")
+    assert status == 0, lines
+    assert lines[0].startswith("PASS  pnp  pnp pnp  ring closed")
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_drawn_pnp_array_with_a_gap_cut_is_open(tmp_path, capsys, side):
+    path, outer = drawn_pnp(tmp_path, 8)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    nm = magic.GRID_NM
+    region = db.Box(outer.x0 * nm + BAND, outer.y0 * nm + BAND, outer.x1 * nm - BAND, outer.y1 * nm - BAND)
+    for number in (guard_rings.TAP, guard_rings.PSDM):
+        index = layout.find_layer(*number)
+        kept = db.Region(top.shapes(index)) - db.Region(gap(region, side))
+        top.shapes(index).clear()
+        top.shapes(index).insert(kept)
+    layout.write(str(tmp_path / "cut.gds"))
+    status, lines = run(capsys, tmp_path / "cut.gds", "--pnp", "pnp")
+    assert status == 1, lines
+    assert lines[0].startswith("FAIL  pnp  pnp pnp  ring open")
+
+
 # ----------------------------------------------------------------------------
 # Manifest of the build
 # ----------------------------------------------------------------------------
 
-def built(folder, cells, rings=None):
-    """Writes each cell's layout and a manifest listing rings, by default the cells' own pairs.
-    cells maps a cell name to its pairs and whether each pair's ring is open."""
+def listed(pairs=(), arrays=()):
+    return {"pairs": list(pairs), "pnp_arrays": list(arrays)}
+
+
+def built(folder, cells, rings=None, arrays=None):
+    """Writes each cell's layout and a manifest listing rings, by default the cells' own pairs and
+    PNP arrays. cells maps a cell name to its pairs and whether each pair's ring is open, arrays
+    a cell name to its PNP arrays in the same way."""
     folder.mkdir(exist_ok=True)
-    for name, pairs in cells.items():
+    arrays = arrays or {}
+    names = list({**cells, **arrays})
+    for name in names:
         drawing = Drawing(name)
-        for number, (pair, gapped) in enumerate(pairs.items()):
+        for number, (pair, gapped) in enumerate(cells.get(name, {}).items()):
             drawing.ring(around(drawing.pair(pair, number * 20000, 0)), skip=["top"] if gapped else [])
+        for number, (array, gapped) in enumerate(arrays.get(name, {}).items()):
+            region = drawing.pnp(array, number * 30000, 30000)
+            drawing.ring(abutting(region))
+            if gapped:
+                drawing.cut(gap(region, "top"))
         drawing.write(folder / f"{name}.gds")
     if rings is None:
-        rings = {name: list(pairs) for name, pairs in cells.items()}
+        rings = {name: listed(cells.get(name, {}), arrays.get(name, {})) for name in names}
     manifest = folder / "rings.json"
     manifest.write_text(json.dumps({"written_by": "test", "cells": rings}))
     return manifest
@@ -517,7 +747,7 @@ def test_manifest_of_closed_rings_passes(tmp_path, capsys):
 def test_manifest_missing_a_pair_fails(tmp_path, capsys, left_out):
     cells = {"unit": {"unit_pair": False, "other_pair": False}}
     kept = [pair for pair in cells["unit"] if pair != left_out]
-    status, lines = run(capsys, "--manifest", built(tmp_path / "gds", cells, {"unit": kept}))
+    status, lines = run(capsys, "--manifest", built(tmp_path / "gds", cells, {"unit": listed(kept)}))
     assert status == 2
     assert any(line.startswith("PASS") and f"pair {kept[0]}  ring closed" in line for line in lines)
     assert any(line.startswith("ERROR") and f"pair {left_out} is in the layout but not listed for unit" in line
@@ -535,14 +765,15 @@ def test_manifest_missing_a_cell_with_a_pair_fails(tmp_path, capsys):
 
 
 def test_manifest_pair_absent_from_the_layout_fails(tmp_path, capsys):
-    manifest = built(tmp_path / "gds", {"unit": {"unit_pair": False}}, {"unit": ["unit_pair", "nopair"]})
+    manifest = built(tmp_path / "gds", {"unit": {"unit_pair": False}}, {"unit": listed(["unit_pair", "nopair"])})
     status, lines = run(capsys, "--manifest", manifest)
     assert status == 2
     assert "no pair nopair" in lines[-1]
 
 
 def test_manifest_cell_without_a_layout_fails(tmp_path, capsys):
-    manifest = built(tmp_path / "gds", {"unit": {"unit_pair": False}}, {"unit": ["unit_pair"], "absent": ["pair"]})
+    manifest = built(tmp_path / "gds", {"unit": {"unit_pair": False}},
+                     {"unit": listed(["unit_pair"]), "absent": listed(["pair"])})
     status, lines = run(capsys, "--manifest", manifest)
     assert status == 2
     assert lines[-1] == f"ERROR  {manifest.parent / 'absent.gds'}: no such file"
@@ -556,17 +787,23 @@ def test_missing_manifest_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("content", [
     b"",
-    b"{\"cells\": {\"unit\": [\"unit_pair\"]",
+    b"{\"cells\": {\"unit\": {\"pairs\": [\"unit_pair\"], \"pnp_arrays\": []}",
     b"\xff\xfe\x00",
     b"[]",
     b"{}",
     b"{\"cells\": {}}",
     b"{\"cells\": [\"unit\"]}",
-    b"{\"cells\": {\"unit\": \"unit_pair\"}}",
-    b"{\"cells\": {\"unit\": [1]}}",
-    b"{\"cells\": {\"unit\": [\"unit_pair\", \"unit_pair\"]}}",
-    b"{\"cells\": {\"unit cell\": [\"unit_pair\"]}}",
-    b"{\"cells\": {\"unit\": []}}",
+    b"{\"cells\": {\"unit\": [\"unit_pair\"]}}",
+    b"{\"cells\": {\"unit\": {\"pairs\": [\"unit_pair\"]}}}",
+    b"{\"cells\": {\"unit\": {\"pairs\": [\"unit_pair\"], \"pnp_arrays\": [], \"mirrors\": []}}}",
+    b"{\"cells\": {\"unit\": {\"pairs\": \"unit_pair\", \"pnp_arrays\": []}}}",
+    b"{\"cells\": {\"unit\": {\"pairs\": [\"unit_pair\"], \"pnp_arrays\": null}}}",
+    b"{\"cells\": {\"unit\": {\"pairs\": [1], \"pnp_arrays\": []}}}",
+    b"{\"cells\": {\"unit\": {\"pairs\": [\"unit_pair\"], \"pnp_arrays\": [\"two words\"]}}}",
+    b"{\"cells\": {\"unit\": {\"pairs\": [\"unit_pair\", \"unit_pair\"], \"pnp_arrays\": []}}}",
+    b"{\"cells\": {\"unit\": {\"pairs\": [\"unit_pair\"], \"pnp_arrays\": [\"unit_pair\"]}}}",
+    b"{\"cells\": {\"unit cell\": {\"pairs\": [\"unit_pair\"], \"pnp_arrays\": []}}}",
+    b"{\"cells\": {\"unit\": {\"pairs\": [], \"pnp_arrays\": []}}}",
 ])
 def test_garbled_manifest_fails(tmp_path, capsys, content):
     built(tmp_path, {"unit": {"unit_pair": False}})
@@ -576,8 +813,67 @@ def test_garbled_manifest_fails(tmp_path, capsys, content):
     assert len(lines) == 1 and lines[0].startswith(f"ERROR  {tmp_path / 'rings.json'}: ")
 
 
-@pytest.mark.parametrize("extra", [["cell.gds"], ["--pair", "pair"], ["--cell", "cell"]])
+@pytest.mark.parametrize("extra", [["cell.gds"], ["--pair", "pair"], ["--pnp", "pnp"], ["--cell", "cell"]])
 def test_manifest_takes_no_other_input(tmp_path, extra):
     with pytest.raises(SystemExit) as stop:
         guard_rings.main(["--manifest", str(tmp_path / "rings.json"), *extra])
     assert stop.value.code == 2
+
+
+# ----------------------------------------------------------------------------
+# PNP arrays in the manifest
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("open_array", ["bias_pnp", "bias_vbl"])
+def test_manifest_judges_every_listed_pnp_array(tmp_path, capsys, open_array):
+    arrays = {"bias": {name: name == open_array for name in ("bias_pnp", "bias_vbl")}}
+    manifest = built(tmp_path / "gds", {"unit": {"unit_pair": False}}, arrays=arrays)
+    status, lines = run(capsys, "--manifest", manifest)
+    assert status == 1
+    assert len(lines) == 3
+    assert lines[0].startswith("PASS  unit  pair unit_pair  ring closed")
+    for name, line in zip(("bias_pnp", "bias_vbl"), lines[1:]):
+        expected = "FAIL" if name == open_array else "PASS"
+        state = "open" if name == open_array else "closed"
+        assert line.startswith(f"{expected}  bias  pnp {name}  ring {state}"), line
+
+
+def test_manifest_of_closed_pnp_rings_passes(tmp_path, capsys):
+    status, lines = run(capsys, "--manifest", built(tmp_path / "gds", {}, arrays={"bias": {"bias_pnp": False}}))
+    assert status == 0
+    assert lines == [lines[0]] and lines[0].startswith("PASS  bias  pnp bias_pnp  ring closed")
+
+
+def test_manifest_missing_a_pnp_array_fails(tmp_path, capsys):
+    manifest = built(tmp_path / "gds", {"bias": {"bias_pair": False}}, {"bias": listed(["bias_pair"])},
+                     arrays={"bias": {"bias_pnp": False}})
+    status, lines = run(capsys, "--manifest", manifest)
+    assert status == 2
+    assert lines[0].startswith("PASS  bias  pair bias_pair  ring closed")
+    assert lines[1].startswith("ERROR") and "pnp bias_pnp is in the layout but not listed for bias" in lines[1]
+
+
+def test_manifest_pnp_array_listed_as_a_pair_fails(tmp_path, capsys):
+    manifest = built(tmp_path / "gds", {}, {"bias": listed(["bias_pnp"])}, arrays={"bias": {"bias_pnp": False}})
+    status, lines = run(capsys, "--manifest", manifest)
+    assert status == 2
+    assert "no pair bias_pnp" in lines[0]
+    assert "pnp bias_pnp is in the layout but not listed for bias" in lines[1]
+
+
+def test_manifest_pnp_array_absent_from_the_layout_fails(tmp_path, capsys):
+    manifest = built(tmp_path / "gds", {"unit": {"unit_pair": False}}, {"unit": listed(["unit_pair"], ["nopnp"])})
+    status, lines = run(capsys, "--manifest", manifest)
+    assert status == 2
+    assert lines[0].startswith("PASS  unit  pair unit_pair  ring closed")
+    assert lines[1].startswith("ERROR") and "no pnp nopnp" in lines[1]
+
+
+def test_manifest_missing_a_cell_with_a_pnp_array_fails(tmp_path, capsys):
+    folder = tmp_path / "gds"
+    built(folder, {}, arrays={"stray": {"stray_pnp": False}})
+    manifest = built(folder, {"unit": {"unit_pair": False}})
+    status, lines = run(capsys, "--manifest", manifest)
+    assert status == 2
+    assert lines[0].startswith("PASS  unit")
+    assert lines[1].startswith("ERROR") and "pnp stray_pnp is in the layout but stray is not a cell" in lines[1]

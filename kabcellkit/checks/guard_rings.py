@@ -1,5 +1,5 @@
 # ============================================================================
-# guard_rings.py  Closed p-tap ring around every matched pair
+# guard_rings.py  Closed p-tap ring around every pair and PNP array
 # ============================================================================
 
 import argparse
@@ -13,6 +13,7 @@ import klayout.db as db
 
 from ..magic import GRID_NM
 from ..primitives.diffpair import MARGIN, PITCH, TRACK
+from ..primitives.pnparray import TAP_INSET
 from .reading import InputError, load
 
 # ----------------------------------------------------------------------------
@@ -22,11 +23,10 @@ TAP   = (65, 44)
 PSDM  = (94, 20)
 NWELL = (64, 20)
 
-# Magic writes each generator cell's use name as GDS property 61, and a
-# DiffPair names its units PAIR_A1, PAIR_B2 and PAIR_D3 (dummies).
+# Magic writes each generator cell's use name as GDS property 61. A DiffPair
+# names its units PAIR_A1, PAIR_B2 and PAIR_D3 (dummies), a PnpArray its
+# devices ARRAY_Q0 (the centre) to ARRAY_Q8.
 INSTANCE_NAME = 61
-UNIT = r"_([ABD])[0-9]+"
-SIDE_UNIT = re.compile(r"(.+)_([AB])[0-9]+$")
 
 # ----------------------------------------------------------------------------
 # Band judged around the device region, um
@@ -40,11 +40,39 @@ CLEARANCE_UM  = (2 * MARGIN + TRACK + PITCH) * GRID_NM / 1000      # 1.82
 RING_WIDTH_UM = 0.34
 REACH_UM      = CLEARANCE_UM + RING_WIDTH_UM                       # 2.16
 
+# A PnpArray's ring abuts the collector taps of its outer kit cells, which
+# lie 0.13 um inside the cells' boxes, so only the outer 0.21 um of its
+# narrowest band lies outside the device region. The cells' own collector
+# rings lie inside the region and are ignored.
+PNP_INSET_UM  = TAP_INSET * GRID_NM / 1000                         # 0.13
+PNP_REACH_UM  = RING_WIDTH_UM - PNP_INSET_UM                       # 0.21
+
+
+@dataclass(frozen=True)
+class Kind:
+    word: str           # as printed
+    key: str            # list of the manifest
+    reach: float        # um
+    unit: str           # suffix of a unit's name; group 1 is its role
+    roles: frozenset    # roles that every one of the kind holds
+    example: str        # unit names that the kind needs, for PREFIX
+
+    def pattern(self, prefix=None):
+        return re.compile((re.escape(prefix) if prefix else "(.+)") + self.unit + "$")
+
+
+PAIR = Kind("pair", "pairs", REACH_UM, r"_([ABD])[0-9]+", frozenset("AB"),
+            "PREFIX_A1 and PREFIX_B1 and so on")
+PNP  = Kind("pnp", "pnp_arrays", PNP_REACH_UM, r"_Q([0-9]+)", frozenset(["0"]),
+            "PREFIX_Q0 at the centre")
+KINDS = (PAIR, PNP)
+
 
 @dataclass
 class Verdict:
     cell: str
-    pair: str
+    kind: Kind
+    name: str
     state: str          # closed, open or missing
     region: db.DBox
     ring: db.DBox = None
@@ -64,8 +92,9 @@ class Verdict:
         elif self.state == "open":
             detail = f"tap {um(self.ring)} in the band spans region {region} but does not close around it"
         else:
-            detail = f"no tap in the band out to {REACH_UM:.3f} um spans region {region}"
-        return f"{'PASS' if self.passed else 'FAIL'}  {self.cell}  pair {self.pair}  ring {self.state}: {detail}"
+            detail = f"no tap in the band out to {self.kind.reach:.3f} um spans region {region}"
+        return (f"{'PASS' if self.passed else 'FAIL'}  {self.cell}  {self.kind.word} {self.name}  "
+                f"ring {self.state}: {detail}")
 
 
 def um(box):
@@ -91,7 +120,7 @@ def read(path, cell_name=None):
 
 
 def read_manifest(path):
-    """Cells and their pairs from the manifest that the layout build writes."""
+    """Cells and the pairs and PNP arrays of each, from the manifest that the layout build writes."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such file, so the built cells are unknown")
@@ -106,14 +135,22 @@ def manifest_cells(content, source):
     cells = content.get("cells") if isinstance(content, dict) else None
     if not isinstance(cells, dict) or not cells:
         raise InputError(f"{source}: no table of cells")
-    for cell, pairs in cells.items():
+    keys = {kind.key for kind in KINDS}
+    for cell, listed in cells.items():
         if not cell.isidentifier():
             raise InputError(f"{source}: cell name {cell!r} is not a plain name")
-        if (not isinstance(pairs, list) or len(set(map(str, pairs))) != len(pairs)
-                or not all(isinstance(pair, str) and pair.isidentifier() for pair in pairs)):
-            raise InputError(f"{source}: pairs of {cell} are not a list of distinct plain names: {pairs!r}")
-    if not any(cells.values()):
-        raise InputError(f"{source}: no cell holds a pair, so nothing would be checked")
+        if not isinstance(listed, dict) or set(listed) != keys:
+            raise InputError(f"{source}: {cell} does not list exactly {' and '.join(sorted(keys))}: {listed!r}")
+        for key in sorted(keys):
+            group = listed[key]
+            if (not isinstance(group, list)
+                    or not all(isinstance(name, str) and name.isidentifier() for name in group)):
+                raise InputError(f"{source}: {key} of {cell} are not a list of plain names: {group!r}")
+        names = listed[PAIR.key] + listed[PNP.key]
+        if len(set(names)) != len(names):
+            raise InputError(f"{source}: {cell} lists a name twice: {names!r}")
+    if not any(listed[key] for listed in cells.values() for key in keys):
+        raise InputError(f"{source}: no cell holds a pair or a PNP array, so nothing would be checked")
     return cells
 
 
@@ -141,31 +178,32 @@ def named_instances(cell):
         iterator.next()
 
 
-def pairs_in(cell):
-    """Prefixes that name units of both sides, as a DiffPair's do."""
-    sides = {}
+def found_in(cell, kind):
+    """Prefixes whose units hold every role of the kind, as a DiffPair's or a PnpArray's do."""
+    pattern = kind.pattern()
+    roles = {}
     for name, _ in named_instances(cell):
-        match = SIDE_UNIT.match(name)
-        if match:
-            sides.setdefault(match.group(1), set()).add(match.group(2))
-    return sorted(prefix for prefix, found in sides.items() if found == {"A", "B"})
-
-
-def device_region(cell, pair):
-    """Union box of the pair's generator cells in the cell's coordinates."""
-    pattern = re.compile(re.escape(pair) + UNIT + "$")
-    region = db.Box()
-    sides = set()
-    for name, box in named_instances(cell):
         match = pattern.match(name)
         if match:
+            roles.setdefault(match.group(1), set()).add(match.group(2))
+    return sorted(prefix for prefix, found in roles.items() if kind.roles <= found)
+
+
+def device_region(cell, kind, name):
+    """Union box of the units' generator cells in the cell's coordinates."""
+    pattern = kind.pattern(name)
+    region = db.Box()
+    roles = set()
+    for instance, box in named_instances(cell):
+        match = pattern.match(instance)
+        if match:
             region += box
-            sides.add(match.group(1))
+            roles.add(match.group(1))
 
     # dummies alone, as a Mirror's are named, do not make a pair
-    if not {"A", "B"} <= sides:
-        raise InputError(f"{cell.name}: no pair {pair}, which needs units named {pair}_A1 and {pair}_B1 "
-                         "and so on")
+    if not kind.roles <= roles:
+        raise InputError(f"{cell.name}: no {kind.word} {name}, which needs units named "
+                         + kind.example.replace("PREFIX", name))
     return region
 
 
@@ -178,11 +216,11 @@ def encloses(polygon, box):
                for hole in db.Region(polygon).holes().each())
 
 
-def judge(layout, cell, pair):
+def judge(layout, cell, kind, name):
     """Closed where the p-tap in the band around the region is one polygon with the region in
     its hole, open where band tap spans the region otherwise, missing where none does."""
-    box = device_region(cell, pair)
-    reach = round(REACH_UM / layout.dbu)
+    box = device_region(cell, kind, name)
+    reach = round(kind.reach / layout.dbu)
     band = db.Region(box.enlarged(reach, reach)) - db.Region(box)
 
     # Pieces that meet only at a corner stay apart, because a ring closed
@@ -193,7 +231,7 @@ def judge(layout, cell, pair):
     for piece in pieces:
         found += piece.bbox()
     loops = [piece for piece in pieces if encloses(piece, box)]
-    verdict = Verdict(cell.name, pair, "missing", box.to_dtype(layout.dbu))
+    verdict = Verdict(cell.name, kind, name, "missing", box.to_dtype(layout.dbu))
     if loops:
         verdict.ring = loops[0].bbox().to_dtype(layout.dbu)
         verdict.others = len(pieces) - 1
@@ -216,25 +254,25 @@ class Tally:
         print(f"ERROR  {text}")
         self.errors += 1
 
-    def judge(self, path, layout, cell, pair):
+    def judge(self, path, layout, cell, kind, name):
         try:
-            verdict = judge(layout, cell, pair)
+            verdict = judge(layout, cell, kind, name)
         except InputError as error:
             self.error(f"{path}: {error}")
             return
         print(verdict.line())
         self.failed += not verdict.passed
 
-    def judge_file(self, path, cell_name, pairs):
-        """Judges each pair in one layout; returns the layout and its cell, or None where it
-        cannot be read. The cell lives only as long as its layout, so both go back."""
+    def judge_file(self, path, cell_name, groups):
+        """Judges each (kind, name) in one layout; returns the layout and its cell, or None where
+        it cannot be read. The cell lives only as long as its layout, so both go back."""
         try:
             layout, cell = read(path, cell_name)
         except InputError as error:
             self.error(error)
             return None
-        for pair in pairs:
-            self.judge(path, layout, cell, pair)
+        for kind, name in groups:
+            self.judge(path, layout, cell, kind, name)
         return layout, cell
 
     @property
@@ -242,29 +280,32 @@ class Tally:
         return 2 if self.errors else 1 if self.failed else 0
 
 
-def check_files(paths, pairs, cell_name, tally):
+def check_files(paths, groups, cell_name, tally):
     for path in paths:
-        tally.judge_file(path, cell_name, pairs)
+        tally.judge_file(path, cell_name, groups)
 
 
 def check_manifest(manifest, tally):
-    """Every listed pair of every built cell, and every pair in a built layout that the list
-    leaves out."""
+    """Every listed pair and PNP array of every built cell, and every one in a built layout that
+    the list leaves out."""
     try:
         cells = read_manifest(manifest)
     except InputError as error:
         tally.error(error)
         return
     folder = manifest.parent
-    for name, pairs in cells.items():
+    for name, listed in cells.items():
         path = folder / f"{name}.gds"
-        read_back = tally.judge_file(path, name, pairs)
+        groups = [(kind, group) for kind in KINDS for group in listed[kind.key]]
+        read_back = tally.judge_file(path, name, groups)
         if read_back is None:
             continue
         _, cell = read_back
-        for pair in pairs_in(cell):
-            if pair not in pairs:
-                tally.error(f"{path}: pair {pair} is in the layout but not listed for {name} in {manifest}")
+        for kind in KINDS:
+            for group in found_in(cell, kind):
+                if group not in listed[kind.key]:
+                    tally.error(f"{path}: {kind.word} {group} is in the layout but not listed for {name} "
+                                f"in {manifest}")
 
     # a layout beside the manifest that it does not name is stale or unlisted
     for path in sorted(folder.glob("*.gds")):
@@ -276,8 +317,10 @@ def check_manifest(manifest, tally):
             tally.error(error)
             continue
         for cell in layout.top_cells():
-            for pair in pairs_in(cell):
-                tally.error(f"{path}: pair {pair} is in the layout but {path.stem} is not a cell of {manifest}")
+            for kind in KINDS:
+                for group in found_in(cell, kind):
+                    tally.error(f"{path}: {kind.word} {group} is in the layout but {path.stem} is not a cell "
+                                f"of {manifest}")
 
 
 # ----------------------------------------------------------------------------
@@ -286,25 +329,29 @@ def check_manifest(manifest, tally):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kabcellkit.checks.guard_rings",
-                                     description="Checks that one closed p-tap ring surrounds each pair.")
-    parser.add_argument("gds", nargs="*", type=Path, help="layouts to check, each with every --pair")
-    parser.add_argument("--pair", action="append", metavar="PREFIX",
+                                     description="Checks that one closed p-tap ring surrounds each pair "
+                                                 "and PNP array.")
+    parser.add_argument("gds", nargs="*", type=Path, help="layouts to check, each with every --pair and --pnp")
+    parser.add_argument("--pair", action="append", dest="groups", metavar="PREFIX", type=lambda name: (PAIR, name),
                         help="name of a DiffPair, whose units are PREFIX_A1 and so on; may repeat")
+    parser.add_argument("--pnp", action="append", dest="groups", metavar="PREFIX", type=lambda name: (PNP, name),
+                        help="name of a PnpArray, whose devices are PREFIX_Q0 and so on; may repeat")
     parser.add_argument("--cell", help="cell to check in every file, by default its one top cell")
     parser.add_argument("--manifest", type=Path,
-                        help="cells and pairs written by the layout build, each cell's layout beside it")
+                        help="cells, pairs and PNP arrays written by the layout build, each cell's layout "
+                             "beside it")
     arguments = parser.parse_args(argv)
     if arguments.manifest:
-        if arguments.gds or arguments.pair or arguments.cell:
-            parser.error("--manifest takes no layouts, --pair or --cell")
-    elif not arguments.gds or not arguments.pair:
-        parser.error("give layouts with at least one --pair, or --manifest")
+        if arguments.gds or arguments.groups or arguments.cell:
+            parser.error("--manifest takes no layouts, --pair, --pnp or --cell")
+    elif not arguments.gds or not arguments.groups:
+        parser.error("give layouts with at least one --pair or --pnp, or --manifest")
 
     tally = Tally()
     if arguments.manifest:
         check_manifest(arguments.manifest, tally)
     else:
-        check_files(arguments.gds, arguments.pair, arguments.cell, tally)
+        check_files(arguments.gds, arguments.groups, arguments.cell, tally)
     return tally.status
 
 

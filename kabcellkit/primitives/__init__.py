@@ -8,8 +8,9 @@ from .guardring import GuardRing
 from .mimarray import MimArray
 from .mirror import Mirror
 from .mos import Mos
+from .pnparray import PnpArray
 from .resstring import ResString
 from .transgate import TransmissionGate
 
-__all__ = ["DiffPair", "GuardRing", "MimArray", "Mirror", "Mos", "ParameterError", "Primitive", "ResString",
-           "TransmissionGate"]
+__all__ = ["DiffPair", "GuardRing", "MimArray", "Mirror", "Mos", "ParameterError", "PnpArray", "Primitive",
+           "ResString", "TransmissionGate"]
