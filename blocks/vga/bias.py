@@ -2,11 +2,12 @@
 # bias.py  PTAT bias: core, start-up, tail references, VBL and power-down
 # ============================================================================
 
-from kabcellkit.magic import LayoutError
+from kabcellkit.magic import Drawn, LayoutError, Rect, centre
 from kabcellkit.primitives import Mos, PnpArray, ResString
 from kabcellkit.primitives.base import KIT, ParameterError
 
-from .floorplan import Floorplan
+from .floorplan import BAND, HALF_TRACK, ROW_GAP, SIDE_GAP, VIA1, Floorplan
+from .replica import VbReplica, branch, lanes, lengthen, reach, span
 from .rows import DeviceRow
 
 # ----------------------------------------------------------------------------
@@ -139,5 +140,107 @@ class Bias(Floorplan):
         parts = [self.pnp.spice(), self.vbl_pnp.spice(), self.r1.spice(), self.r2.spice()]
         return "".join(parts) + "\n".join(lines) + "\n"
 
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+
     def draw(self, tcl):
-        raise LayoutError(f"{self.name}: the bias cell has no layout yet")
+        self.check()
+
+        # rows: output pfets, the nfets over them, the core pfets on top beside the PNP array
+        output = self.place(tcl, self.output_pfets, 0, 0)
+        nfets = self.place(tcl, self.nfets, 0, output.outer.y1 + ROW_GAP)
+        core = self.place(tcl, self.core_pfets, 0, nfets.outer.y1 + ROW_GAP)
+        pnp = self.place(tcl, self.pnp, core.outer.x1 + SIDE_GAP, core.outer.y0)
+
+        # strings and the VBL PNP over the core pfets, r1 next to the PNP array
+        strip_y = core.outer.y1 + ROW_GAP
+        r1 = self.place(tcl, self.r1, core.outer.x1 - self.measure(self.r1).width, strip_y)
+        r2 = self.place(tcl, self.r2, r1.outer.x0 - SIDE_GAP - self.measure(self.r2).width, strip_y)
+        vbl_pnp = self.place(tcl, self.vbl_pnp, r2.outer.x0 - SIDE_GAP - self.measure(self.vbl_pnp).width,
+                             strip_y)
+
+        # EV across r2 to its far end
+        layer, emitter = lengthen(tcl, vbl_pnp.pins["E1"], centre(r2.pins["B"][1])[0])
+        _, end = r2.pins["B"]
+        if emitter.y0 <= end.y1:
+            raise LayoutError(f"{self.name}: the VBL emitter track does not clear r2's end")
+        tcl.paint(layer, Rect(end.x0, end.y0, end.x1, emitter.y1))
+
+        # met3 columns, the emitters' in the gap left of the PNP array
+        gap_x = core.outer.x1 + SIDE_GAP // 2
+        rt_x = centre(r1.pins["A"][1])[0]
+        own = [
+            ("E1", [nfets.pins["E1"], lengthen(tcl, core.pins["E1"], gap_x),
+                    lengthen(tcl, pnp.pins["E1"], gap_x)], gap_x),
+            ("E8", [branch(tcl, r1.pins["B"], gap_x), lengthen(tcl, pnp.pins["E8"], gap_x)], gap_x),
+            ("RT", [r1.pins["A"], nfets.pins["RT"], core.pins["RT"]], rt_x),
+            ("VBL", [r2.pins["A"], core.pins["VBL"]], centre(r2.pins["A"][1])[0]),
+        ]
+        rows = {"output": output, "nfets": nfets, "core": core}
+        free = [(net, [rows[row].pins[key] for row, key in pins], None) for net, pins in self.links()]
+        columns = own + free
+        requests = []
+        for net, pins, x in columns:
+            ranges = [reach(pin) for pin in pins]
+            low, high = (x, x) if x is not None else (max(r[0] for r in ranges), min(r[1] for r in ranges))
+            requests.append((low, high, *span(pins)))
+        for (net, pins, _), x in zip(columns, lanes(requests)):
+            self.trunk(tcl, net, pins, x)
+
+        # bases to the rings of their arrays
+        for array in (pnp, vbl_pnp):
+            self.ground(tcl, array)
+
+        # VSS: p-rings joined on met1, up from the nfets through the PNP array to the strings
+        self.bridge(tcl, nfets, pnp)
+        self.step(tcl, pnp, r1)
+        self.link(tcl, r2, r1)
+        self.link(tcl, vbl_pnp, r2)
+
+        blocks = [output, nfets, core, pnp, r1, r2, vbl_pnp]
+        outer = Rect(min(block.outer.x0 for block in blocks), min(block.outer.y0 for block in blocks),
+                     max(block.outer.x1 for block in blocks), max(block.outer.y1 for block in blocks))
+        pins = {"VDD": core.pins["VDD"], "VSS": nfets.pins["VSS"], "ON": core.pins["ON"],
+                "ONB": nfets.pins["ONB"], "IREF": nfets.pins["IREF"], "VBL": core.pins["VBL"],
+                **{f"VBN{index}": nfets.pins[f"VBN{index}"] for index in range(1, TAIL_REFERENCES + 1)}}
+        return Drawn(outer, pins)
+
+    # ------------------------------------------------------------------------
+    # Wiring
+    # ------------------------------------------------------------------------
+
+    # as the VB replica's
+    trunk = VbReplica.trunk
+    link = VbReplica.link
+
+    def links(self):
+        """Tracks that one column joins, as (net, [(row, key)]), for each net with more than
+        one track in the rows; VDD joins the two pfet rows, whose rings carry it."""
+        rows = {"output": self.output_pfets, "nfets": self.nfets, "core": self.core_pfets}
+        keys = {label: VbReplica.keys(row) for label, row in rows.items()}
+        elsewhere = {"E1", "RT", "VBL", self.nfets.ring_net}
+        groups = []
+        for net in dict.fromkeys(net for found in keys.values() for net in found):
+            if net in elsewhere:
+                continue
+            pins = [(label, key) for label in rows for key in keys[label].get(net, [])]
+            if len(pins) > 1:
+                groups.append((net, pins))
+        return groups
+
+    @staticmethod
+    def step(tcl, lower, upper):
+        """Joins the top band of a ring to the bottom band of one higher up on its left, on met1."""
+        x1 = lower.outer.x0 + 4 * BAND
+        y1 = upper.outer.y0 + BAND
+        tcl.paint("metal1", Rect(upper.outer.x1 - BAND, upper.outer.y0, x1, y1))
+        tcl.paint("metal1", Rect(lower.outer.x0, lower.outer.y1 - BAND, x1, y1))
+
+    @staticmethod
+    def ground(tcl, drawn):
+        """The base track run out left onto its array's ring, with a via."""
+        _, track = drawn.pins["B"]
+        x = drawn.outer.x0 + BAND // 2
+        tcl.paint("metal2", Rect(x - HALF_TRACK, track.y0, track.x1, track.y1))
+        tcl.paint("via1", Rect.centred(x, centre(track)[1], VIA1, VIA1))
