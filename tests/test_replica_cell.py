@@ -8,7 +8,7 @@ from dataclasses import replace
 import pytest
 
 from blocks.vga import replica as module
-from blocks.vga.replica import PORTS, VbReplica, committed, lanes, parse
+from blocks.vga.replica import PORTS, PULL, STUDY_PORTS, VbReplica, committed, lanes, parse, parse_line
 from blocks.vga.rows import DeviceRow, gate_key
 from kabcellkit.magic import LayoutError, Tcl
 from kabcellkit.primitives import Mos, ResString
@@ -47,7 +47,9 @@ def test_devices_equal_the_study():
     _, _, study = parse(fgu.replica_subckt(unit, chosen))
     top = subcircuit(netlist, "vb_replica").splitlines()
     lines = [line.split() for line in top[1:-1] if not line.startswith("*")]
-    assert [words[0] for words in lines] == [device.name for device in study]
+    # the study's devices, then the power-down pull on VB
+    assert [words[0] for words in lines] == [device.name for device in study] + ["xpull"]
+    assert lines[-1] == PULL.split()
     for words, device in zip(lines, study):
         if not device.resistor:
             assert words == [device.name, *device.nets, device.model, f"w={device.w:g}",
@@ -114,7 +116,7 @@ xr1 VB VSS VSS sky130_fd_pr__res_high_po_0p35 l=2.5
 
 def test_parse_reads_ports_and_devices():
     name, ports, devices = parse(GOOD)
-    assert (name, ports) == ("fgu_vb", PORTS)
+    assert (name, ports) == ("fgu_vb", STUDY_PORTS)
     assert devices[0].nets == ("VB", "IREF", "VSS", "VSS") and devices[0].w == 1.0
     assert devices[1].resistor and devices[1].w == 0.35 and devices[1].l == 2.5
 
@@ -201,3 +203,10 @@ def test_strings_are_one_segment_each():
     cell = VbReplica()
     assert cell.strings and all(isinstance(string, ResString) and string.segments == 1
                                 for string in cell.strings.values())
+
+
+def test_pull_takes_vb_to_vss_on_onb():
+    assert PORTS == STUDY_PORTS + ["ONB"]
+    device = parse_line(PULL)
+    assert device.nets == ("VB", "ONB", "VSS", "VSS") and device.kind == "nfet_01v8"
+    assert VbReplica().devices[-1] == device
