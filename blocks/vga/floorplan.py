@@ -2,7 +2,7 @@
 # floorplan.py  Placement and wiring between the blocks of a cell
 # ============================================================================
 
-from kabcellkit.magic import WIRE, LayoutError, Rect, Tcl, centre, stack, units, wire
+from kabcellkit.magic import PAD, WIRE, LayoutError, Rect, Tcl, centre, stack, units, wire
 from kabcellkit.primitives.diffpair import GAP
 
 # ----------------------------------------------------------------------------
@@ -14,6 +14,64 @@ EDGE_CLEAR = 60         # a column's via from the end of its track
 BAND       = units(0.34)
 HALF_TRACK = 32
 VIA1       = 52
+COLUMN_PITCH = 200      # met3 columns side by side, 0.5 um between via pads
+MET3_SPACE   = 60
+
+
+# ----------------------------------------------------------------------------
+# Columns
+# ----------------------------------------------------------------------------
+
+def lanes(requests, pitch=COLUMN_PITCH):
+    """x of each column in request order, (low, high, bottom, top) each.
+
+    A column takes the least x in its range that keeps pitch from every
+    column placed before it whose span overlaps its own.
+    """
+    placed = []
+    for low, high, bottom, top in requests:
+        if high < low:
+            raise LayoutError(f"a column's range {low} to {high} is empty")
+        x = low
+        moved = True
+        while moved:
+            moved = False
+            for other, other_bottom, other_top in placed:
+                if other_bottom < top and bottom < other_top and abs(x - other) < pitch:
+                    x = other + pitch
+                    moved = True
+        if x > high:
+            raise LayoutError(f"no room for a column between {low} and {high}")
+        placed.append((x, bottom, top))
+    return [x for x, _, _ in placed]
+
+
+def upright(pin):
+    _, rect = pin
+    return rect.height > rect.width
+
+
+def reach(pin):
+    """Range of x where a column may land on a pin."""
+    _, rect = pin
+    if upright(pin):
+        middle = centre(rect)[0]
+        return middle, middle
+    return rect.x0 + EDGE_CLEAR, rect.x1 - EDGE_CLEAR
+
+
+def span(pins):
+    heights = [centre(rect)[1] for _, rect in pins]
+    margin = PAD // 2 + MET3_SPACE // 2
+    return min(heights) - margin, max(heights) + margin
+
+
+def lengthen(tcl, pin, x):
+    """A horizontal met2 track run on either way to a column at x."""
+    layer, rect = pin
+    longer = Rect(min(rect.x0, x - EDGE_CLEAR), rect.y0, max(rect.x1, x + EDGE_CLEAR), rect.y1)
+    tcl.paint(layer, longer)
+    return layer, longer
 
 
 class Floorplan:
@@ -109,6 +167,19 @@ class Floorplan:
             points.append((x, y))
         wire(tcl, "metal3", *points)
 
+    def trunk(self, tcl, net, pins, x):
+        """A met3 column at x joining any number of met2 pins, a via stack on each."""
+        for layer, rect in pins:
+            if layer != "metal2":
+                raise LayoutError(f"{self.name}: {net} pin is on {layer}, not metal2")
+            low, high = reach((layer, rect))
+            if not low <= x <= high:
+                raise LayoutError(f"{self.name}: {net} column at x = {x} misses its pin {rect}")
+        heights = sorted(centre(rect)[1] for _, rect in pins)
+        for y in heights:
+            stack(tcl, x, y, "metal2", "metal3")
+        wire(tcl, "metal3", (x, heights[0]), (x, heights[-1]))
+
     def spur(self, tcl, net, bus, pin, x):
         """A met4 run out of the end of a met4 bus to x, then along x to a met2 pin, with a
         via stack down to the pin."""
@@ -158,3 +229,10 @@ class Floorplan:
         tcl.paint("metal2", Rect(track.x1 - HALF_TRACK, track.y0, x + HALF_TRACK, track.y1))
         tcl.paint("metal2", Rect(x - HALF_TRACK, track.y0, x + HALF_TRACK, ring.outer.y0 + BAND))
         tcl.paint("via1", Rect.centred(x, ring.outer.y0 + BAND // 2, VIA1, VIA1))
+
+    def link(self, tcl, left, right):
+        """Joins two rings side by side on met1 along the higher of their bottom bands."""
+        y0 = max(left.outer.y0, right.outer.y0)
+        if y0 + BAND > min(left.outer.y1, right.outer.y1):
+            raise LayoutError(f"{self.name}: rings side by side do not overlap in height")
+        tcl.paint("metal1", Rect(left.outer.x1 - BAND, y0, right.outer.x0 + BAND, y0 + BAND))

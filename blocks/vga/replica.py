@@ -5,13 +5,14 @@
 import re
 from dataclasses import dataclass, replace
 
-from kabcellkit.magic import PAD, Drawn, LayoutError, Rect, centre, stack, wire
+from kabcellkit.magic import Drawn, LayoutError, Rect, centre, stack
 from kabcellkit.primitives import Mos, ResString
 from kabcellkit.primitives.base import KIT, ParameterError
 from kabcellkit.primitives.diffpair import MARGIN, TRACK
 from kabcellkit.sizing import fgu
 
-from .floorplan import BAND, EDGE_CLEAR, ROW_GAP, SIDE_GAP, VIA1, Floorplan
+from .floorplan import (BAND, COLUMN_PITCH, EDGE_CLEAR, ROW_GAP, SIDE_GAP, VIA1, Floorplan, lanes,
+                        lengthen, reach, span)
 from .rows import DeviceRow, gate_key
 
 STUDY_PORTS = ["VB", "VDD", "VSS", "IREF"]
@@ -23,8 +24,6 @@ PULL = "xpull VB ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1"
 # ----------------------------------------------------------------------------
 # Drawing, internal units (5 nm)
 # ----------------------------------------------------------------------------
-COLUMN_PITCH     = 200      # met3 columns side by side, 0.5 um between via pads
-MET3_SPACE       = 60
 DETOUR           = 200      # top end of a resistor chain, its column right of the strip
 
 MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "nfet_01v8", "sky130_fd_pr__pfet_01v8": "pfet_01v8"}
@@ -118,62 +117,6 @@ def parse(text):
 def committed(path=fgu.SIZES):
     """The committed FGU sizes and replica; a missing or garbled file fails."""
     return fgu.read_sizes(path)
-
-
-# ----------------------------------------------------------------------------
-# Columns
-# ----------------------------------------------------------------------------
-
-def lanes(requests, pitch=COLUMN_PITCH):
-    """x of each column in request order, (low, high, bottom, top) each.
-
-    A column takes the least x in its range that keeps pitch from every
-    column placed before it whose span overlaps its own.
-    """
-    placed = []
-    for low, high, bottom, top in requests:
-        if high < low:
-            raise LayoutError(f"a column's range {low} to {high} is empty")
-        x = low
-        moved = True
-        while moved:
-            moved = False
-            for other, other_bottom, other_top in placed:
-                if other_bottom < top and bottom < other_top and abs(x - other) < pitch:
-                    x = other + pitch
-                    moved = True
-        if x > high:
-            raise LayoutError(f"no room for a column between {low} and {high}")
-        placed.append((x, bottom, top))
-    return [x for x, _, _ in placed]
-
-
-def upright(pin):
-    _, rect = pin
-    return rect.height > rect.width
-
-
-def reach(pin):
-    """Range of x where a column may land on a pin."""
-    _, rect = pin
-    if upright(pin):
-        middle = centre(rect)[0]
-        return middle, middle
-    return rect.x0 + EDGE_CLEAR, rect.x1 - EDGE_CLEAR
-
-
-def span(pins):
-    heights = [centre(rect)[1] for _, rect in pins]
-    margin = PAD // 2 + MET3_SPACE // 2
-    return min(heights) - margin, max(heights) + margin
-
-
-def lengthen(tcl, pin, x):
-    """A horizontal met2 track run on either way to a column at x."""
-    layer, rect = pin
-    longer = Rect(min(rect.x0, x - EDGE_CLEAR), rect.y0, max(rect.x1, x + EDGE_CLEAR), rect.y1)
-    tcl.paint(layer, longer)
-    return layer, longer
 
 
 def branch(tcl, pin, x):
@@ -453,19 +396,6 @@ class VbReplica(Floorplan):
     def track_pins(drawn, net):
         return [drawn.pins[key] for key in (net, gate_key(net)) if key in drawn.pins]
 
-    def trunk(self, tcl, net, pins, x):
-        """A met3 column at x joining any number of met2 pins, a via stack on each."""
-        for layer, rect in pins:
-            if layer != "metal2":
-                raise LayoutError(f"{self.name}: {net} pin is on {layer}, not metal2")
-            low, high = reach((layer, rect))
-            if not low <= x <= high:
-                raise LayoutError(f"{self.name}: {net} column at x = {x} misses its pin {rect}")
-        heights = sorted(centre(rect)[1] for _, rect in pins)
-        for y in heights:
-            stack(tcl, x, y, "metal2", "metal3")
-        wire(tcl, "metal3", (x, heights[0]), (x, heights[-1]))
-
     @staticmethod
     def tie(tcl, drawn, end):
         """An upright end pin run on met2 to the nearer band of its string's ring, with a via."""
@@ -478,10 +408,3 @@ class VbReplica(Floorplan):
             y = drawn.outer.y0 + BAND // 2
             tcl.paint("metal2", Rect(strip.x0, y - TRACK // 2, strip.x1, strip.y1))
         tcl.paint("via1", Rect.centred(x, y, VIA1, VIA1))
-
-    def link(self, tcl, left, right):
-        """Joins two rings side by side on met1 along the higher of their bottom bands."""
-        y0 = max(left.outer.y0, right.outer.y0)
-        if y0 + BAND > min(left.outer.y1, right.outer.y1):
-            raise LayoutError(f"{self.name}: rings side by side do not overlap in height")
-        tcl.paint("metal1", Rect(left.outer.x1 - BAND, y0, right.outer.x0 + BAND, y0 + BAND))

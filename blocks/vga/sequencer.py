@@ -2,11 +2,13 @@
 # sequencer.py  Precharge timer and bias enable from EN
 # ============================================================================
 
-from kabcellkit.magic import LayoutError
+from kabcellkit.magic import Drawn, LayoutError, Rect, centre
 from kabcellkit.primitives import Gate, Mos, ResString
 from kabcellkit.primitives.base import KIT
+from kabcellkit.primitives.diffpair import TRACK
+from kabcellkit.primitives.guardring import NWELL_ENCLOSURE
 
-from .floorplan import Floorplan
+from .floorplan import BAND, ROW_GAP, SIDE_GAP, VIA1, Floorplan, lanes, lengthen, reach, span
 from .rows import DeviceRow
 
 # ----------------------------------------------------------------------------
@@ -27,6 +29,15 @@ INVERTER         = dict(wn=0.42, wp=0.84, l=0.15)
 NAND             = dict(wn=0.84, wp=0.84, l=0.15)
 
 PORTS = ["EN", "PC", "PCB", "ON", "ONB", "VDD", "VSS"]
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+# The gates stand in one column, bottom first, beside the delay string. The
+# capacitors are drawn in rows of CAP_ROWS units, the narrow row at the
+# bottom beside the reset nfet, so that the cell is no taller than the string.
+STACK    = ["id1", "ien", "id2", "non", "npc", "ipc", "ion"]
+CAP_ROWS = (1, 2, 2)
 
 # Gate instances: name, kind, sizes, inputs, output
 GATES = [
@@ -88,5 +99,145 @@ class Sequencer(Floorplan):
         parts = [self.delay.spice(), *(gate.spice() for gate, _, _ in self.gates)]
         return "".join(parts) + "\n".join(lines) + "\n"
 
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+
+    def labelled(self):
+        """Each gate with its input and output nets, by its label in GATES."""
+        return {label: entry for (label, *_), entry in zip(GATES, self.gates)}
+
+    def cap_rows(self):
+        if sum(CAP_ROWS) != len(self.caps.devices):
+            raise LayoutError(f"{self.name}: rows of {CAP_ROWS} units do not hold "
+                              f"{len(self.caps.devices)} capacitors")
+        rows, start = [], 0
+        for number, count in enumerate(CAP_ROWS, 1):
+            rows.append(DeviceRow(f"{self.caps.name}{number}", self.caps.devices[start:start + count],
+                                  ring_net=self.caps.ring_net))
+            start += count
+        return rows
+
     def draw(self, tcl):
-        raise LayoutError(f"{self.name}: the sequencer has no layout yet")
+        self.check()
+        labelled = self.labelled()
+        if sorted(labelled) != sorted(STACK):
+            raise LayoutError(f"{self.name}: the gate column {STACK} does not hold the gates {sorted(labelled)}")
+
+        # the string at the left, the gates right-aligned beside it
+        string = self.place(tcl, self.delay, 0, 0)
+        column_right = (string.outer.x1 + SIDE_GAP
+                        + max(self.measure(labelled[label][0]).width for label in STACK))
+        gates = {}
+        y = 0
+        for label in STACK:
+            gate = labelled[label][0]
+            gates[label] = self.place(tcl, gate, column_right - self.measure(gate).width, y)
+            y = gates[label].outer.y1 + ROW_GAP
+
+        # reset and capacitor rows at the right
+        region_x = column_right + SIDE_GAP
+        reset = self.place(tcl, self.reset, region_x, 0)
+        caps = []
+        y = 0
+        for number, row in enumerate(self.cap_rows()):
+            x = reset.outer.x1 + SIDE_GAP if number == 0 else region_x
+            caps.append(self.place(tcl, row, x, y))
+            y = caps[-1].outer.y1 + ROW_GAP
+        blocks = [string, reset, *gates.values(), *caps]
+        outer = Rect(min(block.outer.x0 for block in blocks), min(block.outer.y0 for block in blocks),
+                     max(block.outer.x1 for block in blocks), max(block.outer.y1 for block in blocks))
+        if outer.y1 > string.outer.y1:
+            raise LayoutError(f"{self.name}: the gates or capacitors stand above the delay string")
+
+        self.wire_delay(tcl, string, gates, reset, caps, column_right + SIDE_GAP // 2)
+        self.wire_gates(tcl, string, gates, reset)
+        self.wire_supplies(tcl, string, gates, reset, caps, column_right, region_x)
+
+        pins = {"EN": gates["ien"].pins["A"], "PC": gates["npc"].pins["Y"], "PCB": gates["ipc"].pins["Y"],
+                "ON": gates["non"].pins["Y"], "ONB": gates["ion"].pins["Y"],
+                "VDD": caps[-1].pins["VDD"], "VSS": string.pins["VSS"]}
+        return Drawn(outer, pins)
+
+    # ------------------------------------------------------------------------
+    # Wiring
+    # ------------------------------------------------------------------------
+
+    def wire_delay(self, tcl, string, gates, reset, caps, x):
+        """D from the string's B end to the first inverter, then on a column at x to the reset and capacitors."""
+        _, end = string.pins["B"]
+        end_x, end_y = centre(end)
+        stub_x = string.outer.x1 + SIDE_GAP // 2
+        inverter = lengthen(tcl, gates["id1"].pins["A"], stub_x)
+        tcl.paint("metal2", Rect(end_x - TRACK // 2, end_y - TRACK // 2, stub_x + TRACK // 2, end_y + TRACK // 2))
+        tcl.paint("metal2", Rect(stub_x - TRACK // 2, end_y - TRACK // 2, stub_x + TRACK // 2,
+                                 inverter[1].y1))
+        pins = [lengthen(tcl, inverter, x), lengthen(tcl, reset.pins["D"], x)]
+        pins += [lengthen(tcl, row.pins["D"], x) for row in caps]
+        self.trunk(tcl, "D", pins, x)
+
+    def wire_gates(self, tcl, string, gates, reset):
+        # EN up a column over the string from its A end
+        _, end = string.pins["A"]
+        x = centre(end)[0]
+        labelled = self.labelled()
+        inputs = [(label, pin) for label in STACK for pin, net in zip("AB", labelled[label][1]) if net == "EN"]
+        self.trunk(tcl, "EN", [string.pins["A"]] + [lengthen(tcl, gates[label].pins[pin], x)
+                                                    for label, pin in inputs], x)
+
+        # the other nets on columns over the gates, ENB on to the reset gate
+        nets = {}
+        for label in STACK:
+            _, names, output = labelled[label]
+            for pin, net in (*zip("AB", names), ("Y", output)):
+                if net not in ("EN", "D"):
+                    nets.setdefault(net, []).append(gates[label].pins[pin])
+        extra = {"ENB": reset.pins["ENB"]}
+        columns = [(net, pins) for net, pins in nets.items() if len(pins) > 1 or net in extra]
+        requests = []
+        for net, pins in columns:
+            ranges = [reach(pin) for pin in pins]
+            heights = span(pins + ([extra[net]] if net in extra else []))
+            requests.append((max(r[0] for r in ranges), min(r[1] for r in ranges), *heights))
+        for (net, pins), x in zip(columns, lanes(requests)):
+            if net in extra:
+                pins = pins + [lengthen(tcl, extra[net], x)]
+            self.trunk(tcl, net, pins, x)
+
+    def wire_supplies(self, tcl, string, gates, reset, caps, column_right, region_x):
+        stack = [gates[label] for label in STACK]
+
+        # VSS links from the string's ring to each gate
+        for gate in stack:
+            self.link(tcl, string, gate)
+
+        # The reset's ring stands between n-tap rings, so its VSS runs to the
+        # string's ring on met2 along the bottom bands.
+        if reset.outer.y0 != string.outer.y0:
+            raise LayoutError(f"{self.name}: the reset row does not stand on the string's bottom band")
+        y = string.outer.y0 + BAND // 2
+        ends = (string.outer.x1 - BAND // 2, reset.outer.x0 + BAND // 2)
+        tcl.paint("metal2", Rect(ends[0] - TRACK // 2, y - TRACK // 2, ends[1] + TRACK // 2, y + TRACK // 2))
+        for x in ends:
+            tcl.paint("via1", Rect.centred(x, y, VIA1, VIA1))
+
+        # VDD up the gate column and the capacitor rows, wells merged
+        for lower, upper in zip(stack, stack[1:]):
+            tcl.paint("metal1", Rect(column_right - 4 * BAND, lower.outer.y1 - BAND,
+                                     column_right, upper.outer.y0 + BAND))
+            left = max(lower.pins["VDD"][1].x0, upper.pins["VDD"][1].x0) - NWELL_ENCLOSURE
+            tcl.paint("nwell", Rect(left, lower.outer.y1, column_right + NWELL_ENCLOSURE, upper.outer.y0))
+        for lower, upper in zip(caps, caps[1:]):
+            self.bridge(tcl, lower, upper)
+            tcl.paint("nwell", Rect(max(lower.outer.x0, upper.outer.x0) - NWELL_ENCLOSURE, lower.outer.y1,
+                                    min(lower.outer.x1, upper.outer.x1) + NWELL_ENCLOSURE, upper.outer.y0))
+
+        # the gate column joins the capacitor rows that face it across the gap
+        facing = [row for row in caps if row.outer.x0 == region_x]
+        bottom, top = facing[0].outer.y0, min(facing[-1].outer.y1, stack[-1].outer.y1)
+        pairs = [(gate, row) for gate in stack for row in facing
+                 if row.outer.y0 <= gate.outer.y0 and gate.outer.y0 + BAND <= row.outer.y1]
+        if not pairs:
+            raise LayoutError(f"{self.name}: no gate faces the capacitor rows")
+        self.link(tcl, *pairs[0])
+        tcl.paint("nwell", Rect(column_right, bottom - NWELL_ENCLOSURE, region_x, top + NWELL_ENCLOSURE))
