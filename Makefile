@@ -48,7 +48,7 @@ signoff: check-rings check-mim
 
 # Passives crossed against the transistors, on the extracted units; outside CI
 crossings: layout
-	$(SIGNOFF) sim signoff/crossings.toml vgu_ac fgu_op fgu_ac --out build/crossings
+	$(SIGNOFF) sim signoff/crossings.toml vgu_ac fgu_op fgu_ac bias_ptat sequencer bias_pd --out build/crossings
 
 # Tail current and VBL from -40 to 85 C at three corners, on the extracted cells
 TEMPERATURES := -40,-25,-10,5,20,35,50,65,85

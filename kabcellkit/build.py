@@ -86,7 +86,7 @@ def netlists(cells):
     folder.mkdir(parents=True, exist_ok=True)
     for name, cell in cells.items():
         path = folder / f"{name}.spice"
-        path.write_text(f"* {name}.spice: written by kabcellkit.build from blocks/vga/sizes.toml\n"
+        path.write_text(f"* {name}.spice: written by kabcellkit.build from the cells of blocks/vga\n"
                         + cell.spice())
         print(f"netlist  {path.relative_to(ROOT)}")
 
