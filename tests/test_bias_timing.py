@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kabcellkit import spice
-from kabcellkit.measure import bias_ptat, sequencer, settling
+from kabcellkit.measure import bias_ptat, sequencer, sequencer_pulse, settling
 
 STEP = 1e-9
 VDD = 1.8
@@ -162,3 +162,45 @@ def test_sequencer_table_with_a_vector_missing_fails(tmp_path):
     path = record(tmp_path / "s.txt", time, time, time, time, time, time)
     with pytest.raises(settling.RecordError, match="not 6"):
         bias_ptat.read(path, sequencer.VECTORS)
+
+
+# ----------------------------------------------------------------------------
+# sequencer_pulse
+# ----------------------------------------------------------------------------
+
+def pulse_record(path, kept=0.5, tail_level=350.0):
+    """EN-low pulses at the bench's times; PC holds for kept of the first Tpc after each."""
+    time = np.arange(0, 19e-6 + STEP / 2, STEP)
+    tpc = 0.7e-6
+    en = ramp(time, 1e-6, 1e-9)
+    pc = VDD - ramp(time, 1e-6 + tpc, 1e-9)
+    tail = np.where(time > 1e-6, tail_level, 0.0)
+    for number, width in enumerate(sequencer_pulse.WIDTHS):
+        fall = sequencer_pulse.FIRST + number * sequencer_pulse.SPACING
+        rise = fall + width * 1e-9
+        en = en - ramp(time, fall, 1e-9) + ramp(time, rise, 1e-9)
+        pc = pc + ramp(time, fall, 1e-9) - ramp(time, rise + kept * tpc, 1e-9)
+        tail = np.where((time > fall + 2e-9) & (time < fall + 50e-9), tail_level * 0.25, tail)
+    return record(path, time, en, pc, tail)
+
+
+@pytest.mark.parametrize("kept", [0.3, 0.9])
+def test_pulse_figures_against_hand_values(tmp_path, kept):
+    found = sequencer_pulse.figures(*bias_ptat.read(pulse_record(tmp_path / "p.txt", kept),
+                                                    sequencer_pulse.VECTORS))
+    assert found["tpc_us"] == pytest.approx(0.7, abs=1e-3)
+    for width in sequencer_pulse.WIDTHS:
+        assert found[f"kept_{width}ns"] == pytest.approx(kept, abs=3e-3)
+        assert found[f"tail_least_{width}ns_pct"] == pytest.approx(25.0)
+
+
+def test_pulse_record_without_tail_current_fails(tmp_path):
+    path = pulse_record(tmp_path / "p.txt", tail_level=0.0)
+    with pytest.raises(settling.RecordError, match="carries"):
+        sequencer_pulse.figures(*bias_ptat.read(path, sequencer_pulse.VECTORS))
+
+
+def test_pulse_record_with_a_vector_missing_fails(tmp_path):
+    time = np.arange(0, 1e-6, STEP)
+    with pytest.raises(settling.RecordError, match="not 3"):
+        bias_ptat.read(record(tmp_path / "p.txt", time, time), sequencer_pulse.VECTORS)

@@ -22,7 +22,7 @@ SIZE_IN   = (6.0, 5.0)
 DPI       = 100
 
 # One sweep per process, each at the passives of its corner
-CORNERS = {"tt": "tt", "ss_hot": "ss, res high", "ff_hot": "ff, res low"}
+CORNERS = {"tt": "tt, res typical", "ss_hot": "ss, res high", "ff_hot": "ff, res low"}
 ROWS    = {"bias_tail": "tail_ua", "bias_vbl": "vbl_v"}
 COLOURS = {"tt": "black", "ss_hot": "tab:blue", "ff_hot": "tab:red"}
 
