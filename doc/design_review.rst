@@ -44,11 +44,17 @@ Number  Finding                                     Test or run                 
 2.6     The unit error budget is twice too loose    the row vgu_gain_range, 0.75 dB over 15 dB      covered for the unit at five corners
                                                                                                     after extraction; the two-unit check
                                                                                                     against the chain needs the ac bench
-2.7     Tpc was bounded at the wrong corner         the enable bench at ss_hot and ss_cold          open: cells bias and sequencer
+2.7     Tpc was bounded at the wrong corner         the rows seq_tpc (1 us or less) and             covered for the cells at every
+                                                    seq_tpc_startup (1.3 times the start-up or      corner after extraction; the enable
+                                                    more) on the sequencer bench, and the enable    bench is not built
+                                                    bench at ss_hot and ss_cold
 2.8     The area budget counted one capacitor       the per-cell area table of the layout build     open: the build prints each cell
                                                     against its share of the item budget            against its share; vgu and coupling
                                                                                                     are over theirs
-2.9     The precharge timer does not reset          the enable case after a 100 ns EN-low pulse     open: cell sequencer
+2.9     The precharge timer does not reset          the rows seq_reset and seq_tpc_kept on the      covered for the cells at every
+                                                    sequencer bench, the fault delay_reset_gone,    corner after extraction, the fault
+                                                    and the enable case after a 100 ns EN-low       caught; the enable bench is not
+                                                    pulse                                           built
 2.10    The bandwidth row sampled too few settings  bw_min_mhz of vgu_ac on the 10 mV grid, and     covered for the unit; the ac bench is
                                                     ``tests/test_bandwidth.py``                     not built
 ======  ==========================================  ==============================================  ======================================
@@ -164,17 +170,20 @@ Number  Finding                                   Test or run                   
                                                                                                         rule
 3.2     The range fault could not fail gain_max   the mim_open_range fault against gain_max, whose      open: bench ac with its row
                                                   limit is 2 dB below the lowest corner's figure        gain_max, and the fault
-3.3     A short EN-low pulse stops the bias but   enable cases after EN-low pulses of 5, 20, 50 and     open: cells bias and sequencer and
-        not the delay                             100 ns                                                bench enable; the rule that the
-                                                                                                        discharged delay node cuts the
-                                                                                                        bias stands in their rows
-3.4     The supply budget was not a sum of        the power bench at every corner and the bias_ptat     open: benches power and bias_ptat;
-        branches                                  bench's branch currents                               the FGU tail is 350 uA typical
-                                                                                                        since commit c80557b
-3.5     The ring check passes a gap on a shared   ``test_gap_in_a_side_shared_with_the_tail_ring``,     covered for every built cell with a
-        side                                      ``test_ring_joined_to_a_tap_grid_is_closed`` and      DiffPair by ``make check-rings``;
-                                                  the inner and outer ring cases in                     the PnpArray is not built
-                                                  ``tests/test_guard_rings.py``
+3.3     A short EN-low pulse stops the bias but   the sequencer bench's ON, made from the discharged    covered for the cells after
+        not the delay                             delay node; the sequencer_pulse bench with EN-low     extraction (Section 6.3); the
+                                                  pulses of 2 to 50 ns; enable cases after EN-low       enable bench is not built
+                                                  pulses of 5, 20, 50 and 100 ns
+3.4     The supply budget was not a sum of        the power bench at every corner and the bias_ptat     the bias_ptat bench prints the
+        branches                                  bench's branch currents                               bias and replica branches at every
+                                                                                                        corner (Section 6.4); the power
+                                                                                                        bench is not built
+3.5     The ring check passes a gap on a shared   ``test_gap_in_a_side_shared_with_the_tail_ring``,     covered for every built cell with
+        side                                      ``test_ring_joined_to_a_tap_grid_is_closed``, the     a DiffPair or a PnpArray by
+                                                  inner and outer ring cases,                           ``make check-rings``, the fault
+                                                  ``test_pnp_gap_cut_in_the_ring_is_open`` in           caught
+                                                  ``tests/test_guard_rings.py``, and the fault
+                                                  pnp_ring_gap
 ======  ========================================  ====================================================  ====================================
 
 5 Cases of the Crossed Corners and the Checks
@@ -223,3 +232,86 @@ keeps 75.2 mV of input margin and 9.00 dB of gain there, and every own row of
 the three unit benches holds at all six crossings (Section 8 of the sizing
 study). The corner ss_lowrc_hot is kept in ``signoff/vga.toml``, so CI holds
 it from then on.
+
+6 Cases of the Bias and Sequencer
+=================================
+
+The cases below were found while the bias and sequencer cells were designed
+and laid out. The figures of Sections 6.1 and 6.2 come from operating points
+and transients of single devices and of the first schematics, run with the
+kit's models during the design and not kept in the repository. Those of
+Sections 6.3 and 6.4 name their runs.
+
+6.1 The pfet Threshold
+----------------------
+
+A pfet_01v8 of 0.5 um length or more has a threshold near 1.0 V at tt and
+1.15 V at ss_cold, against 0.6 V at 0.15 um. A diode-connected pfet of the
+mirror then needs 1.20 V at ss_cold for one mirror unit's 11 uA, and a
+self-biased core that stacks that diode on a PNP's VBE of 0.85 V and an nfet
+leaves the nfet in triode. The first core of this form ran that nfet at
+44 mV of VDS against 119 mV of VDSAT at tt.
+The core therefore drives both emitter branches from pfet current sources
+and holds the emitters equal with an nfet-input amplifier whose inputs sit
+at VBE. The amplifier's loads run at the mirror unit's current density, so
+its output rests at the mirror's own gate voltage and adds no systematic
+offset.
+
+6.2 Start-Up
+------------
+
+The start-up pulls the mirror gate PG down until the amplifier's tail
+carries current. A kick nfet of 0.42/1 um drove the tails to four times
+their current for 20 ns, because the amplifier slews PG back with its 11 uA
+tail into about 1 pF of mirror gates. The kick of 0.42/10 um limits the
+overshoot to about twice the current for 50 ns, on the schematic at tt,
+ss_cold and ff_hot. The block's precharge holds the coupling nodes during
+that time, and the overshoot's effect on the enable time is left to the
+enable bench.
+
+6.3 Short EN-Low Pulses
+-----------------------
+
+ON, which cuts the bias, is the NAND of the inverted EN and the inverted
+delay node, so the bias runs until the reset has pulled the delay node
+through the first inverter's threshold. 50 ns after EN falls the node lies
+within 0.002 % of VDD of VSS at every corner (row seq_reset). The table
+below gives the share of the full Tpc that follows each EN-low pulse, from
+``signoff sim signoff/vga.toml sequencer_pulse`` on the extracted cells at
+commit 4b05b03. A dash means the pulse left the bias running and PC fell
+within a nanosecond of EN's rise.
+
+==============  =====  =====  =====  =====  =====  =====  =====  =====
+Corner          2 ns   5 ns   6 ns   7 ns   8 ns   10 ns  20 ns  50 ns
+==============  =====  =====  =====  =====  =====  =====  =====  =====
+tt              ``-``  ``-``  ``-``  0.60   0.70   0.84   0.99   1.00
+ss_cold         ``-``  ``-``  ``-``  ``-``  0.74   0.87   1.00   1.00
+ss_hot          ``-``  ``-``  ``-``  ``-``  0.51   0.68   0.97   1.00
+ff_cold         ``-``  ``-``  0.68   0.79   0.86   0.94   1.00   1.00
+ff_hot          ``-``  ``-``  0.46   0.59   0.69   0.83   0.99   1.00
+ss_lowrc_hot    ``-``  ``-``  ``-``  ``-``  ``-``  0.67   0.97   1.00
+==============  =====  =====  =====  =====  =====  =====  =====  =====
+
+The least share after a pulse that cuts the bias is 0.46 of Tpc, 0.32 us at
+ff_hot after 6 ns, against that corner's start-up of 0.22 us. The delay node
+keeps discharging for the rest of the pulse once it has passed the
+threshold, so no pulse was found that cuts the bias and leaves almost no
+precharge. Whether the block reaches gain within 2 us after such a restart
+is left to the enable cases of the enable bench.
+
+6.4 Supply Branches and Area
+----------------------------
+
+The bias_ptat bench prints the bias cell's and the replica's supply
+currents. At tt they are 282.9 and 162.6 uA, against the budget's 240 uA for
+the references, core and VBL and 150 uA for the replica (``signoff run
+signoff/vga.toml`` at commit 79ee3c3). The bias cell also feeds the
+replica's 44 uA reference, which the budget does not list. At ss_lowrc_hot
+they are 385.7 and 225.6 uA, and with four tails of 484.9 uA the sum is
+2.55 mA against the 3 mA of the supply row, before the sequencer's
+leakage. The power bench on the whole block will judge the sum.
+
+The bias cell takes 3340 um2 and the sequencer 2133 um2 in signoff. With the
+replica's 1790 um2 that is 7263 um2 against the 6400 um2 that the item
+budget gives the three with the PNP array and the Tpc resistor and
+capacitor, before the block's wiring.
