@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -20,6 +19,7 @@ import numpy as np
 
 from kabcellkit import spice
 from kabcellkit.measure import bandwidth, vgu_ac
+from png import save
 
 RUNS      = Path("build/signoff/vga/spec/vgu_ac")
 OUTPUT    = Path("doc/figures/vgu_gain.png")
@@ -109,19 +109,6 @@ def plot(found, runs):
     return figure, {"Description": description}
 
 
-def save(figure, metadata, output):
-    # Written beside the target and renamed, so a failed save leaves no PNG.
-    partial = output.with_name(f".{output.name}.{os.getpid()}.part")
-    try:
-        figure.savefig(partial, format="png", dpi=DPI, metadata=metadata)
-        os.replace(partial, output)
-    except BaseException:
-        partial.unlink(missing_ok=True)
-        raise
-    finally:
-        plt.close(figure)
-
-
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
@@ -162,7 +149,7 @@ def main():
         output.unlink(missing_ok=True)
         found = load(runs)
         figure, metadata = plot(found, shown)
-        save(figure, metadata, output)
+        save(figure, metadata, output, DPI)
     except (RunError, OSError) as error:
         print(f"vgu_gain: {error}", file=sys.stderr)
         return 1
