@@ -26,6 +26,6 @@ xt1h t1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 .control
 tran 0.2n 19u
 let tail1 = -i(vt1) * 1e6
-wrdata sequencer_pulse.txt v(en) v(pc) tail1
+wrdata sequencer_pulse.txt v(en) v(pc) tail1 v(vb) v(vbl)
 .endc
 .end

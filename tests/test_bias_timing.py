@@ -168,39 +168,75 @@ def test_sequencer_table_with_a_vector_missing_fails(tmp_path):
 # sequencer_pulse
 # ----------------------------------------------------------------------------
 
-def pulse_record(path, kept=0.5, tail_level=350.0):
-    """EN-low pulses at the bench's times; PC holds for kept of the first Tpc after each."""
+def pulse_record(path, kept=0.5, tail_level=350.0, cuts=None):
+    """EN-low pulses at the bench's times; PC holds for kept of the first Tpc after each.
+
+    kept and cuts may give one value per pulse; a pulse that cuts takes the tail to a quarter.
+    """
+    widths = sequencer_pulse.WIDTHS
+    kept = kept if isinstance(kept, (list, tuple)) else [kept] * len(widths)
+    cuts = cuts or [True] * len(widths)
     time = np.arange(0, 19e-6 + STEP / 2, STEP)
     tpc = 0.7e-6
     en = ramp(time, 1e-6, 1e-9)
     pc = VDD - ramp(time, 1e-6 + tpc, 1e-9)
-    tail = np.where(time > 1e-6, tail_level, 0.0)
-    for number, width in enumerate(sequencer_pulse.WIDTHS):
+    tail = settling_curve(time, 1e-6, 30e-9, 1.0) * tail_level
+    vb = settling_curve(time, 1e-6, 20e-9, 1.1)
+    vbl = settling_curve(time, 1e-6, 10e-9, 1.25)
+    for number, width in enumerate(widths):
         fall = sequencer_pulse.FIRST + number * sequencer_pulse.SPACING
         rise = fall + width * 1e-9
         en = en - ramp(time, fall, 1e-9) + ramp(time, rise, 1e-9)
-        pc = pc + ramp(time, fall, 1e-9) - ramp(time, rise + kept * tpc, 1e-9)
-        tail = np.where((time > fall + 2e-9) & (time < fall + 50e-9), tail_level * 0.25, tail)
-    return record(path, time, en, pc, tail)
+        pc = pc + ramp(time, fall, 1e-9) - ramp(time, rise + kept[number] * tpc, 1e-9)
+        if cuts[number]:
+            tail = np.where((time > fall + 2e-9) & (time < fall + 50e-9), tail_level * 0.25, tail)
+    return record(path, time, en, pc, tail, vb, vbl)
+
+
+def pulse_figures(path):
+    return sequencer_pulse.figures(*bias_ptat.read(path, sequencer_pulse.VECTORS))
 
 
 @pytest.mark.parametrize("kept", [0.3, 0.9])
 def test_pulse_figures_against_hand_values(tmp_path, kept):
-    found = sequencer_pulse.figures(*bias_ptat.read(pulse_record(tmp_path / "p.txt", kept),
-                                                    sequencer_pulse.VECTORS))
+    found = pulse_figures(pulse_record(tmp_path / "p.txt", kept))
     assert found["tpc_us"] == pytest.approx(0.7, abs=1e-3)
+    startup = 0.03 * np.log(100)
+    assert found["startup_us"] == pytest.approx(startup, rel=0.02)
     for width in sequencer_pulse.WIDTHS:
         assert found[f"kept_{width}ns"] == pytest.approx(kept, abs=3e-3)
         assert found[f"tail_least_{width}ns_pct"] == pytest.approx(25.0)
+    assert found["restart_over_startup"] == pytest.approx(kept * 0.7 / startup, rel=0.02)
+
+
+@pytest.mark.parametrize("least_at", [0, -1])
+def test_restart_is_the_least_over_the_pulses_that_cut(tmp_path, least_at):
+    kept = [0.8] * len(sequencer_pulse.WIDTHS)
+    kept[least_at] = 0.4
+    found = pulse_figures(pulse_record(tmp_path / "p.txt", kept))
+    assert found["restart_over_startup"] == pytest.approx(0.4 * 0.7 / (0.03 * np.log(100)), rel=0.02)
+
+
+def test_pulse_that_leaves_the_bias_running_is_no_restart(tmp_path):
+    kept = [0.1] + [0.8] * (len(sequencer_pulse.WIDTHS) - 1)
+    cuts = [False] + [True] * (len(sequencer_pulse.WIDTHS) - 1)
+    found = pulse_figures(pulse_record(tmp_path / "p.txt", kept, cuts=cuts))
+    assert found["restart_over_startup"] == pytest.approx(0.8 * 0.7 / (0.03 * np.log(100)), rel=0.02)
+
+
+def test_no_pulse_that_cuts_the_bias_fails(tmp_path):
+    path = pulse_record(tmp_path / "p.txt", cuts=[False] * len(sequencer_pulse.WIDTHS))
+    with pytest.raises(settling.RecordError, match="cut the bias"):
+        pulse_figures(path)
 
 
 def test_pulse_record_without_tail_current_fails(tmp_path):
     path = pulse_record(tmp_path / "p.txt", tail_level=0.0)
-    with pytest.raises(settling.RecordError, match="carries"):
-        sequencer_pulse.figures(*bias_ptat.read(path, sequencer_pulse.VECTORS))
+    with pytest.raises(ValueError):
+        pulse_figures(path)
 
 
 def test_pulse_record_with_a_vector_missing_fails(tmp_path):
     time = np.arange(0, 1e-6, STEP)
-    with pytest.raises(settling.RecordError, match="not 3"):
+    with pytest.raises(settling.RecordError, match="not 5"):
         bias_ptat.read(record(tmp_path / "p.txt", time, time), sequencer_pulse.VECTORS)

@@ -11,17 +11,22 @@ from kabcellkit.measure.bias_ptat import VDD
 from kabcellkit.measure.sequencer import precharge
 
 TABLE   = "sequencer_pulse.txt"
-VECTORS = ("en", "pc", "tail")
+VECTORS = ("en", "pc", "tail", "vb", "vbl")
 WIDTHS  = (2, 5, 6, 7, 8, 10, 20, 50)   # ns, in the deck's order
 FIRST   = 3e-6                  # s, the first pulse falls here
 SPACING = 2e-6                  # s between pulses
 WATCH   = 0.3e-6                # s after a fall in which the tail's dip is read
+CUT_PCT = 90                    # a pulse whose tail dips below this has cut the bias
 
 
 def figures(time, signals):
-    """Tpc after each pulse as a share of the first Tpc, and the tail's least current in % of its level."""
+    """Tpc after each pulse as a share of the first Tpc, the tail's least current in % of its level,
+    and the least Tpc after a pulse that cut the bias over the start-up from the first rise."""
     full = precharge(time, signals)
-    found = {"tpc_us": full * 1e6}
+    early, early_signals = bias_ptat.window(time, signals, FIRST - 0.1e-6)
+    start = bias_ptat.startup(early, early_signals)
+    found = {"tpc_us": full * 1e6, "startup_us": start * 1e6}
+    restarts = []
     for number, width in enumerate(WIDTHS):
         fall = settling.crossing(time, signals["en"], VDD / 2, "fall", FIRST + number * SPACING - 0.1e-6)
         kept = precharge(time, signals, fall) / full
@@ -30,8 +35,14 @@ def figures(time, signals):
         if not level > 0:
             raise settling.RecordError(f"the tail carries {level:g} uA before the {width} ns pulse")
         watched = (time >= fall) & (time <= fall + WATCH)
+        least = 100 * float(np.min(signals["tail"][watched])) / level
         found[f"kept_{width}ns"] = kept
-        found[f"tail_least_{width}ns_pct"] = 100 * float(np.min(signals["tail"][watched])) / level
+        found[f"tail_least_{width}ns_pct"] = least
+        if least < CUT_PCT:
+            restarts.append(kept * full / start)
+    if not restarts:
+        raise settling.RecordError(f"no pulse of {', '.join(map(str, WIDTHS))} ns cut the bias")
+    found["restart_over_startup"] = min(restarts)
     return found
 
 
