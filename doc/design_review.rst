@@ -171,9 +171,10 @@ Number  Finding                                   Test or run                   
 3.2     The range fault could not fail gain_max   the mim_open_range fault against gain_max, whose      open: bench ac with its row
                                                   limit is 2 dB below the lowest corner's figure        gain_max, and the fault
 3.3     A short EN-low pulse stops the bias but   the sequencer bench's ON, made from the discharged    covered for the cells after
-        not the delay                             delay node; the sequencer_pulse bench with EN-low     extraction (Section 6.3); the
-                                                  pulses of 2 to 50 ns; enable cases after EN-low       enable bench is not built
-                                                  pulses of 5, 20, 50 and 100 ns
+        not the delay                             delay node; the row seq_restart on the                extraction (Section 6.3); the
+                                                  sequencer_pulse bench with EN-low pulses of 2 to 50   enable bench is not built
+                                                  ns; enable cases after EN-low pulses of 5, 20, 50
+                                                  and 100 ns
 3.4     The supply budget was not a sum of        the power bench at every corner and the bias_ptat     the bias_ptat bench prints the
         branches                                  bench's branch currents                               bias and replica branches at every
                                                                                                         corner (Section 6.4); the power
@@ -293,7 +294,12 @@ ss_lowrc_hot    ``-``  ``-``  ``-``  ``-``  ``-``  0.67   0.97   1.00
 ==============  =====  =====  =====  =====  =====  =====  =====  =====
 
 The least share after a pulse that cuts the bias is 0.46 of Tpc, 0.32 us at
-ff_hot after 6 ns, against that corner's start-up of 0.22 us. The delay node
+ff_hot after 6 ns, against that corner's start-up of 0.22 us. The tail dips
+only to 99 % of its current there, so the bias is barely cut. The row
+seq_restart holds the least Tpc after a pulse whose tail dips below 90 % to
+1.3 times the start-up, the rule of finding 2.7. Its least is 1.57 times at
+ss_lowrc_hot after 10 ns (``signoff sim signoff/vga.toml sequencer_pulse``
+at commit 6734d6a, extracted). The delay node
 keeps discharging for the rest of the pulse once it has passed the
 threshold, so no pulse was found that cuts the bias and leaves almost no
 precharge. Whether the block reaches gain within 2 us after such a restart

@@ -1781,4 +1781,5 @@ resistor low and the start-up long with the devices slow and hot. The
 power-down current is the sequencer's leakage, 0.108 uA at ff_hot and
 ff_highrc_hot. After a 100 ns EN-low pulse Tpc keeps 0.9999 or more of its
 full length at every corner (row seq_tpc_kept), and 50 ns after EN falls the
-delay node lies within 0.002 % of VDD of VSS (row seq_reset).
+delay node lies within 0.002 % of VDD of VSS (row seq_reset). Shorter
+EN-low pulses are treated in Section 6.3 of the design review.
