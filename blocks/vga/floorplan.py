@@ -180,6 +180,16 @@ class Floorplan:
             stack(tcl, x, y, "metal2", "metal3")
         wire(tcl, "metal3", (x, heights[0]), (x, heights[-1]))
 
+    def route(self, tcl, columns):
+        """One trunk per (net, pins, x); a column whose x is None takes the least free x that all its pins reach."""
+        requests = []
+        for net, pins, x in columns:
+            ranges = [reach(pin) for pin in pins]
+            low, high = (x, x) if x is not None else (max(r[0] for r in ranges), min(r[1] for r in ranges))
+            requests.append((low, high, *span(pins)))
+        for (net, pins, _), x in zip(columns, lanes(requests)):
+            self.trunk(tcl, net, pins, x)
+
     def spur(self, tcl, net, bus, pin, x):
         """A met4 run out of the end of a met4 bus to x, then along x to a met2 pin, with a
         via stack down to the pin."""

@@ -361,14 +361,7 @@ class VbReplica(Floorplan):
                  (node, [node_pin] + [lengthen(tcl, pin, gap_x) for pin in self.track_pins(pfets, node)],
                   gap_x)]
         free = [(net, [drawn[label].pins[key] for label, key in pins], None) for net, pins in groups]
-        columns = fixed + free
-        requests = []
-        for net, pins, x in columns:
-            ranges = [reach(pin) for pin in pins]
-            low, high = (x, x) if x is not None else (max(r[0] for r in ranges), min(r[1] for r in ranges))
-            requests.append((low, high, *span(pins)))
-        for (net, pins, _), x in zip(columns, lanes(requests)):
-            self.trunk(tcl, net, pins, x)
+        self.route(tcl, fixed + free)
 
         # grounded end of the set resistor to its own ring
         ground_end = "B" if set_end == "A" else "A"
