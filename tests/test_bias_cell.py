@@ -8,8 +8,9 @@ import pytest
 
 from blocks.vga import bias as module
 from blocks.vga.bias import PORTS, Bias
+from blocks.vga.floorplan import BAND, SIDE_GAP
 from kabcellkit import magic
-from kabcellkit.magic import Tcl
+from kabcellkit.magic import Drawn, LayoutError, Rect, Tcl
 from kabcellkit.primitives import ResString
 from kabcellkit.primitives.base import ParameterError
 from layout_reading import read_mag, require_magic, shapes
@@ -176,15 +177,165 @@ def test_layout_labels_every_port_once_on_metal():
     assert all(layer.startswith("metal") for _, layer in labels)
 
 
-def test_every_row_net_is_joined():
-    groups = dict(Bias().links())
-    assert [row for row, _ in groups["PG"]] == ["output", "nfets", "core", "core"]
-    assert groups["VDD"] == [("output", "VDD"), ("core", "VDD")]
-    for index in range(1, 5):
-        assert groups[f"VBN{index}"] == [("output", f"VBN{index}"), ("nfets", f"VBN{index}"),
-                                         ("nfets", f"VBN{index}.G")]
-    # the ring carries VSS, and the emitters, RT and VBL have columns of their own
-    assert not {"VSS", "E1", "RT", "VBL", "NS", "ON"} & set(groups)
+PART_NETS = {
+    "bias_pnp": {"E1": "E1", "E8": "E8", "B": "VSS", "VSS": "VSS"},
+    "bias_vbl_pnp": {"E1": "EV", "B": "VSS", "VSS": "VSS"},
+    "bias_r1": {"A": "RT", "B": "E8", "VSS": "VSS"},
+    "bias_r2": {"A": "VBL", "B": "EV", "VSS": "VSS"},
+}
+CONDUCTORS = {"metal1": ("metal1",), "metal2": ("metal2",), "metal3": ("metal3",),
+              "via1": ("metal1", "metal2"), "via2": ("metal2", "metal3")}
+
+
+def painted(tcl):
+    """Each painted rectangle of the routing layers as (layer, x0, y0, x1, y1)."""
+    found = []
+    for box, line in zip(tcl.lines, tcl.lines[1:]):
+        words = line.split()
+        if words[:1] == ["paint"] and words[1] in CONDUCTORS and box.startswith("box values"):
+            found.append((words[1], *(int(word) for word in box.split()[2:6])))
+    return found
+
+
+def components(rects):
+    """Groups of touching metal and the vias between them, by index into rects."""
+    parent = list(range(len(rects)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    order = sorted(range(len(rects)), key=lambda index: rects[index][1])
+    for position, first in enumerate(order):
+        layer, x0, y0, x1, y1 = rects[first]
+        for second in order[position + 1:]:
+            other, a0, b0, a1, b1 = rects[second]
+            if a0 > x1:
+                break
+            if b0 <= y1 and y0 <= b1 and set(CONDUCTORS[layer]) & set(CONDUCTORS[other]):
+                parent[root(first)] = root(second)
+    return [root(index) for index in range(len(rects))]
+
+
+def test_every_pin_joins_its_own_net_alone(monkeypatch):
+    placed = {}
+    place = Bias.place
+
+    def recording(self, tcl, part, x, y):
+        drawn = place(self, tcl, part, x, y)
+        placed[part.name] = drawn
+        return drawn
+
+    monkeypatch.setattr(Bias, "place", recording)
+    cell = Bias()
+    tcl = Tcl("bias")
+    cell.draw(tcl)
+    rects = painted(tcl)
+    roots = components(rects)
+    rows = {row.name for row in cell.rows.values()}
+
+    def root_of(layer, rect):
+        inside = [index for index, (other, x0, y0, x1, y1) in enumerate(rects)
+                  if other == layer and x0 <= rect.x0 and y0 <= rect.y0 and rect.x1 <= x1 and rect.y1 <= y1]
+        assert inside, (layer, rect)
+        return roots[inside[0]]
+
+    nets = {}
+    for part, drawn in placed.items():
+        for key, (layer, rect) in drawn.pins.items():
+            net = key.removesuffix(".G") if part in rows else PART_NETS[part][key]
+            nets.setdefault(net, set()).add(root_of(layer, rect))
+    assert {"PG", "ND", "NB", "SU", "ONB", "E1", "E8", "RT", "VBL", "EV", "VDD", "VSS"} <= set(nets)
+    for net, found in nets.items():
+        assert len(found) == 1, f"{net} is drawn in {len(found)} pieces"
+    owners = {}
+    for net, found in nets.items():
+        owners.setdefault(found.pop(), []).append(net)
+    assert all(len(names) == 1 for names in owners.values()), [names for names in owners.values() if len(names) > 1]
+
+
+@pytest.mark.parametrize("change", ["twice", "missing"])
+def test_every_device_is_drawn_once(change):
+    cell = Bias()
+    cell.kick.devices = cell.kick.devices * 2 if change == "twice" else []
+    with pytest.raises(LayoutError, match="exactly once"):
+        cell.check()
+
+
+def test_rings_carry_the_bodies():
+    for row in Bias().rows.values():
+        assert row.ring_net == {"nfet_01v8": "VSS", "pfet_01v8": "VDD"}[row.device]
+        assert row.tied
+
+
+def test_cell_stays_within_its_area():
+    outer = Bias().draw(Tcl("bias")).outer
+    assert outer.width * outer.height * 25e-6 <= 2500
+
+
+# ----------------------------------------------------------------------------
+# Placement and column helpers
+# ----------------------------------------------------------------------------
+
+def block(x0, y0, x1, y1):
+    return Drawn(Rect(x0, y0, x1, y1))
+
+
+@pytest.mark.parametrize("gap, fails", [(SIDE_GAP, False), (SIDE_GAP - 1, True)])
+def test_rings_side_by_side_keep_their_gap(gap, fails):
+    first, second = block(0, 0, 1000, 1000), block(1000 + gap, 0, 2000 + gap, 1000)
+    for blocks in ([first, second], [second, first]):
+        if fails:
+            with pytest.raises(LayoutError, match="apart"):
+                Bias().keep_apart(blocks, shared=[])
+        else:
+            Bias().keep_apart(blocks, shared=[])
+
+
+@pytest.mark.parametrize("overlap, fails", [(BAND, False), (BAND - 1, True), (BAND + 1, True)])
+def test_rings_that_share_a_band_overlap_by_one_band(overlap, fails):
+    lower, upper = block(0, 0, 1000, 1000), block(0, 1000 - overlap, 800, 2000)
+    if fails:
+        with pytest.raises(LayoutError, match="share one band"):
+            Bias().keep_apart([lower, upper], shared=[(lower, upper)])
+    else:
+        Bias().keep_apart([lower, upper], shared=[(upper, lower)])
+
+
+def track(x0, x1, y):
+    return ("metal2", Rect(x0, y, x1, y + 64))
+
+
+def test_tracks_that_one_x_reaches_take_one_column():
+    pins = [track(0, 1000, 0), track(500, 1500, 400)]
+    assert Bias().groups("PG", pins) == [pins]
+
+
+def test_a_lone_track_takes_no_column():
+    assert Bias().groups("ON", [track(0, 1000, 0)]) == []
+
+
+def test_tracks_apart_land_on_the_widest():
+    bus, left, right = track(0, 5000, 0), track(100, 900, 400), track(3000, 4000, 800)
+    for pins in ([bus, left, right], [right, left, bus]):
+        assert Bias().groups("PG", pins) == [[bus, left], [bus, right]]
+
+
+def test_track_off_the_widest_fails():
+    pins = [track(0, 5000, 0), track(100, 900, 400), track(6000, 7000, 800)]
+    with pytest.raises(LayoutError, match="no column joins the PG track"):
+        Bias().groups("PG", pins)
+
+
+def test_amplifier_pair_side_by_side():
+    tcl = Tcl("bias")
+    Bias().draw(tcl)
+    found = {name: (x, y) for name, x, y, _ in instances(tcl)}
+    amplifier = sorted(found[mos.name] + (mos.name,) for mos, _ in Bias().amplifier.devices)
+    assert [name for _, _, name in amplifier[:2]] == ["bias_mna", "bias_mnb"]
+    assert amplifier[0][1] == amplifier[1][1]
 
 
 def test_strings_drawn_alike_side_by_side():
@@ -198,15 +349,6 @@ def test_strings_drawn_alike_side_by_side():
     assert {y for _, y, _ in r1 + r2} == {r1[0][1]}
     # r1 next to r2's last segment, two dummies and the two rings' gap between them
     assert 0 < r1[0][0] - max(x for x, _, _ in r2) < 1000
-
-
-def test_amplifier_pair_side_by_side():
-    tcl = Tcl("bias")
-    Bias().draw(tcl)
-    xs = sorted((x, name) for name, x, _, _ in instances(tcl) if name.startswith("bias_m"))
-    nfets = [name for _, name in xs if name in {f"bias_{label}" for label in
-                                                ("mna", "mnb", "mnt", "mnd", "msn", "msk")}]
-    assert nfets[:2] == ["bias_mna", "bias_mnb"]
 
 
 def test_magic_layout_pins_on_painted_metal(tmp_path):

@@ -2,13 +2,13 @@
 # bias.py  PTAT bias: core, start-up, tail references, VBL and power-down
 # ============================================================================
 
-from kabcellkit.magic import Drawn, LayoutError, Rect, centre
+from kabcellkit.magic import Drawn, LayoutError, Rect, centre, stack, wire
 from kabcellkit.primitives import Mos, PnpArray, ResString
 from kabcellkit.primitives.base import KIT, ParameterError
 
-from .floorplan import BAND, HALF_TRACK, ROW_GAP, SIDE_GAP, VIA1, Floorplan
+from .floorplan import BAND, COLUMN_PITCH, HALF_TRACK, ROW_GAP, SIDE_GAP, VIA1, Floorplan
 from .replica import VbReplica, branch, lanes, lengthen, reach, span
-from .rows import DeviceRow
+from .rows import DeviceRow, device_line, gate_key
 
 # ----------------------------------------------------------------------------
 # Sizes, um
@@ -64,7 +64,7 @@ class Bias(Floorplan):
             return mos(label, "pfet_01v8", MIRROR_W, MIRROR_L)
 
         # core pfets, amplifier loads, power-down pulls and start-up pull-up
-        self.core_pfets = DeviceRow(f"{name}_core_pfets", [
+        core = [
             (unit("mpc"), {"D": "E1", "G": "PG", "S": "VDD"}),
             (unit("mpr"), {"D": "RT", "G": "PG", "S": "VDD"}),
             (unit("mpa"), {"D": "NB", "G": "PG", "S": "VDD"}),
@@ -74,14 +74,12 @@ class Bias(Floorplan):
             (mos("mfpg", "pfet_01v8", SWITCH_W, SWITCH_L), {"D": "PG", "G": "ON", "S": "VDD"}),
             (mos("mfnd", "pfet_01v8", SWITCH_W, SWITCH_L), {"D": "ND", "G": "ON", "S": "VDD"}),
             (mos("msp", "pfet_01v8", *STARTUP_PULLUP), {"D": "SU", "G": "ONB", "S": "VDD"}),
-        ], ring_net="VDD", split=True)
+        ]
 
         # tail references and IREF, interleaved so that each takes one unit in five
         outputs = [f"VBN{index}" for index in range(1, TAIL_REFERENCES + 1)] + ["IREF"]
-        self.output_pfets = DeviceRow(f"{name}_output_pfets", [
-            (unit(f"mo{net.lower()}_{turn}"), {"D": net, "G": "PG", "S": "VDD"})
-            for turn in range(1, REFERENCE_UNITS + 1) for net in outputs
-        ], ring_net="VDD")
+        output = [(unit(f"mo{net.lower()}_{turn}"), {"D": net, "G": "PG", "S": "VDD"})
+                  for turn in range(1, REFERENCE_UNITS + 1) for net in outputs]
 
         # amplifier, start-up sense and kick, tail reference diodes, power-down pulls
         diodes = [(mos(f"mdn{index}", "nfet_01v8", TAIL_UNIT_W, TAIL_UNIT_L),
@@ -89,7 +87,7 @@ class Bias(Floorplan):
                   for index in range(1, TAIL_REFERENCES + 1)]
         pulls = [(mos(f"mf{net.lower()}", "nfet_01v8", SWITCH_W, SWITCH_L), {"D": net, "G": "ONB", "S": "VSS"})
                  for net in ("NB", "SU", "IREF", *(f"VBN{index}" for index in range(1, TAIL_REFERENCES + 1)))]
-        self.nfets = DeviceRow(f"{name}_nfets", [
+        nfets = [
             (mos("mna", "nfet_01v8", AMP_W, AMP_L), {"D": "ND", "G": "RT", "S": "NS"}),
             (mos("mnb", "nfet_01v8", AMP_W, AMP_L), {"D": "PG", "G": "E1", "S": "NS"}),
             (mos("mnt", "nfet_01v8", AMP_TAIL_W, AMP_TAIL_L), {"D": "NS", "G": "NB", "S": "VSS"}),
@@ -98,7 +96,26 @@ class Bias(Floorplan):
             (mos("msk", "nfet_01v8", *STARTUP_KICK), {"D": "PG", "G": "SU", "S": "VSS"}),
             *diodes,
             *pulls,
-        ], ring_net="VSS", split=True)
+        ]
+        self.devices = [(part, "VDD") for part in core + output] + [(part, "VSS") for part in nfets]
+
+        # Drawn rows. Every drain and source on a ring's net runs straight to the ring.
+        found = {mos.name[len(name) + 1:]: (mos, nets) for mos, nets in core + output + nfets}
+
+        def row(label, labels, ring_net, **options):
+            return DeviceRow(f"{name}_{label}", [found[key] for key in labels], ring_net=ring_net,
+                             split=True, tied=True, **options)
+
+        self.output_pfets = row("output_pfets", [mos.name[len(name) + 1:] for mos, _ in output], "VDD")
+        self.core_pfets = row("core_pfets", ["mpc", "mpr", "mpa", "mpv", "mla", "mlb", "mfpg", "mfnd"], "VDD")
+        self.startup_pfet = row("startup_pfet", ["msp"], "VDD")
+        self.amplifier = row("amplifier", ["mna", "mnb", "mnt", "mnd"], "VSS")
+        self.kick = row("kick", ["msk"], "VSS")
+
+        # Each diode stands beside its own pull. SU is on both ends, so NB's
+        # pull and the sense go last, where NB leaves towards the amplifier.
+        references = [f"{kind}{index}" for index in range(1, TAIL_REFERENCES + 1) for kind in ("mfvbn", "mdn")]
+        self.diodes = row("diodes", ["mfsu", "mfiref", *references, "mfnb", "msn"], "VSS", packed=True)
 
         self.pnp = PnpArray(f"{name}_pnp", kit)
         self.vbl_pnp = PnpArray(f"{name}_vbl_pnp", kit, outer=0)
@@ -109,14 +126,17 @@ class Bias(Floorplan):
 
     @property
     def rows(self):
-        return [self.core_pfets, self.output_pfets, self.nfets]
+        return {"output": self.output_pfets, "core": self.core_pfets, "startup": self.startup_pfet,
+                "amplifier": self.amplifier, "diodes": self.diodes, "kick": self.kick}
 
     def check(self):
         for part in (self.pnp, self.vbl_pnp, self.r1, self.r2):
             part.check()
-        for row in self.rows:
-            for mos, _ in row.devices:
-                mos.check()
+        for (mos, _), _ in self.devices:
+            mos.check()
+        drawn = sorted(mos.name for row in self.rows.values() for mos, _ in row.devices)
+        if drawn != sorted(mos.name for (mos, _), _ in self.devices):
+            raise LayoutError(f"{self.name}: the rows do not hold each device exactly once")
         ratio = self.r2.value() / self.r1.value()
         if abs(ratio - R2_SEGMENTS / R1_SEGMENTS) > 1e-9:
             raise ParameterError(f"{self.name}: R2/R1 is {ratio:.4f}, not a whole number of equal segments")
@@ -135,7 +155,7 @@ class Bias(Floorplan):
                  f"XVPNP EV VSS VSS {self.vbl_pnp.name}",
                  f"XR2 VBL EV VSS {self.r2.name}",
                  "* devices",
-                 *(line for row in self.rows for line in row.spice_lines()),
+                 *(device_line(mos, nets, body) for (mos, nets), body in self.devices),
                  f".ends {self.name}"]
         parts = [self.pnp.spice(), self.vbl_pnp.spice(), self.r1.spice(), self.r2.spice()]
         return "".join(parts) + "\n".join(lines) + "\n"
@@ -146,65 +166,60 @@ class Bias(Floorplan):
 
     def draw(self, tcl):
         self.check()
+        width = {label: self.measure(part).width for label, part in
+                 (*self.rows.items(), ("r1", self.r1), ("r2", self.r2), ("vbl_pnp", self.vbl_pnp))}
 
-        # rows: output pfets, the nfets over them, the core pfets on top beside the PNP array
+        # output pfets along the bottom, the PNP array over their left end
         output = self.place(tcl, self.output_pfets, 0, 0)
-        nfets = self.place(tcl, self.nfets, 0, output.outer.y1 + ROW_GAP)
-        core = self.place(tcl, self.core_pfets, 0, nfets.outer.y1 + ROW_GAP)
-        pnp = self.place(tcl, self.pnp, core.outer.x1 + SIDE_GAP, core.outer.y0)
+        right = output.outer.x1
+        pnp = self.place(tcl, self.pnp, 0, output.outer.y1 + ROW_GAP)
 
-        # strings and the VBL PNP over the core pfets, r1 next to the PNP array
-        strip_y = core.outer.y1 + ROW_GAP
-        r1 = self.place(tcl, self.r1, core.outer.x1 - self.measure(self.r1).width, strip_y)
-        r2 = self.place(tcl, self.r2, r1.outer.x0 - SIDE_GAP - self.measure(self.r2).width, strip_y)
-        vbl_pnp = self.place(tcl, self.vbl_pnp, r2.outer.x0 - SIDE_GAP - self.measure(self.vbl_pnp).width,
-                             strip_y)
+        # core pfets on the output row's top band at the right, the amplifier over them
+        core = self.place(tcl, self.core_pfets, right - width["core"], output.outer.y1 - BAND)
+        amplifier = self.place(tcl, self.amplifier, right - width["amplifier"], core.outer.y1 + ROW_GAP)
 
-        # EV across r2 to its far end
-        layer, emitter = lengthen(tcl, vbl_pnp.pins["E1"], centre(r2.pins["B"][1])[0])
-        _, end = r2.pins["B"]
-        if emitter.y0 <= end.y1:
-            raise LayoutError(f"{self.name}: the VBL emitter track does not clear r2's end")
-        tcl.paint(layer, Rect(end.x0, end.y0, end.x1, emitter.y1))
+        # strings on the amplifier's top band, r1 at the right edge and the VBL PNP left of r2
+        strip_y = amplifier.outer.y1 - BAND
+        r1 = self.place(tcl, self.r1, right - width["r1"], strip_y)
+        r2 = self.place(tcl, self.r2, r1.outer.x0 + BAND - width["r2"], strip_y)
+        vbl_pnp = self.place(tcl, self.vbl_pnp, r2.outer.x0 - SIDE_GAP - width["vbl_pnp"], strip_y)
 
-        # met3 columns, the emitters' in the gap left of the PNP array
-        gap_x = core.outer.x1 + SIDE_GAP // 2
-        rt_x = centre(r1.pins["A"][1])[0]
-        own = [
-            ("E1", [nfets.pins["E1"], lengthen(tcl, core.pins["E1"], gap_x),
-                    lengthen(tcl, pnp.pins["E1"], gap_x)], gap_x),
-            ("E8", [branch(tcl, r1.pins["B"], gap_x), lengthen(tcl, pnp.pins["E8"], gap_x)], gap_x),
-            ("RT", [r1.pins["A"], nfets.pins["RT"], core.pins["RT"]], rt_x),
-            ("VBL", [r2.pins["A"], core.pins["VBL"]], centre(r2.pins["A"][1])[0]),
-        ]
-        rows = {"output": output, "nfets": nfets, "core": core}
-        free = [(net, [rows[row].pins[key] for row, key in pins], None) for net, pins in self.links()]
-        columns = own + free
-        requests = []
-        for net, pins, x in columns:
-            ranges = [reach(pin) for pin in pins]
-            low, high = (x, x) if x is not None else (max(r[0] for r in ranges), min(r[1] for r in ranges))
-            requests.append((low, high, *span(pins)))
-        for (net, pins, _), x in zip(columns, lanes(requests)):
-            self.trunk(tcl, net, pins, x)
+        # diodes and pulls over the PNP array, the kick on their top band, the start-up pfet over it
+        diodes = self.place(tcl, self.diodes, 0, pnp.outer.y1 + ROW_GAP)
+        kick = self.place(tcl, self.kick, 0, diodes.outer.y1 - BAND)
+        startup = self.place(tcl, self.startup_pfet, 0, kick.outer.y1 + ROW_GAP)
 
-        # bases to the rings of their arrays
-        for array in (pnp, vbl_pnp):
-            self.ground(tcl, array)
+        rows = {"output": output, "core": core, "startup": startup, "amplifier": amplifier,
+                "diodes": diodes, "kick": kick}
+        blocks = [*rows.values(), pnp, r1, r2, vbl_pnp]
+        self.keep_apart(blocks, shared=[(output, core), (amplifier, r1), (amplifier, r2), (r1, r2),
+                                        (diodes, kick)])
 
-        # VSS: p-rings joined on met1, up from the nfets through the PNP array to the strings
-        self.bridge(tcl, nfets, pnp)
-        self.step(tcl, pnp, r1)
-        self.link(tcl, r2, r1)
-        self.link(tcl, vbl_pnp, r2)
+        self.wire_vbl(tcl, vbl_pnp, r2)
+        self.wire_columns(tcl, rows, pnp, r1, r2)
+        self.wire_supplies(tcl, rows, pnp, vbl_pnp, r2)
 
-        blocks = [output, nfets, core, pnp, r1, r2, vbl_pnp]
         outer = Rect(min(block.outer.x0 for block in blocks), min(block.outer.y0 for block in blocks),
                      max(block.outer.x1 for block in blocks), max(block.outer.y1 for block in blocks))
-        pins = {"VDD": core.pins["VDD"], "VSS": nfets.pins["VSS"], "ON": core.pins["ON"],
-                "ONB": nfets.pins["ONB"], "IREF": nfets.pins["IREF"], "VBL": core.pins["VBL"],
-                **{f"VBN{index}": nfets.pins[f"VBN{index}"] for index in range(1, TAIL_REFERENCES + 1)}}
+        pins = {"VDD": output.pins["VDD"], "VSS": amplifier.pins["VSS"], "ON": core.pins["ON"],
+                "ONB": diodes.pins["ONB"], "IREF": output.pins["IREF"], "VBL": core.pins["VBL"],
+                **{f"VBN{index}": output.pins[f"VBN{index}"] for index in range(1, TAIL_REFERENCES + 1)}}
         return Drawn(outer, pins)
+
+    def keep_apart(self, blocks, shared):
+        """Every two rings stand SIDE_GAP apart or more, except the pairs in shared, which
+        overlap by exactly one band."""
+        pairs = {frozenset((id(first), id(second))) for first, second in shared}
+        for index, first in enumerate(blocks):
+            for second in blocks[index + 1:]:
+                a, b = first.outer, second.outer
+                gap = max(b.x0 - a.x1, a.x0 - b.x1, b.y0 - a.y1, a.y0 - b.y1)
+                if frozenset((id(first), id(second))) in pairs:
+                    if gap != -BAND:
+                        raise LayoutError(f"{self.name}: the rings {a} and {b} do not share one band")
+                elif gap < SIDE_GAP:
+                    raise LayoutError(f"{self.name}: the rings {a} and {b} stand {gap} apart, "
+                                      f"under {SIDE_GAP}")
 
     # ------------------------------------------------------------------------
     # Wiring
@@ -214,28 +229,114 @@ class Bias(Floorplan):
     trunk = VbReplica.trunk
     link = VbReplica.link
 
-    def links(self):
-        """Tracks that one column joins, as (net, [(row, key)]), for each net with more than
-        one track in the rows; VDD joins the two pfet rows, whose rings carry it."""
-        rows = {"output": self.output_pfets, "nfets": self.nfets, "core": self.core_pfets}
-        keys = {label: VbReplica.keys(row) for label, row in rows.items()}
-        elsewhere = {"E1", "RT", "VBL", self.nfets.ring_net}
-        groups = []
-        for net in dict.fromkeys(net for found in keys.values() for net in found):
-            if net in elsewhere:
-                continue
-            pins = [(label, key) for label in rows for key in keys[label].get(net, [])]
-            if len(pins) > 1:
-                groups.append((net, pins))
-        return groups
+    def wire_vbl(self, tcl, vbl_pnp, r2):
+        """EV from the VBL PNP's emitter across r2 to its far end."""
+        layer, emitter = lengthen(tcl, vbl_pnp.pins["E1"], centre(r2.pins["B"][1])[0])
+        _, end = r2.pins["B"]
+        if emitter.y0 <= end.y1:
+            raise LayoutError(f"{self.name}: the VBL emitter track does not clear r2's end")
+        tcl.paint(layer, Rect(end.x0, end.y0, end.x1, emitter.y1))
 
     @staticmethod
-    def step(tcl, lower, upper):
-        """Joins the top band of a ring to the bottom band of one higher up on its left, on met1."""
-        x1 = lower.outer.x0 + 4 * BAND
-        y1 = upper.outer.y0 + BAND
-        tcl.paint("metal1", Rect(upper.outer.x1 - BAND, upper.outer.y0, x1, y1))
-        tcl.paint("metal1", Rect(lower.outer.x0, lower.outer.y1 - BAND, x1, y1))
+    def pins_of(rows, net):
+        """Every met2 track of a net in the rows, as ((row, key), pin); the rings carry VDD and VSS."""
+        return [((label, key), drawn.pins[key]) for label, drawn in rows.items()
+                for key in (net, gate_key(net)) if key in drawn.pins and drawn.pins[key][0] == "metal2"]
+
+    def wire_columns(self, tcl, rows, pnp, r1, r2):
+        core, amplifier, diodes = rows["core"], rows["amplifier"], rows["diodes"]
+
+        # E1 in the gap right of the PNP array, from the core pfets and the amplifier's gate
+        gap_x = (pnp.outer.x1 + core.outer.x0) // 2
+        if min(gap_x - pnp.outer.x1, gap_x - diodes.outer.x1) < SIDE_GAP // 2:
+            raise LayoutError(f"{self.name}: no room for the E1 column right of the PNP array")
+        e1 = [lengthen(tcl, pin, gap_x) for pin in (pnp.pins["E1"], core.pins["E1"], amplifier.pins["E1"])]
+
+        # NB from the sense and its pull to the amplifier, the next column over
+        nb_x = gap_x + COLUMN_PITCH
+        if nb_x + COLUMN_PITCH // 2 > amplifier.outer.x0:
+            raise LayoutError(f"{self.name}: no room for the NB column left of the amplifier")
+        nb = [lengthen(tcl, pin, nb_x) for pin in (diodes.pins["NB"], diodes.pins[gate_key("NB")],
+                                                    amplifier.pins["NB"])]
+
+        # E8 from r1's top end along over r2 and the VBL PNP, then down to the array's top row
+        # right of the kick and the start-up pfet, which keeps the branch short
+        e8_low, e8_high = reach(pnp.pins["E8"])
+        e8_low = max(e8_low, rows["kick"].outer.x1, rows["startup"].outer.x1)
+
+        fixed = [
+            ("E1", e1, gap_x),
+            ("NB", nb, nb_x),
+            ("RT", [r1.pins["A"], amplifier.pins["RT"], core.pins["RT"]], centre(r1.pins["A"][1])[0]),
+            ("VBL", [r2.pins["A"], core.pins["VBL"]], centre(r2.pins["A"][1])[0]),
+        ]
+        requests = []
+        for net, pins, x in fixed:
+            requests.append((x, x, *span(pins)))
+        e8_span = span([pnp.pins["E8"], r1.pins["B"]])
+        requests.append((e8_low, e8_high, *e8_span))
+
+        # the rows' other nets, a column for each group of tracks that one x reaches
+        joined = {("diodes", "NB"), ("diodes", gate_key("NB"))}
+        free = []
+        for net in dict.fromkeys(net for row in self.rows.values() for net in row.nets("DGS")):
+            if net in ("E1", "RT", "VBL"):
+                continue
+            found = [pin for place, pin in self.pins_of(rows, net) if place not in joined]
+            free += [(net, group) for group in self.groups(net, found)]
+        for net, pins in free:
+            ranges = [reach(pin) for pin in pins]
+            requests.append((max(r[0] for r in ranges), min(r[1] for r in ranges), *span(pins)))
+
+        # VDD from the start-up pfet's ring down to the output row's top band
+        output, startup = rows["output"], rows["startup"]
+        bands = (output.outer.y1 - BAND // 2, startup.outer.y0 + BAND // 2)
+        requests.append((startup.outer.x0 + 2 * BAND, startup.outer.x1 - 2 * BAND, *bands))
+
+        xs = lanes(requests)
+        for (net, pins, _), x in zip(fixed, xs):
+            self.trunk(tcl, net, pins, x)
+        e8_x = xs[len(fixed)]
+        self.trunk(tcl, "E8", [pnp.pins["E8"], branch(tcl, r1.pins["B"], e8_x)], e8_x)
+        for (net, pins), x in zip(free, xs[len(fixed) + 1:]):
+            self.trunk(tcl, net, pins, x)
+        vdd_x = xs[-1]
+        for y in bands:
+            stack(tcl, vdd_x, y, "metal1", "metal3")
+        wire(tcl, "metal3", (vdd_x, bands[0]), (vdd_x, bands[1]))
+
+    def groups(self, net, pins):
+        """Pins in groups that one column each joins. Where no x reaches every pin, the widest
+        is a bus that every group's column lands on too."""
+        if len(pins) < 2:
+            return []
+        ranges = [reach(pin) for pin in pins]
+        if max(r[0] for r in ranges) <= min(r[1] for r in ranges):
+            return [pins]
+        bus = max(range(len(pins)), key=lambda index: ranges[index][1] - ranges[index][0])
+        low, high = ranges[bus]
+        groups = []
+        for index in sorted((index for index in range(len(pins)) if index != bus), key=lambda i: ranges[i]):
+            first, last = max(ranges[index][0], low), min(ranges[index][1], high)
+            if first > last:
+                raise LayoutError(f"{self.name}: no column joins the {net} track at {pins[index][1]} "
+                                  f"to the one at {pins[bus][1]}")
+            if groups and max(groups[-1][1], first) <= min(groups[-1][2], last):
+                members, start, end = groups[-1]
+                groups[-1] = (members + [index], max(start, first), min(end, last))
+            else:
+                groups.append(([index], first, last))
+        return [[pins[bus]] + [pins[index] for index in members] for members, _, _ in groups]
+
+    def wire_supplies(self, tcl, rows, pnp, vbl_pnp, r2):
+        # bases to the rings of their arrays
+        for array in (pnp, vbl_pnp):
+            self.ground(tcl, array)
+
+        # VSS: the PNP array's ring up to the diodes, across to the amplifier, r2 to the VBL PNP
+        self.bridge(tcl, pnp, rows["diodes"])
+        self.link(tcl, rows["diodes"], rows["amplifier"])
+        self.link(tcl, vbl_pnp, r2)
 
     @staticmethod
     def ground(tcl, drawn):
