@@ -278,8 +278,8 @@ delay node, so the bias runs until the reset has pulled the delay node
 through the first inverter's threshold. 50 ns after EN falls the node lies
 within 0.002 % of VDD of VSS at every corner (row seq_reset). The table
 below gives the share of the full Tpc that follows each EN-low pulse, from
-``signoff sim signoff/vga.toml sequencer_pulse`` on the extracted cells at
-commit 4b05b03. A dash means the pulse left the bias running and PC fell
+``signoff run signoff/vga.toml`` on the extracted cells at commit 1998198. A
+dash means the pulse left the bias running and PC fell
 within a nanosecond of EN's rise.
 
 ==============  =====  =====  =====  =====  =====  =====  =====  =====
@@ -294,14 +294,13 @@ ss_lowrc_hot    ``-``  ``-``  ``-``  ``-``  ``-``  0.67   0.97   1.00
 ==============  =====  =====  =====  =====  =====  =====  =====  =====
 
 The least share after a pulse that cuts the bias is 0.46 of Tpc, 0.32 us at
-ff_hot after 6 ns, against that corner's start-up of 0.22 us. The tail dips
+ff_hot after 6 ns, against that corner's start-up of 0.20 us. The tail dips
 only to 99 % of its current there, so the bias is barely cut. The row
 seq_restart holds the least Tpc after a pulse whose tail dips below 90 % to
-1.3 times the start-up, the rule of finding 2.7. Its least is 1.57 times at
-ss_lowrc_hot after 10 ns (``signoff sim signoff/vga.toml sequencer_pulse``
-at commit 6734d6a, extracted). The delay node
-keeps discharging for the rest of the pulse once it has passed the
-threshold, so no pulse was found that cuts the bias and leaves almost no
+1.3 times the start-up, the rule of finding 2.7. Its least in the same run
+is 1.74 times at ss_lowrc_hot after 10 ns. The delay node keeps discharging
+for the rest of the pulse once it has passed the threshold, so no pulse was
+found that cuts the bias and leaves almost no
 precharge. Whether the block reaches gain within 2 us after such a restart
 is left to the enable cases of the enable bench.
 
@@ -311,13 +310,17 @@ is left to the enable cases of the enable bench.
 The bias_ptat bench prints the bias cell's and the replica's supply
 currents. At tt they are 282.9 and 162.6 uA, against the budget's 240 uA for
 the references, core and VBL and 150 uA for the replica (``signoff run
-signoff/vga.toml`` at commit 79ee3c3). The bias cell also feeds the
+signoff/vga.toml`` at commit 1998198). The bias cell also feeds the
 replica's 44 uA reference, which the budget does not list. At ss_lowrc_hot
 they are 385.7 and 225.6 uA, and with four tails of 484.9 uA the sum is
 2.55 mA against the 3 mA of the supply row, before the sequencer's
 leakage. The power bench on the whole block will judge the sum.
 
-The bias cell takes 3340 um2 and the sequencer 2133 um2 in signoff. With the
-replica's 1790 um2 that is 7263 um2 against the 6400 um2 that the item
-budget gives the three with the PNP array and the Tpc resistor and
-capacitor, before the block's wiring.
+The bias cell takes 2322 um2 and the sequencer 2133 um2 in signoff at
+commit 1998198. With the replica's 1790 um2 that is 6245 um2 against the
+6400 um2 that the item budget gives the three with the PNP array and the Tpc
+resistor and capacitor, which leaves 155 um2 for their wiring in the block.
+The bias cell's first layout took 3340 um2, and its rows were regrouped into
+six with rings that share bands. The sequencer's ten-segment delay string
+alone is 45.8 um tall, and the cell takes 2133 um2 against the 1500 um2 that
+the budget gives the Tpc resistor and capacitor.

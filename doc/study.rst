@@ -1731,7 +1731,7 @@ other gates                 inverter 0.42/0.84,
 The figure below gives the tail reference, copied into an 8-unit tail at
 0.5 V, and VBL from -40 to 85 C at tt and at the passives of ss_hot and
 ff_hot. It was drawn by ``doc/figures/bias_temperature.py`` from
-``make bias-temperature`` on the extracted cells at commit 79ee3c3. The tail
+``make bias-temperature`` on the extracted cells at commit 1998198. The tail
 rises from 282.0 to 404.3 uA at tt, 1.43 times over the range. VBL bows by
 8 to 9 mV with its top between 35 and 50 C and stays between 1.2503 and 1.2624 V at
 the three corners.
@@ -1744,7 +1744,7 @@ the three corners.
 The table below gives the bias and sequencer benches on the extracted cells
 at all 11 corners. The first six corners are those of ``signoff run
 signoff/vga.toml`` and the other five those of ``make crossings``, both at
-commit 79ee3c3. Tail is the first reference's 8-unit copy, start-up the time
+commit 1998198. Tail is the first reference's 8-unit copy, start-up the time
 from EN's rise until the tail, VB and VBL stay within 1 % of their final
 values, and the supply columns the bias cell's and the replica's currents
 with EN high. The own rows are bias_tail (210 to 544 uA), bias_vbl (1.22 to
@@ -1755,31 +1755,32 @@ bias_powerdown (1 uA or less).
 Corner          Tail    VBL     VB      Start-up  Tpc    Tpc over  Power-down  Bias    Replica
                 (uA)    (V)     (V)     (us)      (us)   start-up  (uA)        (uA)    (uA)
 ==============  ======  ======  ======  ========  =====  ========  ==========  ======  =======
-tt              351.9   1.2598  1.1458  0.223     0.756  3.39      0.0011      282.9   162.6
-ss_cold         256.0   1.2539  1.0890  0.244     0.795  3.26      0.0001      207.9   116.5
-ss_hot          367.1   1.2611  1.2204  0.279     0.901  3.23      0.0038      291.9   171.5
-ff_cold         319.0   1.2503  1.0664  0.187     0.620  3.32      0.0002      259.6   145.0
-ff_hot          457.0   1.2569  1.1991  0.220     0.699  3.18      0.1076      364.6   213.5
-ss_lowrc_hot    484.9   1.2621  1.2376  0.291     0.678  2.33      0.0038      385.7   225.6
-ss_lowrc_cold   339.1   1.2546  1.0999  0.226     0.600  2.66      0.0001      274.9   153.7
-ff_highrc_cold  240.8   1.2495  1.0563  0.206     0.824  4.01      0.0002      196.2   109.8
-ff_highrc_hot   345.9   1.2559  1.1862  0.213     0.930  4.37      0.1076      276.2   162.2
-sf              353.9   1.2579  1.1094  0.230     0.679  2.95      0.0002      284.2   163.0
-fs              349.4   1.2599  1.1819  0.217     0.837  3.86      0.0060      281.1   162.0
+tt              351.9   1.2598  1.1458  0.204     0.756  3.71      0.0011      282.9   162.6
+ss_cold         256.0   1.2539  1.0890  0.223     0.796  3.57      0.0001      207.9   116.5
+ss_hot          367.1   1.2611  1.2204  0.255     0.901  3.53      0.0038      291.9   171.5
+ff_cold         319.0   1.2503  1.0664  0.170     0.621  3.66      0.0002      259.6   145.0
+ff_hot          457.0   1.2569  1.1991  0.200     0.699  3.50      0.1076      364.6   213.5
+ss_lowrc_hot    484.9   1.2621  1.2376  0.262     0.678  2.59      0.0038      385.7   225.6
+ss_lowrc_cold   339.1   1.2546  1.0999  0.204     0.600  2.94      0.0001      274.9   153.7
+ff_highrc_cold  240.8   1.2495  1.0563  0.189     0.824  4.36      0.0002      196.2   109.8
+ff_highrc_hot   345.9   1.2559  1.1862  0.197     0.930  4.72      0.1076      276.2   162.2
+sf              353.9   1.2579  1.1094  0.208     0.679  3.27      0.0002      284.2   163.0
+fs              349.4   1.2599  1.1819  0.200     0.837  4.18      0.0060      281.1   162.0
 ==============  ======  ======  ======  ========  =====  ========  ==========  ======  =======
 
 Every own row holds at every corner. The tails run 0.727 times typical at
 ss_cold and 1.30 at ff_hot, within the design range of 0.7 to 1.36 times,
 and 1.38 times at ss_lowrc_hot and 0.684 at ff_highrc_cold, the crossings
-that the architecture's 0.68 to 1.40 allows for. These ratios lie within
-1.6 % of those of the unit benches' PTAT reference (Section 8.1), because the
+that the architecture's 0.68 to 1.40 allows for. These ratios lie within 1.6
+% of those of the unit benches' PTAT reference (Section 8.1), because the
 core's delta-VBE is proportional to absolute temperature as that reference
-is, and R1 is the same res_high_po 0.35 um. Tpc is longest at ff_highrc_hot, 0.930 us, and at ss_hot,
-0.901 us, where the delay resistor is high and warm. Its least margin over
-the start-up is 2.33 times at ss_lowrc_hot, where Tpc is short with the
-resistor low and the start-up long with the devices slow and hot. The
-power-down current is the sequencer's leakage, 0.108 uA at ff_hot and
-ff_highrc_hot. After a 100 ns EN-low pulse Tpc keeps 0.9999 or more of its
-full length at every corner (row seq_tpc_kept), and 50 ns after EN falls the
-delay node lies within 0.002 % of VDD of VSS (row seq_reset). Shorter
-EN-low pulses are treated in Section 6.3 of the design review.
+is, and R1 is the same res_high_po 0.35 um. Tpc is longest at ff_highrc_hot,
+0.930 us, and at ss_hot, 0.901 us, where the delay resistor is high and
+warm. Its least margin over the start-up is 2.59 times at ss_lowrc_hot,
+where Tpc is short with the resistor low and the start-up long with the
+devices slow and hot. The power-down current is the sequencer's leakage,
+0.108 uA at ff_hot and ff_highrc_hot. After a 100 ns EN-low pulse Tpc keeps
+0.9993 or more of its full length at every corner (row seq_tpc_kept), and 50
+ns after EN falls the delay node lies within 0.002 % of VDD of VSS (row
+seq_reset). Shorter EN-low pulses are treated in Section 6.3 of the design
+review.
