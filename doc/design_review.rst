@@ -264,11 +264,12 @@ offset.
 The start-up pulls the mirror gate PG down until the amplifier's tail
 carries current. A kick nfet of 0.42/1 um drove the tails to four times
 their current for 20 ns, because the amplifier slews PG back with its 11 uA
-tail into about 1 pF of mirror gates. The kick of 0.42/10 um limits the
-overshoot to about twice the current for 50 ns, on the schematic at tt,
-ss_cold and ff_hot. The block's precharge holds the coupling nodes during
-that time, and the overshoot's effect on the enable time is left to the
-enable bench.
+tail into about 1 pF of mirror gates. The kick of 0.42/10 um holds the peak
+to 1.8 times the final current at tt, 2.8 times at ss_cold and 1.4 times at
+ff_hot on the schematic, settled within 1 % about 150 ns after ON rises. No
+bench prints the peak. The block's precharge holds the coupling nodes during
+that time, and the peak's effect on the supply and the enable time is left
+to the power and enable benches.
 
 6.3 Short EN-Low Pulses
 -----------------------
