@@ -6,8 +6,8 @@ from kabcellkit.magic import Drawn, LayoutError, Rect, centre, stack, wire
 from kabcellkit.primitives import Mos, PnpArray, ResString
 from kabcellkit.primitives.base import KIT, ParameterError
 
-from .floorplan import BAND, COLUMN_PITCH, HALF_TRACK, ROW_GAP, SIDE_GAP, VIA1, Floorplan
-from .replica import VbReplica, branch, lanes, lengthen, reach, span
+from .floorplan import (BAND, COLUMN_PITCH, HALF_TRACK, ROW_GAP, SIDE_GAP, VIA1, Floorplan, branch, lanes,
+                        lengthen, reach, span)
 from .rows import DeviceRow, device_line, gate_key
 
 # ----------------------------------------------------------------------------
@@ -224,10 +224,6 @@ class Bias(Floorplan):
     # ------------------------------------------------------------------------
     # Wiring
     # ------------------------------------------------------------------------
-
-    # as the VB replica's
-    trunk = VbReplica.trunk
-    link = VbReplica.link
 
     def wire_vbl(self, tcl, vbl_pnp, r2):
         """EV from the VBL PNP's emitter across r2 to its far end."""

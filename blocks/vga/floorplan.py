@@ -66,6 +66,16 @@ def span(pins):
     return min(heights) - margin, max(heights) + margin
 
 
+def branch(tcl, pin, x):
+    """A horizontal met2 track out of an upright pin at its middle, to a column at x."""
+    layer, rect = pin
+    middle_x, middle_y = centre(rect)
+    track = Rect(min(middle_x, x - EDGE_CLEAR), middle_y - HALF_TRACK,
+                 max(middle_x, x + EDGE_CLEAR), middle_y + HALF_TRACK)
+    tcl.paint(layer, track)
+    return layer, track
+
+
 def lengthen(tcl, pin, x):
     """A horizontal met2 track run on either way to a column at x."""
     layer, rect = pin

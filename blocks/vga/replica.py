@@ -11,8 +11,8 @@ from kabcellkit.primitives.base import KIT, ParameterError
 from kabcellkit.primitives.diffpair import MARGIN, TRACK
 from kabcellkit.sizing import fgu
 
-from .floorplan import (BAND, COLUMN_PITCH, EDGE_CLEAR, ROW_GAP, SIDE_GAP, VIA1, Floorplan, lanes,
-                        lengthen, reach, span)
+from .floorplan import (BAND, COLUMN_PITCH, EDGE_CLEAR, ROW_GAP, SIDE_GAP, VIA1, Floorplan, branch,
+                        lanes, lengthen, reach, span)
 from .rows import DeviceRow, gate_key
 
 STUDY_PORTS = ["VB", "VDD", "VSS", "IREF"]
@@ -117,16 +117,6 @@ def parse(text):
 def committed(path=fgu.SIZES):
     """The committed FGU sizes and replica; a missing or garbled file fails."""
     return fgu.read_sizes(path)
-
-
-def branch(tcl, pin, x):
-    """A horizontal met2 track out of an upright pin at its middle, to a column at x."""
-    layer, rect = pin
-    middle_x, middle_y = centre(rect)
-    track = Rect(min(middle_x, x - EDGE_CLEAR), middle_y - TRACK // 2,
-                 max(middle_x, x + EDGE_CLEAR), middle_y + TRACK // 2)
-    tcl.paint(layer, track)
-    return layer, track
 
 
 # ----------------------------------------------------------------------------
