@@ -47,6 +47,19 @@ def pdk_root():
     return Path(root)
 
 
+def kit_init():
+    """The kit's ngspice initialisation, on one thread.
+
+    It sets ngbehavior=hsa, under which the models read W and nf as the kit
+    means them. Without it the extracted vga at ff_cold reads 0.77 dB less
+    gain at VCTRL 1.38 V than under signoff, which runs the same init.
+    """
+    path = pdk_root() / KIT / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    return path.read_text() + "set num_threads=1\n"
+
+
 def model_library():
     # The combined library loads several times faster than libs.tech/ngspice's.
     return pdk_root() / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -103,16 +116,26 @@ def corner_header(name):
 # Batch run
 # ----------------------------------------------------------------------------
 
-def run(deck, folder, name="deck"):
-    """Runs one deck in its own folder on one thread and returns its log."""
+def run(deck, folder, name="deck", ordered=False):
+    """Runs one deck in its own folder on one thread and returns its log.
+
+    With ordered, both streams are line-buffered into one, so each note
+    stands after the line the deck echoed before it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    (folder / ".spiceinit").write_text(kit_init())
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+    command = ["ngspice", "-b", path.name]
+    if ordered:
+        result = subprocess.run(["stdbuf", "-oL", "-eL", *command], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log = result.stdout
+    else:
+        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+        log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     fatal = re.search(r"^.*(?:[Ee]rror|Pclm is not positive|simulation\(s\) aborted).*$", log, re.M)
     if result.returncode != 0 or fatal:
