@@ -46,9 +46,10 @@ check-mim: layout
 signoff: check-rings check-mim
 	$(SIGNOFF) run signoff/vga.toml
 
-# Passives crossed against the transistors, on the extracted units; outside CI
+# Passives crossed against the transistors, on the extracted units and the
+# whole block; outside CI
 crossings: layout
-	$(SIGNOFF) sim signoff/crossings.toml vgu_ac fgu_op fgu_ac bias_ptat sequencer bias_pd --out build/crossings
+	$(SIGNOFF) sim signoff/crossings.toml vgu_ac fgu_op fgu_ac bias_ptat sequencer bias_pd ac --samples 0 --out build/crossings
 
 # Tail current and VBL from -40 to 85 C at three corners, on the extracted cells
 TEMPERATURES := -40,-25,-10,5,20,35,50,65,85
@@ -74,12 +75,14 @@ supply-resistance: layout
 
 figures: $(VENV)/ready
 	$(PY) doc/figures/vgu_gain.py
+	$(PY) doc/figures/ac_chain.py --unit-runs build/signoff/vga/spec/vgu_ac
 
 # Top-level instances and MiM plates of vga, from its GDS
 floorplan: layout
 	$(PY) doc/figures/floorplan.py
 
-test: $(VENV)/ready
+# The ac bench's tests run signoff on the extracted vga, so the layout comes first.
+test: layout
 	$(PY) -m pytest -q tests
 
 clean:

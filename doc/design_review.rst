@@ -7,7 +7,8 @@ Design Review of the Baseband VGA
 
 The design review of the VGA's architecture raised ten findings before any
 design work, and each changed the plan. A review of the architecture's
-revision, made after the first five cells were drawn, raised five more. This
+revision, made after the first five cells were drawn, raised five more, and
+the reviews of the first whole block and of the third revision nine more. This
 document tracks how the project covers each of them, and records the cases of
 a second review of the plan and of the crossed corners. A finding is covered
 only where the named test or run exists and passes. Where the part that will
@@ -24,41 +25,52 @@ run that covers each and its status.
 Number  Finding                                     Test or run                                     Status
 ======  ==========================================  ==============================================  ======================================
 2.1     FGU tail has no headroom                    the rows fgu_tail_margin and fgu_input_margin   covered at the five corners and at
-                                                    on fgu_op, and ``tests/test_fgu_sizes.py``      ss_lowrc_hot after extraction, with
-                                                                                                    VB from the replica
-2.2     The window search can take the rising edge  ``test_rising_edge_is_not_the_window``,         covered for the unit by vgu_ac at five
-                                                    ``test_only_rising_edge_fails``,                corners; the ac bench at tt and
-                                                    ``test_rising_line_alone_within_limit_fails``   ss_cold is not built
-                                                    in ``tests/test_linearity.py``, and
-                                                    ``test_broken_run_fails`` (no falling window)
-                                                    in ``tests/test_vgu_ac.py``
-2.3     Ten times Rb cannot fail the enable time    the enable and vctrl_step benches with the      open: cell coupling, benches
-                                                    bias_resistor_tenfold faults                    enable and vctrl_step
+                                                    on fgu_op, and ``tests/test_fgu_sizes.py``      ss_lowrc_hot after extraction, with VB
+                                                                                                    from the replica
+2.2     The window search can take the rising edge  ``test_rising_edge_is_not_the_window``,         covered for the unit by vgu_ac and for
+                                                    ``test_only_rising_edge_fails``,                the block by the ac bench at the six
+                                                    ``test_rising_line_alone_within_limit_fails``   corners after extraction, with
+                                                    in ``tests/test_linearity.py``,                 vctrl_low at 0.97 to 1.16 V, above the
+                                                    ``test_broken_run_fails`` (no falling window)   turn-on (Section 11.3 of the study)
+                                                    in ``tests/test_vgu_ac.py``, and the ac
+                                                    bench's vctrl_low
+2.3     Ten times Rb cannot fail the enable time    the enable and vctrl_step benches with the      open: cell coupling, benches enable
+                                                    bias_resistor_tenfold faults                    and vctrl_step
 2.4     An opened MiM cannot fail the gain range    the mim_open_lvs and mim_open_range faults      mim_open_lvs caught by lvs of the
-                                                                                                    coupling cell; mim_open_range open:
-                                                                                                    bench ac and its row gain_max
-2.5     The VCTRL window sits at the rail           ``test_committed_sizes_hold_at_ss_cold`` and    covered for the unit by the rows
-                                                    ``test_committed_sizes_hold_in_simulation``     vgu_vctrl_high and vgu_slope at five
-                                                    in ``tests/test_sizes.py``, and the rows        corners after extraction; the ac
-                                                    vgu_vctrl_high and vgu_slope                    bench is not built
-2.6     The unit error budget is twice too loose    the row vgu_gain_range, 0.75 dB over 15 dB      covered for the unit at five corners
-                                                                                                    after extraction; the two-unit check
-                                                                                                    against the chain needs the ac bench
-2.7     Tpc was bounded at the wrong corner         the rows seq_tpc (1 us or less) and             covered for the cells at every
-                                                    seq_tpc_startup (1.3 times the start-up or      corner after extraction; the enable
-                                                    more) on the sequencer bench, and the enable    bench is not built
+                                                                                                    coupling cell; mim_open_range caught:
+                                                                                                    the cut layout gives gain_max 0.15 to
+                                                                                                    2.60 dB against 5.7 dB at the six
+                                                                                                    corners, and the cut schematic 1.40 to
+                                                                                                    4.06 dB (Section 11.6 of the study)
+2.5     The VCTRL window sits at the rail           ``test_committed_sizes_hold_at_ss_cold`` and    vctrl_high holds at the six corners
+                                                    ``test_committed_sizes_hold_in_simulation`` in  (1.64 V at ff_hot); slope misses at
+                                                    ``tests/test_sizes.py``, the rows               ss_cold (100.02 dB/V) and
+                                                    vgu_vctrl_high and vgu_slope, and the block's   vctrl_high_mc over the mismatch
+                                                    rows vctrl_high, vctrl_high_mc and slope        samples (up to 1.73 V), both in
+                                                                                                    ``signoff/pending``
+2.6     The unit error budget is twice too loose    the row vgu_gain_range, 0.75 dB over 15 dB,     covered: the chain's gain is twice the
+                                                    and the chain against twice the unit            unit's plus a constant within 0.015 dB
+                                                    (``doc/figures/ac_chain.py --unit-runs``)       over its window at the six corners,
+                                                                                                    with errors 0.590 to 0.910 dB (Section
+                                                                                                    11.4 of the study)
+2.7     Tpc was bounded at the wrong corner         the rows seq_tpc (1 us or less) and             covered for the cells at every corner
+                                                    seq_tpc_startup (1.3 times the start-up or      after extraction; the enable bench is
+                                                    more) on the sequencer bench, and the enable    not built
                                                     bench at ss_hot and ss_cold
-2.8     The area budget counted one capacitor       the per-cell area table of the layout build     open: the build prints each cell
-                                                    against its share of the item budget, and       and vga against its share, and
-                                                    vga.area_um2 from signoff                       signoff gives vga 28,824 um2 against
-                                                                                                    the 20,000 um2 stretch row; vgu,
-                                                                                                    fgu and coupling are over theirs
-2.9     The precharge timer does not reset          the rows seq_reset and seq_tpc_kept on the      covered for the cells at every
-                                                    sequencer bench, the fault delay_reset_gone,    corner after extraction, the fault
-                                                    and the enable case after a 100 ns EN-low       caught; the enable bench is not
-                                                    pulse                                           built
-2.10    The bandwidth row sampled too few settings  bw_min_mhz of vgu_ac on the 10 mV grid, and     covered for the unit; the ac bench is
-                                                    ``tests/test_bandwidth.py``                     not built
+2.8     The area budget counted one capacitor       the per-cell area table of the layout build     open: the build prints each cell and
+                                                    against its share of the item budget, and       vga against its share, and signoff
+                                                    vga.area_um2 from signoff                       gives vga 28,824 um2 against the
+                                                                                                    20,000 um2 stretch row; vgu, fgu and
+                                                                                                    coupling are over theirs
+2.9     The precharge timer does not reset          the rows seq_reset and seq_tpc_kept on the      covered for the cells at every corner
+                                                    sequencer bench, the fault delay_reset_gone,    after extraction, the fault caught;
+                                                    and the enable case after a 100 ns EN-low       the enable bench is not built
+                                                    pulse
+2.10    The bandwidth row sampled too few settings  bw_min_mhz of vgu_ac and of the ac bench on     covered: the ac bench sweeps every 10
+                                                    the 10 mV grid, and                             mV step inside the window, 712 MHz or
+                                                    ``tests/test_bandwidth.py``                     more at the six corners; a 5 mV,
+                                                                                                    40-point check at ss_cold gave 821.7
+                                                                                                    against 819.6 MHz
 ======  ==========================================  ==============================================  ======================================
 
 The unit's own rows run on the extracted vgu cell at the five corners
@@ -103,7 +115,8 @@ signoff simulates it: a trial entry with the same patch against the row
 fgu_gain, added by hand for one run at commit dccde5d and not kept, ran
 fgu_ac on the cut layout and found 9.19 dB at ss_hot against 9.45 dB. One
 cut unit of the two on a side leaves that row passing, so the range fault
-must cut a whole plate, and it waits for the ac bench.
+mim_open_range cuts a whole plate of C2 and is judged by the ac bench's row
+gain_max (Section 11.6 of the study).
 
 The FGU's tail margin is 114.8 mV or more and its input margin 75.2 mV or
 more at the five corners and at ss_lowrc_hot after extraction (``signoff run``
@@ -169,25 +182,26 @@ that covers it and its status.
 ======  ========================================  ====================================================  ====================================
 Number  Finding                                   Test or run                                           Status
 ======  ========================================  ====================================================  ====================================
-3.1     A VCTRL step settles with (Rb + 4 Rs) Cc  the vctrl_step and enable benches driving VCTRL       open: benches enable and
-                                                  through Rs at every corner                            vctrl_step, whose rows in
-                                                                                                        ``signoff/pending`` carry the Rs
-                                                                                                        rule
-3.2     The range fault could not fail gain_max   the mim_open_range fault against gain_max, whose      open: bench ac with its row
-                                                  limit is 2 dB below the lowest corner's figure        gain_max, and the fault
+3.1     A VCTRL step settles with (Rb + 4 Rs) Cc  the vctrl_step and enable benches driving VCTRL       open: benches enable and vctrl_step,
+                                                  through Rs at every corner                            whose rows in ``signoff/pending``
+                                                                                                        carry the Rs rule
+3.2     The range fault could not fail gain_max   the mim_open_range fault against gain_max, whose      covered: the limit is 5.7 dB, 2 dB
+                                                  limit is 2 dB below the lowest corner's figure        below 7.77 dB at ff_cold, and
+                                                                                                        mim_open_range fails it at every
+                                                                                                        corner
 3.3     A short EN-low pulse stops the bias but   the sequencer bench's ON, made from the discharged    covered for the cells after
-        not the delay                             delay node; the row seq_restart on the                extraction (Section 6.3); the
-                                                  sequencer_pulse bench with EN-low pulses of 2 to 50   enable bench is not built
+        not the delay                             delay node; the row seq_restart on the                extraction (Section 6.3); the enable
+                                                  sequencer_pulse bench with EN-low pulses of 2 to 50   bench is not built
                                                   ns; enable cases after EN-low pulses of 5, 20, 50
                                                   and 100 ns
-3.4     The supply budget was not a sum of        the power bench at every corner and the bias_ptat     the bias_ptat bench prints the
-        branches                                  bench's branch currents                               bias and replica branches at every
-                                                                                                        corner (Section 6.4); the power
-                                                                                                        bench is not built
-3.5     The ring check passes a gap on a shared   ``test_gap_in_a_side_shared_with_the_tail_ring``,     covered for every built cell with
-        side                                      ``test_ring_joined_to_a_tap_grid_is_closed``, the     a DiffPair or a PnpArray by
-                                                  inner and outer ring cases,                           ``make check-rings``, the fault
-                                                  ``test_pnp_gap_cut_in_the_ring_is_open`` in           caught
+3.4     The supply budget was not a sum of        the power bench at every corner and the bias_ptat     the bias_ptat bench prints the bias
+        branches                                  bench's branch currents                               and replica branches at every corner
+                                                                                                        (Section 6.4); the power bench is
+                                                                                                        not built
+3.5     The ring check passes a gap on a shared   ``test_gap_in_a_side_shared_with_the_tail_ring``,     covered for every built cell with a
+        side                                      ``test_ring_joined_to_a_tap_grid_is_closed``, the     DiffPair or a PnpArray by ``make
+                                                  inner and outer ring cases,                           check-rings``, the fault caught
+                                                  ``test_pnp_gap_cut_in_the_ring_is_open`` in
                                                   ``tests/test_guard_rings.py``, and the fault
                                                   pnp_ring_gap
 ======  ========================================  ====================================================  ====================================
@@ -346,3 +360,45 @@ without this load, so its margin of 2.59 or more does not hold in the block,
 where Tpc over VB's start-up is 0.99 at tt, 0.62 at ss_cold and 1.16 at
 ff_hot. The enable bench on the extracted block must judge the gain that
 this leaves, and the item stands in planned:bench_enable.
+
+7 Review of the First Whole Block
+=================================
+
+The review of the first whole block raised findings 4.1 to 4.4, and the
+review of the third revision findings 5.1 to 5.5. The table below lists each
+with the test or run that covers it and its status.
+
+======  ==========================================  ====================================================  ======================================
+Number  Finding                                     Test or run                                           Status
+======  ==========================================  ====================================================  ======================================
+4.1     The block's operating points depend on the  the seed and nodeset of ``kabcellkit/block_op.py``    covered for the ac bench: no step
+        solver's path                               with its log check (``tests/test_block_op.py``), and  stepped at the six corners and 40
+                                                    ``tests/test_ac_bench.py``, which solves two points   samples, and both points agree within
+                                                    of the ac bench at ff_cold again from the default     0.01 dB; the 0.78 dB of the finding at
+                                                    guess                                                 ff_cold is the kit's ngbehavior=hsa,
+                                                                                                          missing from the review's deck
+                                                                                                          (Section 11.2 of the study)
+4.2     The bias core's offset moves every current  bias_ptat rows over 40 samples, and the ac bench's    open: vctrl_high_mc reaches 1.73 V
+        and VBL                                     window top over its 40 samples (row vctrl_high_mc)    against 1.65 V, in
+                                                                                                          ``signoff/pending``; the core is not
+                                                                                                          redrawn
+4.3     VB settles after the precharge ends         the enable bench's release errors at every corner,    open: planned:bench_enable
+                                                    and the start-up rows with the couplings' load
+4.4     The block misses the area row by 44 %       vga.area_um2 against the stretch row                  open: 28,824 um2 against 20,000 um2
+5.1     A later release cannot cover VB's loaded    the loaded start-up rows at every corner, and the     open: planned:bench_enable
+        start-up                                    power-down row with the booster drawn
+5.2     A 20 ns EN-low pulse still cuts the bias    the enable bench's EN-pulse cases and a sequencer     open: planned:bench_enable
+                                                    row on the Tpc left after a cut
+5.3     One seed can carry a wrong state into       ``test_tail_at_zero_fails``,                          covered: the check refused a stepped
+        every step                                  ``test_vb_at_vss_fails`` and the bound cases in       seed with VB at 3.4 V and an Rb string
+                                                    ``tests/test_block_op.py``; the seed from a start-up  near 170 V, and the transient seed
+                                                    transient                                             passes every corner and sample
+5.4     The CI budget did not fit                   the seconds of each ac run, printed to its log        covered for the ac bench: it sweeps
+                                                                                                          frequency only inside its window and
+                                                                                                          takes 33 to 37 core-s a corner run
+                                                                                                          alone and 31 to 43 with eight runs
+                                                                                                          side by side, against 45 s; the whole
+                                                                                                          sign-off ran in 9 min 34 s on 8 cores
+                                                                                                          (Section 11.3 of the study)
+5.5     The mismatch targets equalled their rows    bias_ptat and fgu_op rows over 40 samples             open: the core is not redrawn
+======  ==========================================  ====================================================  ======================================

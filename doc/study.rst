@@ -2003,3 +2003,240 @@ margin loses 22 to 25 mV, to 1.5 mV above its limit at ss_lowrc_hot. VBL
 from the bias cell lies between 1.2495 and 1.2621 V, which raises the VGU's
 window by about 10 mV and brings its top to the 1.65 V limit at
 ff_highrc_hot, a crossing that CI does not run.
+
+11.2 Operating Points of the Extracted Block
+--------------------------------------------
+
+From ngspice's default first guess Newton fails on the extracted vga, and
+the gmin and source stepping that follow can settle on points that are not
+the circuit's working state. In a trial of this bench whose seed was an
+operating point from the default guess, not kept, 22 of 40 mismatch samples
+at tt stopped on an overflow in a poly resistor's body expression, and one
+more settled with VB at 3.4 V and a coupling's Rb string near 170 V, a false
+point of the kit's poly resistor model. Every bench on the
+block therefore takes its operating points from one checked seed.
+
+The seed is the end of ngspice's transient operating point (``optran 0 0 0
+2n 3u 1u``), a transient in which every source ramps up from zero over 1 us
+and runs on to 3 us, so it follows the physical start-up. A 10 ns step left
+one sample (tt, sample 18) on the false Rb point in a second trial, and the
+2 ns step does not.
+The seed is then judged against the bias_ptat bench, run on the bias,
+replica and sequencer schematics at the same corner and seed. The checks are
+listed in the table below, and any miss fails the run with every miss named.
+
+==========================================  ========================================
+Check                                       Bound
+==========================================  ========================================
+every node voltage                          VSS - 0.3 V to VDD + 0.3 V
+each tail, summed over its mirror devices   0.6 to 1.6 times bias_ptat's copy on the
+                                            same VBN
+VB and VBL                                  within 0.3 V of bias_ptat's
+FGU coupling nodes                          within 5 mV of VB
+VGU coupling nodes                          within 5 mV of VCTRL
+==========================================  ========================================
+
+The tail and bias bounds are wide because a mismatch sample draws the block
+and bias_ptat's circuit apart, with a tail sigma near 10 % and a VB or VBL
+sigma near 57 mV in each (design review 4.2). They take about four sigma of
+that difference and still refuse a tail at zero or VB at VSS. The seed is
+solved at VCTRL = 1.4 V, inside the window at every corner, because below the
+window the VGU's tail node falls and its mirror carries only 41 % of its
+current at 0.9 V.
+
+A nodeset of every node voltage of the seed is then included in the deck
+with reltol 1e-5, and each pass sweeps from it. The deck echoes a marker
+before each step's analysis and ngspice's two output streams are written
+line-buffered into one log, so a note stands after the step that caused it.
+Any note of gmin stepping, source stepping or a transient operating point,
+any error, a missing or repeated step, or a log that ends before the pass
+does fails the run and names the step (``kabcellkit/block_op.py``, with
+``tests/test_block_op.py``).
+
+The kit's ngspice initialisation sets ``ngbehavior=hsa``, under which the
+models read W and nf as the kit means them, and signoff runs every deck with
+it. The project's own decks ran without it until this bench. At ff_cold the
+extracted vga then reads 13.19 dB of loss at VCTRL 1.38 V against 12.41 dB
+under the kit's initialisation, and a copy of the 10 MHz pass run without it
+gives a range of 43.275 dB and an error of 0.560 dB against 42.43 dB and
+0.601 dB. These equal the standalone figures of design review 4.1 (43.27 and
+0.560 dB), so its 0.78 dB difference at ff_cold is most likely the missing
+initialisation rather than the solver's path.
+``spice.run`` now writes the kit's initialisation into every run folder. The
+sizing study of Sections 1 to 9 was made without it and has not been rerun.
+
+The vga_enable bench, a transient from EN low that no row reads, has no live
+seed to check. Its post script fails any run whose log shows a stepped or
+failed solve, and none did at tt, ss_cold and ff_hot on the schematic
+(``signoff sim signoff/vga.toml vga_enable --schematic`` at commit 241055c).
+
+``tests/test_ac_bench.py`` runs the ac bench at ff_cold through signoff and
+solves two of its VCTRL points again from the default first guess, with no
+nodeset: one in the middle of the window and one 0.6 V below its foot, where
+the review found the largest difference. Both agree with the pass within
+0.01 dB.
+
+11.3 The ac Bench
+-----------------
+
+The ac bench (``benches/ac.sp``, run by ``kabcellkit/measure/ac.py`` in
+signoff's command form) drives the extracted vga with EN high, an input
+common mode of 0.9 V and 200 fF on each output. After the seed it runs two
+passes from the nodeset. The first takes the 10 MHz gain at every 10 mV of
+VCTRL from 0 to 1.8 V. The window, range, error, slope and maximum gain come
+from that pass through ``measure/linearity.py`` with the chain's 1.5 dB
+tolerance and the 30 dB error span. The second pass sweeps 1 MHz to 5 GHz at
+20 points per decade at the steps inside the window only, and its lowest
+upper -3 dB frequency is the bandwidth. Each swept step's 10 MHz gain must
+equal the first pass's within 0.01 dB, so that the two passes are known to
+have solved the same points.
+
+The table below gives the figures at the six corners of
+``signoff/vga.toml`` (``signoff run signoff/vga.toml`` at commit 54cf371),
+which the timing run below repeated to the printed digit.
+
+============  ==========  ==========  ============  ==========  ==========  ==========  ==========
+Corner        Range (dB)  Error (dB)  Window (V)    Slope       Maximum     Lowest      Core-s per
+                                                    (dB/V)      gain (dB)   bandwidth   run
+                                                                            (MHz)
+============  ==========  ==========  ============  ==========  ==========  ==========  ==========
+tt            43.08       0.626       1.05 to 1.60  78.32       10.85       888.4       34.2
+ss_cold       44.01       0.590       1.09 to 1.53  100.02      10.47       819.6       36.7
+ss_hot        40.19       0.794       0.99 to 1.54  73.08       10.81       712.5       35.3
+ff_cold       42.43       0.601       1.16 to 1.61  94.29       7.77        1128.9      37.4
+ff_hot        41.12       0.692       1.03 to 1.64  67.41       9.79        986.1       36.9
+ss_lowrc_hot  38.69       0.910       0.97 to 1.52  70.35       8.08        776.3       33.1
+============  ==========  ==========  ============  ==========  ==========  ==========  ==========
+
+Every locked row holds. The range binds at ss_lowrc_hot, the error there
+too, and the bandwidth at ss_hot. Of the project's own rows, vctrl_high holds
+with its top at 1.64 V at ff_hot, gain_max holds with 7.77 dB at ff_cold, and
+slope misses at ss_cold by 0.02 dB/V, where it is twice the unit's 50.02 dB/V.
+The limit of gain_max was set at 5.7 dB from these figures, 2 dB below the
+lowest corner, before the row was first met. The lowest bandwidth lies at the
+window's foot at every corner. At ss_cold a denser copy of the second pass,
+5 mV steps and 40 points per decade over the same window, gave 821.7 MHz
+against the bench's 819.6 MHz, at the same step.
+
+At the five crossings of ``signoff/crossings.toml`` (the ac bench of
+``make crossings``, outside CI, at commit 88bc793) the range lies between
+41.71 and 43.75 dB, the error between 0.534 and 0.675 dB and the bandwidth
+between 839.7 and 942.8 MHz.
+The window's top reaches 1.65 V at ff_highrc_hot, on the limit, and the slope
+104.16 dB/V at ff_highrc_cold, above it.
+
+Each run prints its ngspice children's user and system seconds to its log.
+The last column of the table comes from the six corners run one after
+another (``signoff sim signoff/vga.toml ac --samples 0 -j 1`` at commit
+88bc793, 3 min 41 s in all), while the test suite ran beside them. In the
+whole run above, eight runs side by side, the corners took 32.9 to 40.4 and
+the 40 samples 30.8 to 42.9 core-s. Every run stays within the 45 s of
+architecture section 9. About 7 to 10 s go to the seed and its bias_ptat
+reference, 16 to 21 s to the 10 MHz pass and 7 to 10 s to the 45 to 62
+sweeps. The draft bench before this method, which solved every step from the
+default guess, took 42 to 123 s a corner and about 55 s a sample. Those
+figures are the draft's own and were not run again. The whole run took
+9 min 34 s on the 8-core machine, of which the spec check took 326 s and the
+faults 248 s.
+
+.. figure:: figures/ac_gain.png
+
+   10 MHz gain of the extracted vga against VCTRL at the six corners, with
+   each window drawn heavier and the ±1.5 dB band about its line.
+
+.. figure:: figures/ac_bandwidth.png
+
+   Upper -3 dB frequency over each corner's window.
+
+11.4 The Chain Against the Unit and the Paper
+---------------------------------------------
+
+Both VGUs share VCTRL, so the chain should read twice one unit in dB plus the
+fixed gain of the FGUs and couplings (finding 2.6). The table below sets the
+chain's figures beside twice those of the vgu_ac bench at the same corner,
+and gives the spread of the chain's gain less twice the unit's over the
+chain's window (``doc/figures/ac_chain.py --unit-runs``, from the ac and
+vgu_ac runs of ``signoff run signoff/vga.toml`` at commit 54cf371). The unit's window is taken at its own
+0.75 dB tolerance and its error over 15 dB.
+
+============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner        Range (dB)  Twice the   Error (dB)  Twice the   Slope       Twice the   Spread
+                          unit                    unit        (dB/V)      unit        (dB)
+============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+tt            43.08       41.84       0.626       0.623       78.32       78.94       0.012
+ss_cold       44.01       44.02       0.590       0.589       100.02      100.04      0.013
+ss_hot        40.19       40.19       0.794       0.796       73.08       73.07       0.008
+ff_cold       42.43       42.44       0.601       0.599       94.29       94.31       0.012
+ff_hot        41.12       41.11       0.692       0.697       67.41       67.39       0.015
+ss_lowrc_hot  38.69       38.69       0.910       0.907       70.35       70.34       0.010
+============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The chain's gain is twice the unit's plus 14.2 to 17.8 dB, constant within
+0.015 dB over the window at every corner. Error and slope agree to 0.005 dB
+and 0.7 dB/V. The range differs only at tt, where the unit's 0.75 dB window
+ends one step short of the chain's at each end.
+
+The paper on the inductorless wideband dB-linear VGA with a self-compensated
+triode transistor reports its measured chip in Section IV. It gives a range
+of 40 dB (-19 to 21 dB) over VCTRL 0.94 to 1.20 V, about 154 dB/V, with an
+error below 1 dB, a maximum gain of 28 dB below that window, more than 4 GHz
+of bandwidth and 3.9 mW, in a 65 nm process. The block here reaches 38.7 to
+44.0 dB within 1.5 dB and 0.53 to 0.91 dB of error over 30 dB at every corner
+and crossing, over a window 0.42 to 0.61 V wide at 67 to 104 dB/V, with a
+lowest bandwidth of 0.71 GHz into 200 fF. Its maximum gain in the window is
+7.8 to 10.9 dB, against the paper's 21 dB at the window's top.
+
+11.5 Mismatch
+-------------
+
+The rows gain_error_mc and vctrl_high_mc run the ac bench on 40 fixed-seed
+mismatch samples at tt (``signoff run signoff/vga.toml`` at commit 54cf371).
+Every sample's error lies between 0.585 and 0.666 dB, against 1.5 dB, and
+its range between 41.21 and 43.23 dB. The window's top spreads from 1.44 to
+1.73 V with a sigma of 70 mV and passes the 1.65 V limit in 13 samples, so
+vctrl_high_mc stands in ``signoff/pending``. The top follows the seed's VBL,
+which spreads from 1.151 to 1.365 V with a sigma of 53 mV, with a
+correlation of 0.996 and 1.30 V of top per volt of VBL. The bias core's
+amplifier offset moves VBL (design review 4.2).
+
+.. figure:: figures/ac_mc.png
+
+   Gain error of the 40 mismatch samples at tt.
+
+11.6 The Range Fault
+--------------------
+
+The fault mim_open_range (``tests/faults/mim_open_range.patch``) draws C2 as
+a cell of its own, coupling_cut, with the met4 straps of both OUTP units
+erased, so both top plates of that side float and FGU2's positive input
+keeps only its Rb string and precharge switch. The schematic is unchanged, so
+lvs of vga fails, and signoff still extracts and simulates the layout. The
+cut plates have no DC path, on which ngspice finds the matrix singular. The
+ac bench therefore gives every net that only capacitors, MOS gates or
+resistor bodies reach 1 TOhm to ground, in a copy of the netlist, and names
+those nets in its log. The clean block has none, so its figures are
+untouched.
+
+The same opening was run first on the schematic, with each OUTP unit's top
+plate of C2 on a node of its own, through a patch applied to a copy by hand
+and not kept. The table below gives gain_max (dB) against its 5.7 dB limit,
+with ``signoff sim signoff/vga.toml ac --samples 0`` on the schematic and on
+the cut layout at commit 54cf371, and the clean figures of the same bench.
+A dash is a corner that was not run on the clean schematic.
+
+============  ===============  =============  ============  ==========
+Corner        Clean schematic  Cut schematic  Clean layout  Cut layout
+============  ===============  =============  ============  ==========
+tt            11.87            4.06           10.85         2.60
+ss_cold       11.39            3.30           10.47         2.29
+ss_hot        -                3.57           10.81         2.58
+ff_cold       -                1.40           7.77          0.15
+ff_hot        -                3.41           9.79          2.14
+ss_lowrc_hot  -                1.63           8.08          0.42
+============  ===============  =============  ============  ==========
+
+The cut fails gain_max at every corner, by 1.6 to 5.6 dB on the layout. The
+layout loses 7.6 to 8.2 dB of maximum gain, more than the 6.0 dB of one lost
+side, and the range and error stay within 1.3 dB and 0.003 dB of the clean
+block's, as finding 2.4 foresaw. The cut schematic also drops the lowest
+bandwidth to 35 to 44 MHz, which the layout does not (739 MHz or more).

@@ -279,7 +279,7 @@ def flat_inside():
 OTHER = [
     (lambda: "",                             "is empty"),
     (nan_gain,                               "non-finite"),
-    (lambda: join(coarse_sweeps()[:-1]),     "in 180 steps, not from 0 to 1.80 V in 181"),
+    (lambda: join(coarse_sweeps()[:-1]),     "in 180 steps, not from 0.00 to 1.80 V in 181"),
     (lambda: join(coarse_sweeps()[1:]),      "runs from 0.01 to 1.80 V"),
     (shifted_sweep,                          "off the first sweep's frequency grid"),
     (short_sweep,                            "holds 2 points, the first holds 3"),

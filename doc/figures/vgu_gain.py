@@ -117,6 +117,11 @@ def table(found):
     header = ["corner"] + [name for name, _ in COLUMNS]
     rows = [[corner] + [form.format(figures[name]) if name in figures else "-" for name, form in COLUMNS]
             for corner, (_, _, figures) in found.items()]
+    return aligned(header, rows)
+
+
+def aligned(header, rows):
+    """Rows of text cells in columns, the first left-aligned and the rest right-aligned."""
     widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
 
     lines = []

@@ -64,9 +64,9 @@ def split(path, columns=COLUMNS, start_hz=START_HZ, stop_hz=STOP_HZ):
     return levels, grid, gain_db.reshape(len(sweeps), grid.size)
 
 
-def read(path):
-    """Control grid, frequency grid and gain table (VCTRL by frequency) of one run."""
-    levels, grid, gain_db = split(path)
+def read(path, first=0, count=VCTRL_POINTS, start_hz=START_HZ, stop_hz=STOP_HZ):
+    """Control grid, frequency grid and gain table (VCTRL by frequency) of steps first to first + count - 1."""
+    levels, grid, gain_db = split(path, start_hz=start_hz, stop_hz=stop_hz)
     steps = np.round(levels / VCTRL_STEP)
     off = np.flatnonzero(np.abs(levels - steps * VCTRL_STEP) > VCTRL_TOLERANCE)
     if off.size:
@@ -85,10 +85,10 @@ def read(path):
         before, after = levels[gaps[0]], levels[gaps[0] + 1]
         raise TableError(f"{path}: VCTRL points between {before:.2f} and {after:.2f} V are missing")
 
-    expected = np.round(np.arange(VCTRL_POINTS) * VCTRL_STEP, 6)
-    if steps.size != VCTRL_POINTS or steps[0] != 0:
+    expected = np.round(np.arange(first, first + count) * VCTRL_STEP, 6)
+    if steps.size != count or steps[0] != first:
         raise TableError(f"{path}: VCTRL runs from {levels[0]:.2f} to {levels[-1]:.2f} V in "
-                         f"{steps.size} steps, not from 0 to {expected[-1]:.2f} V in {VCTRL_POINTS}")
+                         f"{steps.size} steps, not from {expected[0]:.2f} to {expected[-1]:.2f} V in {count}")
 
     return expected, grid, gain_db
 
@@ -97,22 +97,15 @@ def read(path):
 # Figures
 # ----------------------------------------------------------------------------
 
-def figures(control, frequency, gain_db):
-    """The unit's figures; gain_error_db is left out, with a note, where no window spans 15 dB."""
-    spot = np.array([bandwidth.gain_at(frequency, row, SPOT_HZ) for row in gain_db])
-    window = linearity.falling_window(control, spot, ERROR_DB)
+def window_figures(control, spot, error_limit_db, span_db):
+    """Window figures of a 10 MHz characteristic; gain_error_db is None, with a note, where no window spans span_db."""
+    window = linearity.falling_window(control, spot, error_limit_db)
     notes = []
     try:
-        error_db = linearity.error_over_span(control, spot, SPAN_DB)
+        error_db = linearity.error_over_span(control, spot, span_db)
     except ValueError as error:
         error_db = None
         notes.append(f"gain_error_db is not printed: {error}")
-
-    inside = ((control >= window.vctrl_low - VCTRL_TOLERANCE)
-              & (control <= window.vctrl_high + VCTRL_TOLERANCE))
-    lowest_hz = bandwidth.lowest(frequency, gain_db, inside, SPOT_HZ)
-    peaking_db = max(bandwidth.peaking(frequency, row, SPOT_HZ) for row in gain_db[inside])
-
     found = {
         "gain_range_db":  window.span_db,
         "gain_error_db":  error_db,
@@ -120,9 +113,21 @@ def figures(control, frequency, gain_db):
         "vctrl_high":     window.vctrl_high,
         "slope_db_per_v": abs(window.slope_db_per_v),
         "gain_max_db":    window.gain_max_db,
-        "bw_min_mhz":     lowest_hz / 1e6,
-        "peaking_db":     peaking_db,
     }
+    return window, found, notes
+
+
+def figures(control, frequency, gain_db):
+    """The unit's figures; gain_error_db is left out, with a note, where no window spans 15 dB."""
+    spot = np.array([bandwidth.gain_at(frequency, row, SPOT_HZ) for row in gain_db])
+    window, found, notes = window_figures(control, spot, ERROR_DB, SPAN_DB)
+
+    inside = ((control >= window.vctrl_low - VCTRL_TOLERANCE)
+              & (control <= window.vctrl_high + VCTRL_TOLERANCE))
+    lowest_hz = bandwidth.lowest(frequency, gain_db, inside, SPOT_HZ)
+    peaking_db = max(bandwidth.peaking(frequency, row, SPOT_HZ) for row in gain_db[inside])
+    found["bw_min_mhz"] = lowest_hz / 1e6
+    found["peaking_db"] = peaking_db
     return {name: value for name, value in found.items() if value is not None}, notes
 
 
@@ -141,11 +146,16 @@ def main():
         print(f"vgu_ac: {error}", file=sys.stderr)
         return 1
 
+    report("vgu_ac", found, notes)
+    return 0
+
+
+def report(prefix, found, notes):
+    """Notes to standard error, then each figure as signoff reads it."""
     for note in notes:
-        print(f"vgu_ac: {note}", file=sys.stderr)
+        print(f"{prefix}: {note}", file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

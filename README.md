@@ -9,11 +9,11 @@ Two commands set up and run everything on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, installs `requirements.txt`, renders every netlist and layout from source into `build/`, and runs `signoff run signoff/vga.toml` |
-| `make test` | creates `.venv` where it is missing and runs the tests with pytest |
+| `make test` | creates `.venv` where it is missing, builds the netlists and layouts (the ac bench's tests extract vga) and runs the tests with pytest |
 
 Before sign-off, `make` runs the project's two layout checks on every built cell: `make check-rings` (one closed p-tap ring in the band around each DiffPair and PnpArray, from the list of cells, pairs and PNP arrays that the layout build writes) and `make check-mim` (rule capm.10, no edge of nwell, diffusion, tap, poly, li or met1 under a MiM plate, which signoff's deck does not hold).
 
-`make study` reruns the sizing study of doc/study.rst and writes its results to `build/study/`. It is not part of `make`, because the committed sizes, not the study, feed the netlists. `make crossings` runs the units' and the bias cell's own benches on the extracted cells at the crossed corners of `signoff/crossings.toml` (passives moved against the transistors), outside CI. `make bias-temperature` runs the bias_ptat bench from -40 to 85 C at three corners and redraws the bias figure of doc/study.rst. `make supply-resistance` extracts VDD and VSS of `build/gds/vga.gds` with Magic's resistance extraction alone and prints the resistance from each supply pin to the units' tails and follower drains, with the drop when every unit draws its ff_hot tail current. `make figures` redraws the committed plots of doc/ from the runs of the last `make`. `make floorplan` draws the top-level instances and MiM plates of vga from `build/gds/vga.gds` into `doc/figures/floorplan.png` and prints each instance's box with the block's bounding box. `make clean` removes `build/`.
+`make study` reruns the sizing study of doc/study.rst and writes its results to `build/study/`. It is not part of `make`, because the committed sizes, not the study, feed the netlists. `make crossings` runs the units' and the bias cell's own benches, and the ac bench on the whole block, on the extracted cells at the crossed corners of `signoff/crossings.toml` (passives moved against the transistors), outside CI. `make bias-temperature` runs the bias_ptat bench from -40 to 85 C at three corners and redraws the bias figure of doc/study.rst. `make supply-resistance` extracts VDD and VSS of `build/gds/vga.gds` with Magic's resistance extraction alone and prints the resistance from each supply pin to the units' tails and follower drains, with the drop when every unit draws its ff_hot tail current. `make figures` redraws the committed plots of doc/ from the runs of the last `make`, and prints the chain's figures beside twice the VGU's. `make floorplan` draws the top-level instances and MiM plates of vga from `build/gds/vga.gds` into `doc/figures/floorplan.png` and prints each instance's box with the block's bounding box. `make clean` removes `build/`.
 
 The tools below must be on the machine. The Python packages come from `requirements.txt`.
 
