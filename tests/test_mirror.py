@@ -39,6 +39,7 @@ def build(**changes):
     ("dummies",    1),
     ("ring_width", 0.34),
     ("ring_width", 0.345),
+    ("rows",       1),
 ])
 def test_value_at_limit_passes(key, value):
     build(**{key: value}).check()
@@ -73,6 +74,9 @@ def test_value_at_limit_passes(key, value):
     ("dummies",    1.5),
     ("ring_width", 0.335),
     ("ring_width", 0.342),
+    ("rows",       0),
+    ("rows",       1.5),
+    ("rows",       3),
 ])
 def test_value_past_limit_fails(key, value):
     with pytest.raises(ParameterError, match=rf"\b{key}\b"):
@@ -288,3 +292,29 @@ def test_layout_writes_gds_with_units_alike(tmp_path):
     transforms = re.findall(r"^transform (-?\d+) (-?\d+) -?\d+ (-?\d+) (-?\d+) -?\d+$", text, re.MULTILINE)
     assert len(re.findall(r"^use sky130_fd_pr__pfet_01v8_", text, re.MULTILINE)) == 5
     assert len(transforms) == 5 and len(set(transforms)) == 1
+
+
+# ----------------------------------------------------------------------------
+# Several rows
+# ----------------------------------------------------------------------------
+
+def test_rows_share_every_branch_alike():
+    mirror = build(branches={"REF": 2, "OUT": 8}, rows=2)
+    rows = mirror.layout_rows()
+    assert len(rows) == 2 and rows[0] == rows[1]
+    assert sorted(rows[0]) == ["OUT"] * 4 + ["REF"]
+    names = [unit["name"] for unit in mirror.units_list()]
+    assert len(names) == len(set(names)) == 10 + 4
+
+
+@pytest.mark.parametrize("diode", [None, "REF"])
+def test_rows_keep_one_pin_per_port_inside_one_ring(diode):
+    single = build(branches={"REF": 2, "OUT": 8}, diode=diode)
+    double = build(branches={"REF": 2, "OUT": 8}, diode=diode, rows=2)
+    tcl = Tcl("cell")
+    drawn = double.draw(tcl)
+    assert list(drawn.pins) == double.ports
+    assert drawn.outer.height > single.draw(Tcl("cell")).outer.height
+    assert sum(line.startswith("magic::gencell") for line in tcl.lines) == 14
+    for _, rect in drawn.pins.values():
+        assert drawn.outer.x0 <= rect.x0 and rect.x1 <= drawn.outer.x1

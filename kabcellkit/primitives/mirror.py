@@ -94,9 +94,9 @@ class Mirror(Primitive):
     template = "mirror.spice.j2"
 
     def __init__(self, name, kit="sky130A", device="nfet_01v8", diode=None, dummies=1,
-                 ring_width=0.34, **parameters):
+                 ring_width=0.34, rows=1, **parameters):
         super().__init__(name, kit, device=device, diode=diode, dummies=dummies,
-                         ring_width=ring_width, **parameters)
+                         ring_width=ring_width, rows=rows, **parameters)
 
     @property
     def ports(self):
@@ -117,6 +117,11 @@ class Mirror(Primitive):
         self.check_number("dummies", 1, integer=True)
         self.check_number("ring_width", 0.34)
         self.check_grid("ring_width")
+        self.check_number("rows", 1, integer=True)
+        uneven = [name for name, count in self.branches.items() if count % self.rows]
+        if uneven:
+            raise ParameterError(f"{self.name}: rows = {self.rows} does not divide the units of "
+                                 f"{', '.join(uneven)}")
 
     def check_branches(self):
         branches = self.branches
@@ -143,9 +148,15 @@ class Mirror(Primitive):
     # ------------------------------------------------------------------------
 
     def order(self):
-        """The row of branch names, left to right, without dummies."""
+        """The branch names row by row from the bottom, left to right, without dummies."""
+        return [name for row in self.layout_rows() for name in row]
+
+    def layout_rows(self):
+        """Each row of branch names, bottom first. Every row holds its share of every branch
+        in the same order, so the rows stack with their centroids in one column."""
         self.check()
-        return arrange(self.branches)
+        row = arrange({name: count // self.rows for name, count in self.branches.items()})
+        return [list(row) for _ in range(self.rows)]
 
     def unit(self, name):
         # generator cells of a whole block share one namespace
@@ -157,7 +168,7 @@ class Mirror(Primitive):
         for branch in self.order():
             count[branch] += 1
             result.append({"name": f"{branch}_{count[branch]}", "drain": branch, "gate": self.gate_net})
-        for number in range(1, 2 * self.dummies + 1):
+        for number in range(1, 2 * self.dummies * self.rows + 1):
             result.append({"name": f"D{number}", "drain": "S", "gate": "S"})
         return result
 
@@ -170,74 +181,89 @@ class Mirror(Primitive):
     # ------------------------------------------------------------------------
 
     def draw(self, tcl):
-        """Draws the row, its tracks and its ring into tcl; returns the ring's outer box and the
-        met2 track of every port."""
+        """Draws the rows, their tracks and the ring into tcl; returns the ring's outer box and the
+        met2 track of every port, those of the bottom row where there are several."""
         self.check()
-        row = self.order()
+        rows = self.layout_rows()
         width, height = self.unit("sample").size()
         pitch = width + GAP
-        places = [None] * self.dummies + row + [None] * self.dummies
         ring_width = units(self.ring_width)
 
-        # tracks below the row, bottom to top, and the gate track above it
-        track = {}
-        y = MARGIN + TRACK // 2
-        for net in list(self.branches) + ["S"]:
-            track[net] = y
-            y += PITCH
-        row_bottom = y - PITCH + TRACK // 2 + MARGIN
-        gate_y = row_bottom + height + MARGIN + TRACK // 2
-        inner_top = gate_y + TRACK // 2 + MARGIN
-
-        # the diode's drain track rises to the gate track left of the row
-        column = MARGIN + TRACK // 2
-        first = column + TRACK // 2 + MARGIN if self.diode is not None else MARGIN
-        last = first + (len(places) - 1) * pitch + width
+        # Met1 columns left of the rows join each net's tracks: the diode's drain
+        # to its gate track, and with several rows every branch and gate across them.
+        if self.rows > 1:
+            joined = [name for name in self.branches if name != self.diode] + ["G"]
+        else:
+            joined = ["G"] if self.diode is not None else []
+        columns = {net: MARGIN + TRACK // 2 + index * PITCH for index, net in enumerate(joined)}
+        first = max(columns.values()) + TRACK // 2 + MARGIN if columns else MARGIN
+        last = first + (len(rows[0]) + 2 * self.dummies - 1) * pitch + width
         inner_right = last + MARGIN
         left, right = MARGIN, last
-
-        # met2 tracks, the source track ending on vias in the ring's side bands
-        lines = {net: Rect(left, centre - TRACK // 2, right, centre + TRACK // 2)
-                 for net, centre in track.items()}
-        lines["G"] = Rect(left, gate_y - TRACK // 2, right, gate_y + TRACK // 2)
         ends = (-(ring_width // 2), inner_right + ring_width // 2)
-        lines["S"] = Rect(ends[0] - TRACK // 2, track["S"] - TRACK // 2,
-                          ends[1] + TRACK // 2, track["S"] + TRACK // 2)
-        for rect in lines.values():
-            tcl.paint("metal2", rect)
-        for x in ends:
-            via(tcl, x, track["S"])
-        if self.diode is not None:
-            tcl.paint("metal1", Rect(column - TRACK // 2, track[self.diode] - TRACK // 2,
-                                     column + TRACK // 2, gate_y + TRACK // 2))
-            via(tcl, column, track[self.diode])
-            via(tcl, column, gate_y)
+
+        # each row: its tracks below, bottom to top, and its gate track above
+        bands = []
+        y = MARGIN + TRACK // 2
+        for _ in rows:
+            track = {}
+            for net in list(self.branches) + ["S"]:
+                track[net] = y
+                y += PITCH
+            row_bottom = y - PITCH + TRACK // 2 + MARGIN
+            track["G"] = row_bottom + height + MARGIN + TRACK // 2
+            bands.append((track, row_bottom))
+            y = track["G"] + TRACK + MARGIN
+        inner_top = bands[-1][0]["G"] + TRACK // 2 + MARGIN
+
+        # met2 tracks, each source track ending on vias in the ring's side bands
+        lines = []
+        for track, _ in bands:
+            found = {net: Rect(left, centre - TRACK // 2, right, centre + TRACK // 2)
+                     for net, centre in track.items()}
+            found["S"] = Rect(ends[0] - TRACK // 2, track["S"] - TRACK // 2,
+                              ends[1] + TRACK // 2, track["S"] + TRACK // 2)
+            for rect in found.values():
+                tcl.paint("metal2", rect)
+            for x in ends:
+                via(tcl, x, track["S"])
+            lines.append(found)
+        for net, x in columns.items():
+            nets = [net, self.diode] if net == "G" and self.diode is not None else [net]
+            heights = [track[name] for track, _ in bands for name in nets]
+            tcl.paint("metal1", Rect(x - TRACK // 2, min(heights) - TRACK // 2,
+                                     x + TRACK // 2, max(heights) + TRACK // 2))
+            for height_y in heights:
+                via(tcl, x, height_y)
 
         # units, every one with its gate on top and its source on the left
         count = {name: 0 for name in self.branches}
         spare = 0
-        for position, branch in enumerate(places):
-            x0 = first + position * pitch
-            if branch is None:
-                spare += 1
-                terminals = self.unit(f"D{spare}").draw(tcl, x0, row_bottom, "top", dummy=True)
-                box = terminals["box"]
-                if position < self.dummies:
-                    tcl.paint("locali", Rect(-(ring_width // 2), box.y0, box.x1, box.y1))
-                else:
-                    tcl.paint("locali", Rect(box.x0, box.y0, inner_right + ring_width // 2, box.y1))
-                continue
-            count[branch] += 1
-            terminals = self.unit(f"{branch}_{count[branch]}").draw(tcl, x0, row_bottom, "top")
-            strap(tcl, terminals["G"], gate_y)
-            strap(tcl, terminals["S"], track["S"])
-            strap(tcl, terminals["D"], track[branch])
+        for row, (track, row_bottom) in zip(rows, bands):
+            places = [None] * self.dummies + row + [None] * self.dummies
+            for position, branch in enumerate(places):
+                x0 = first + position * pitch
+                if branch is None:
+                    spare += 1
+                    terminals = self.unit(f"D{spare}").draw(tcl, x0, row_bottom, "top", dummy=True)
+                    box = terminals["box"]
+                    if position < self.dummies:
+                        tcl.paint("locali", Rect(-(ring_width // 2), box.y0, box.x1, box.y1))
+                    else:
+                        tcl.paint("locali", Rect(box.x0, box.y0, inner_right + ring_width // 2, box.y1))
+                    continue
+                count[branch] += 1
+                terminals = self.unit(f"{branch}_{count[branch]}").draw(tcl, x0, row_bottom, "top")
+                strap(tcl, terminals["G"], track["G"])
+                strap(tcl, terminals["S"], track["S"])
+                strap(tcl, terminals["D"], track[branch])
 
         ring = GuardRing(f"{self.name}_ring", self.kit, kind=RING_KIND[self.device], net="S",
                          width=self.ring_width,
                          box=(0, 0, inner_right * GRID_NM / 1000, inner_top * GRID_NM / 1000))
         outer = ring.draw(tcl).outer
-        return Drawn(outer, {net: ("metal2", lines[net]) for net in self.ports})
+        pins = {net: ("metal2", lines[0][net]) for net in self.ports}
+        return Drawn(outer, pins)
 
     def layout(self):
         tcl = Tcl(self.name)
