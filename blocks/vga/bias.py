@@ -3,47 +3,60 @@
 # ============================================================================
 
 from kabcellkit.magic import Drawn, LayoutError, Rect, centre, stack, wire
-from kabcellkit.primitives import Mos, PnpArray, ResString
+from kabcellkit.primitives import DiffPair, Mirror, Mos, PnpArray, ResString
 from kabcellkit.primitives.base import KIT, ParameterError
 
-from .floorplan import (BAND, COLUMN_PITCH, HALF_TRACK, ROW_GAP, SIDE_GAP, VIA1, Floorplan, branch, lanes,
-                        lengthen, reach, span)
+from .floorplan import (BAND, HALF_TRACK, ROW_GAP, SIDE_GAP, VIA1, Floorplan, branch, lanes, lengthen,
+                        reach, span)
 from .rows import DeviceRow, device_line, gate_key
 
 # ----------------------------------------------------------------------------
 # Sizes, um
 # ----------------------------------------------------------------------------
-# A pfet_01v8 of 0.5 um length has a threshold near 1.0 V at tt and 1.15 V at
-# ss_cold, so no pfet diode can stack on a PNP in 1.8 V. The core's pfets are
-# current sources, and an nfet-input amplifier holds the two emitters equal.
-MIRROR_W         = 10.0     # one pfet mirror unit, about 11 uA at tt
-MIRROR_L         = 0.5
-AMP_W            = 10.0     # nfet input pair
-AMP_L            = 2.0
-LOAD_W           = 5.0      # pfet loads at the mirror unit's current density
-LOAD_L           = 0.5
-AMP_TAIL_W       = 4.0      # amplifier tail and its diode
+# The core's pfets are long so that their mismatch, not the amplifier's
+# offset, sets the spread of the PTAT current; the output mirror copies PO.
+CORE_W           = 24.0     # core mirror unit
+CORE_L           = 4.0
+CORE_UNITS       = {"E1": 2, "RT": 1, "VBL": 1, "NX": 1}
+PAIR_W           = 14.0     # nfet input pair, units per side
+PAIR_L           = 2.0
+PAIR_UNITS       = 2
+LOAD_W           = 12.0     # pfet loads, ND the diode
+LOAD_L           = 2.0
+AMP_TAIL_W       = 16.0     # amplifier tail and its diode NB
 AMP_TAIL_L       = 2.0
+FEED_W           = 6.0      # pfets from PG that feed NB
+FEED_L           = 1.0
+FEEDS            = 4
+NX_W             = 8.0      # nfet mirror from NX to PO
+NX_L             = 8.0
+OUTPUT_W         = 6.0      # pfet output mirror, PO the diode
+OUTPUT_L         = 3.0
+OUTPUT_ROWS      = 4
 TAIL_UNIT_W      = 4.0      # one unit of the block's tail mirrors, as its reference diode
 TAIL_UNIT_L      = 0.5
 SWITCH_W         = 0.42     # power-down pulls
 SWITCH_L         = 0.5
 
-# The start-up pulls PG down through a long nfet, so the tails overshoot to
-# about twice their current for 50 ns instead of four times for 20 ns.
+# The kick pulls PG down hard enough to start the core at ss_cold; the sense
+# releases it once NB carries the amplifier's tail.
 STARTUP_PULLUP   = (0.42, 8.0)
 STARTUP_SENSE    = (1.0, 1.0)
-STARTUP_KICK     = (0.42, 10.0)
+STARTUP_KICK     = (2.0, 1.0)
 
-# Every resistor is a 3.8 um segment of res_high_po 0.35 um. R1 is one
-# segment and R2 ten, so VBL = VBE + 10 x delta-VBE holds its ratio at every
+# Every resistor is a 26.6 um segment of res_high_po 1.41 um. R1 is one
+# segment and R2 seven, so VBL = VBE + 7 x delta-VBE holds its ratio at every
 # corner.
-SEGMENT_L        = 3.8
+RES_W            = 1.41
+SEGMENT_L        = 26.6
 R1_SEGMENTS      = 1
-R2_SEGMENTS      = 10
+R2_SEGMENTS      = 7
 
 TAIL_REFERENCES  = 4        # VBN1 to VBN4, one per unit tail
-REFERENCE_UNITS  = 4        # mirror units per tail reference and per IREF
+REFERENCE_UNITS  = 8        # output mirror units per tail reference
+IREF_UNITS       = 4
+PO_UNITS         = 4
+DIODES           = 2        # reference diodes per tail
 
 PORTS = ["VDD", "VSS", "ON", "ONB", "VBN1", "VBN2", "VBN3", "VBN4", "IREF", "VBL"]
 
@@ -56,81 +69,78 @@ class Bias(Floorplan):
     def __init__(self, name="bias", kit=KIT):
         self.name = name
         self.kit = kit
+        references = [f"VBN{index}" for index in range(1, TAIL_REFERENCES + 1)]
 
         def mos(label, device, w, l):
             return Mos(f"{name}_{label}", kit, device=device, w=w, l=l)
 
-        def unit(label):
-            return mos(label, "pfet_01v8", MIRROR_W, MIRROR_L)
+        def switch(label, device):
+            return mos(label, device, SWITCH_W, SWITCH_L)
 
-        # core pfets, amplifier loads, power-down pulls and start-up pull-up
-        core = [
-            (unit("mpc"), {"D": "E1", "G": "PG", "S": "VDD"}),
-            (unit("mpr"), {"D": "RT", "G": "PG", "S": "VDD"}),
-            (unit("mpa"), {"D": "NB", "G": "PG", "S": "VDD"}),
-            (unit("mpv"), {"D": "VBL", "G": "PG", "S": "VDD"}),
-            (mos("mla", "pfet_01v8", LOAD_W, LOAD_L), {"D": "ND", "G": "ND", "S": "VDD"}),
-            (mos("mlb", "pfet_01v8", LOAD_W, LOAD_L), {"D": "PG", "G": "ND", "S": "VDD"}),
-            (mos("mfpg", "pfet_01v8", SWITCH_W, SWITCH_L), {"D": "PG", "G": "ON", "S": "VDD"}),
-            (mos("mfnd", "pfet_01v8", SWITCH_W, SWITCH_L), {"D": "ND", "G": "ON", "S": "VDD"}),
+        # matched groups, each in its own ring
+        self.core = Mirror(f"{name}_core", kit, device="pfet_01v8", w=CORE_W, l=CORE_L,
+                           branches=dict(CORE_UNITS))
+        self.pair = DiffPair(f"{name}_pair", kit, w=PAIR_W, l=PAIR_L, units=PAIR_UNITS)
+        self.load = Mirror(f"{name}_load", kit, device="pfet_01v8", w=LOAD_W, l=LOAD_L, diode="ND",
+                           branches={"ND": 2, "PG": 2})
+        self.amp_tail = Mirror(f"{name}_amp_tail", kit, device="nfet_01v8", w=AMP_TAIL_W, l=AMP_TAIL_L,
+                               diode="NB", branches={"NB": 1, "NS": 1})
+        self.nx = Mirror(f"{name}_nx", kit, device="nfet_01v8", w=NX_W, l=NX_L, diode="NX",
+                         branches={"NX": 1, "PO": PO_UNITS})
+        self.output = Mirror(f"{name}_output", kit, device="pfet_01v8", w=OUTPUT_W, l=OUTPUT_L, diode="PO",
+                             rows=OUTPUT_ROWS, branches={"PO": PO_UNITS,
+                                                         **{net: REFERENCE_UNITS for net in references},
+                                                         "IREF": IREF_UNITS})
+        self.mirrors = {
+            "XCORE":   (self.core, ["E1", "RT", "VBL", "NX", "PG", "VDD"]),
+            "XPAIR":   (self.pair, ["RT", "E1", "PG", "ND", "NS", "VSS"]),
+            "XLOAD":   (self.load, ["ND", "PG", "VDD"]),
+            "XAMPTAIL": (self.amp_tail, ["NB", "NS", "VSS"]),
+            "XNX":     (self.nx, ["NX", "PO", "VSS"]),
+            "XOUTPUT": (self.output, ["PO", *references, "IREF", "VDD"]),
+        }
+
+        # pfet pulls, feeds and start-up pull-up
+        pfets = [
+            (switch("mfpg", "pfet_01v8"), {"D": "PG", "G": "ON", "S": "VDD"}),
+            (switch("mfnd", "pfet_01v8"), {"D": "ND", "G": "ON", "S": "VDD"}),
+            (switch("mfpo", "pfet_01v8"), {"D": "PO", "G": "ON", "S": "VDD"}),
+            *((mos(f"mfeed{index}", "pfet_01v8", FEED_W, FEED_L), {"D": "NB", "G": "PG", "S": "VDD"})
+              for index in range(1, FEEDS + 1)),
             (mos("msp", "pfet_01v8", *STARTUP_PULLUP), {"D": "SU", "G": "ONB", "S": "VDD"}),
         ]
 
-        # tail references and IREF, interleaved so that each takes one unit in five
-        outputs = [f"VBN{index}" for index in range(1, TAIL_REFERENCES + 1)] + ["IREF"]
-        output = [(unit(f"mo{net.lower()}_{turn}"), {"D": net, "G": "PG", "S": "VDD"})
-                  for turn in range(1, REFERENCE_UNITS + 1) for net in outputs]
-
-        # amplifier, start-up sense and kick, tail reference diodes, power-down pulls
-        diodes = [(mos(f"mdn{index}", "nfet_01v8", TAIL_UNIT_W, TAIL_UNIT_L),
-                   {"D": f"VBN{index}", "G": f"VBN{index}", "S": "VSS"})
-                  for index in range(1, TAIL_REFERENCES + 1)]
-        pulls = [(mos(f"mf{net.lower()}", "nfet_01v8", SWITCH_W, SWITCH_L), {"D": net, "G": "ONB", "S": "VSS"})
-                 for net in ("NB", "SU", "IREF", *(f"VBN{index}" for index in range(1, TAIL_REFERENCES + 1)))]
-        nfets = [
-            (mos("mna", "nfet_01v8", AMP_W, AMP_L), {"D": "ND", "G": "RT", "S": "NS"}),
-            (mos("mnb", "nfet_01v8", AMP_W, AMP_L), {"D": "PG", "G": "E1", "S": "NS"}),
-            (mos("mnt", "nfet_01v8", AMP_TAIL_W, AMP_TAIL_L), {"D": "NS", "G": "NB", "S": "VSS"}),
-            (mos("mnd", "nfet_01v8", AMP_TAIL_W, AMP_TAIL_L), {"D": "NB", "G": "NB", "S": "VSS"}),
+        # reference diodes beside their pulls, the other pulls, start-up sense and kick
+        nfets = []
+        for net in references:
+            nfets.append((switch(f"mf{net.lower()}", "nfet_01v8"), {"D": net, "G": "ONB", "S": "VSS"}))
+            nfets += [(mos(f"mdn{net[-1]}{chr(ord('a') + turn)}", "nfet_01v8", TAIL_UNIT_W, TAIL_UNIT_L),
+                       {"D": net, "G": net, "S": "VSS"}) for turn in range(DIODES)]
+        nfets += [(switch(f"mf{net.lower()}", "nfet_01v8"), {"D": net, "G": "ONB", "S": "VSS"})
+                  for net in ("IREF", "NX", "NB", "SU")]
+        nfets += [
             (mos("msn", "nfet_01v8", *STARTUP_SENSE), {"D": "SU", "G": "NB", "S": "VSS"}),
             (mos("msk", "nfet_01v8", *STARTUP_KICK), {"D": "PG", "G": "SU", "S": "VSS"}),
-            *diodes,
-            *pulls,
         ]
-        self.devices = [(part, "VDD") for part in core + output] + [(part, "VSS") for part in nfets]
-
-        # Drawn rows. Every drain and source on a ring's net runs straight to the ring.
-        found = {mos.name[len(name) + 1:]: (mos, nets) for mos, nets in core + output + nfets}
-
-        def row(label, labels, ring_net, **options):
-            return DeviceRow(f"{name}_{label}", [found[key] for key in labels], ring_net=ring_net,
-                             split=True, tied=True, **options)
-
-        self.output_pfets = row("output_pfets", [mos.name[len(name) + 1:] for mos, _ in output], "VDD")
-        self.core_pfets = row("core_pfets", ["mpc", "mpr", "mpa", "mpv", "mla", "mlb", "mfpg", "mfnd"], "VDD")
-        self.startup_pfet = row("startup_pfet", ["msp"], "VDD")
-        self.amplifier = row("amplifier", ["mna", "mnb", "mnt", "mnd"], "VSS")
-        self.kick = row("kick", ["msk"], "VSS")
-
-        # Each diode stands beside its own pull. SU is on both ends, so NB's
-        # pull and the sense go last, where NB leaves towards the amplifier.
-        references = [f"{kind}{index}" for index in range(1, TAIL_REFERENCES + 1) for kind in ("mfvbn", "mdn")]
-        self.diodes = row("diodes", ["mfsu", "mfiref", *references, "mfnb", "msn"], "VSS", packed=True)
+        self.devices = [(part, "VDD") for part in pfets] + [(part, "VSS") for part in nfets]
+        self.pfets = DeviceRow(f"{name}_pfets", pfets, ring_net="VDD", split=True, tied=True)
+        self.nfets = DeviceRow(f"{name}_nfets", nfets, ring_net="VSS", split=True, tied=True)
 
         self.pnp = PnpArray(f"{name}_pnp", kit)
         self.vbl_pnp = PnpArray(f"{name}_vbl_pnp", kit, outer=0)
-        self.r1 = ResString(f"{name}_r1", kit, device="res_high_po", w=0.35, segment_l=SEGMENT_L,
+        self.r1 = ResString(f"{name}_r1", kit, device="res_high_po", w=RES_W, segment_l=SEGMENT_L,
                             segments=R1_SEGMENTS)
-        self.r2 = ResString(f"{name}_r2", kit, device="res_high_po", w=0.35, segment_l=SEGMENT_L,
+        self.r2 = ResString(f"{name}_r2", kit, device="res_high_po", w=RES_W, segment_l=SEGMENT_L,
                             segments=R2_SEGMENTS)
 
     @property
     def rows(self):
-        return {"output": self.output_pfets, "core": self.core_pfets, "startup": self.startup_pfet,
-                "amplifier": self.amplifier, "diodes": self.diodes, "kick": self.kick}
+        return {"pfets": self.pfets, "nfets": self.nfets}
 
     def check(self):
         for part in (self.pnp, self.vbl_pnp, self.r1, self.r2):
+            part.check()
+        for part, _ in self.mirrors.values():
             part.check()
         for (mos, _), _ in self.devices:
             mos.check()
@@ -154,10 +164,13 @@ class Bias(Floorplan):
                  f"XR1 RT E8 VSS {self.r1.name}",
                  f"XVPNP EV VSS VSS {self.vbl_pnp.name}",
                  f"XR2 VBL EV VSS {self.r2.name}",
-                 "* devices",
+                 "* mirrors and amplifier",
+                 *(f"{label} {' '.join(nets)} {part.name}" for label, (part, nets) in self.mirrors.items()),
+                 "* pulls, feeds, start-up and reference diodes",
                  *(device_line(mos, nets, body) for (mos, nets), body in self.devices),
                  f".ends {self.name}"]
-        parts = [self.pnp.spice(), self.vbl_pnp.spice(), self.r1.spice(), self.r2.spice()]
+        parts = [self.pnp.spice(), self.vbl_pnp.spice(), self.r1.spice(), self.r2.spice(),
+                 *(part.spice() for part, _ in self.mirrors.values())]
         return "".join(parts) + "\n".join(lines) + "\n"
 
     # ------------------------------------------------------------------------
@@ -167,42 +180,49 @@ class Bias(Floorplan):
     def draw(self, tcl):
         self.check()
         width = {label: self.measure(part).width for label, part in
-                 (*self.rows.items(), ("r1", self.r1), ("r2", self.r2), ("vbl_pnp", self.vbl_pnp))}
+                 (("nx", self.nx), ("output", self.output), ("core", self.core), ("pair", self.pair),
+                  ("amp_tail", self.amp_tail), ("r1", self.r1), ("pnp", self.pnp), ("r2", self.r2))}
+        cell_width = max(width["nx"], width["pair"] + width["r1"] + width["pnp"] + width["r2"] + 3 * SIDE_GAP)
+        for row in self.rows.values():
+            row.width = cell_width - 2 * BAND
+            row.width -= self.measure(row).width - cell_width
 
-        # output pfets along the bottom, the PNP array over their left end
-        output = self.place(tcl, self.output_pfets, 0, 0)
-        right = output.outer.x1
-        pnp = self.place(tcl, self.pnp, 0, output.outer.y1 + ROW_GAP)
+        # output mirror at the bottom, the NX stage and the nfets over it
+        output = self.place(tcl, self.output, 0, 0)
+        nx = self.place(tcl, self.nx, 0, output.outer.y1 + ROW_GAP)
+        nfets = self.place(tcl, self.nfets, 0, nx.outer.y1 + ROW_GAP)
 
-        # core pfets on the output row's top band at the right, the amplifier over them
-        core = self.place(tcl, self.core_pfets, right - width["core"], output.outer.y1 - BAND)
-        amplifier = self.place(tcl, self.amplifier, right - width["amplifier"], core.outer.y1 + ROW_GAP)
+        # amplifier tail beside the loads, the core over them
+        amp_tail = self.place(tcl, self.amp_tail, 0, nfets.outer.y1 + ROW_GAP)
+        load = self.place(tcl, self.load, amp_tail.outer.x1 + SIDE_GAP, nfets.outer.y1 + ROW_GAP)
+        core = self.place(tcl, self.core, 0, max(amp_tail.outer.y1, load.outer.y1) + ROW_GAP)
 
-        # strings on the amplifier's top band, r1 at the right edge and the VBL PNP left of r2
-        strip_y = amplifier.outer.y1 - BAND
-        r1 = self.place(tcl, self.r1, right - width["r1"], strip_y)
-        r2 = self.place(tcl, self.r2, r1.outer.x0 + BAND - width["r2"], strip_y)
-        vbl_pnp = self.place(tcl, self.vbl_pnp, r2.outer.x0 - SIDE_GAP - width["vbl_pnp"], strip_y)
+        # pair and the passives side by side, the pfets on top
+        band_y = core.outer.y1 + ROW_GAP
+        pair = self.place(tcl, self.pair, 0, band_y)
+        r1 = self.place(tcl, self.r1, pair.outer.x1 + SIDE_GAP, band_y)
+        pnp = self.place(tcl, self.pnp, r1.outer.x1 + SIDE_GAP, band_y)
+        r2 = self.place(tcl, self.r2, pnp.outer.x1 + SIDE_GAP, band_y)
+        pfets = self.place(tcl, self.pfets, 0, max(pair.outer.y1, r2.outer.y1) + ROW_GAP)
 
-        # diodes and pulls over the PNP array, the kick on their top band, the start-up pfet over it
-        diodes = self.place(tcl, self.diodes, 0, pnp.outer.y1 + ROW_GAP)
-        kick = self.place(tcl, self.kick, 0, diodes.outer.y1 - BAND)
-        startup = self.place(tcl, self.startup_pfet, 0, kick.outer.y1 + ROW_GAP)
+        # the VBL PNP right of the output mirror, under r2's far end
+        ev_x = centre(r2.pins["B"][1])[0]
+        size = self.measure(self.vbl_pnp)
+        vbl_x = max(output.outer.x1 + SIDE_GAP, ev_x - size.width // 2)
+        vbl_pnp = self.place(tcl, self.vbl_pnp, vbl_x, 0)
 
-        rows = {"output": output, "core": core, "startup": startup, "amplifier": amplifier,
-                "diodes": diodes, "kick": kick}
-        blocks = [*rows.values(), pnp, r1, r2, vbl_pnp]
-        self.keep_apart(blocks, shared=[(output, core), (amplifier, r1), (amplifier, r2), (r1, r2),
-                                        (diodes, kick)])
+        placed = {"output": output, "nx": nx, "nfets": nfets, "amp_tail": amp_tail, "load": load,
+                  "core": core, "pair": pair, "r1": r1, "pnp": pnp, "r2": r2, "pfets": pfets,
+                  "vbl_pnp": vbl_pnp}
+        self.keep_apart(list(placed.values()), shared=[])
+        self.wire_columns(tcl, placed)
+        self.wire_supplies(tcl, placed)
 
-        self.wire_vbl(tcl, vbl_pnp, r2)
-        self.wire_columns(tcl, rows, pnp, r1, r2)
-        self.wire_supplies(tcl, rows, pnp, vbl_pnp, r2)
-
+        blocks = placed.values()
         outer = Rect(min(block.outer.x0 for block in blocks), min(block.outer.y0 for block in blocks),
                      max(block.outer.x1 for block in blocks), max(block.outer.y1 for block in blocks))
-        pins = {"VDD": output.pins["VDD"], "VSS": amplifier.pins["VSS"], "ON": core.pins["ON"],
-                "ONB": diodes.pins["ONB"], "IREF": output.pins["IREF"], "VBL": core.pins["VBL"],
+        pins = {"VDD": pfets.pins["VDD"], "VSS": nfets.pins["VSS"], "ON": pfets.pins["ON"],
+                "ONB": pfets.pins["ONB"], "IREF": output.pins["IREF"], "VBL": core.pins["VBL"],
                 **{f"VBN{index}": output.pins[f"VBN{index}"] for index in range(1, TAIL_REFERENCES + 1)}}
         return Drawn(outer, pins)
 
@@ -225,69 +245,66 @@ class Bias(Floorplan):
     # Wiring
     # ------------------------------------------------------------------------
 
-    def wire_vbl(self, tcl, vbl_pnp, r2):
-        """EV from the VBL PNP's emitter across r2 to its far end."""
-        layer, emitter = lengthen(tcl, vbl_pnp.pins["E1"], centre(r2.pins["B"][1])[0])
-        _, end = r2.pins["B"]
-        if emitter.y0 <= end.y1:
-            raise LayoutError(f"{self.name}: the VBL emitter track does not clear r2's end")
-        tcl.paint(layer, Rect(end.x0, end.y0, end.x1, emitter.y1))
+    # Drawn pins of each block by the cell's net; a mirror's source and the
+    # rows' ring nets are supplies, joined apart.
+    NETS = {
+        "output": {"PO": "PO", "VBN1": "VBN1", "VBN2": "VBN2", "VBN3": "VBN3", "VBN4": "VBN4",
+                   "IREF": "IREF"},
+        "nx": {"NX": "NX", "PO": "PO"},
+        "amp_tail": {"NB": "NB", "NS": "NS"},
+        "load": {"ND": "ND", "PG": "PG"},
+        "core": {"E1": "E1", "RT": "RT", "VBL": "VBL", "NX": "NX", "G": "PG"},
+        "pair": {"INP": "RT", "INN": "E1", "OUTP": "PG", "OUTN": "ND", "TAIL": "NS"},
+        "pnp": {"E1": "E1"},
+        "r1": {"A": "RT"},
+    }
 
-    @staticmethod
-    def pins_of(rows, net):
-        """Every met2 track of a net in the rows, as ((row, key), pin); the rings carry VDD and VSS."""
-        return [((label, key), drawn.pins[key]) for label, drawn in rows.items()
-                for key in (net, gate_key(net)) if key in drawn.pins and drawn.pins[key][0] == "metal2"]
+    def wire_columns(self, tcl, placed):
+        core, r1, r2, pnp, vbl_pnp = (placed[key] for key in ("core", "r1", "r2", "pnp", "vbl_pnp"))
+        found = {}
+        for label, names in self.NETS.items():
+            for key, net in names.items():
+                found.setdefault(net, []).append(placed[label].pins[key])
+        for label in ("nfets", "pfets"):
+            drawn = placed[label]
+            for net in self.rows[label].nets("DGS"):
+                for key in (net, gate_key(net)):
+                    if key in drawn.pins and drawn.pins[key][0] == "metal2":
+                        found.setdefault(net, []).append(drawn.pins[key])
 
-    def wire_columns(self, tcl, rows, pnp, r1, r2):
-        core, amplifier, diodes = rows["core"], rows["amplifier"], rows["diodes"]
+        # VBL out along the core's track to r2's lower end, EV from the VBL PNP up to r2's upper end
+        vbl_x = centre(r2.pins["A"][1])[0]
+        ev_x = centre(r2.pins["B"][1])[0]
+        fixed = [("VBL", [lengthen(tcl, core.pins["VBL"], vbl_x), r2.pins["A"]], vbl_x),
+                 ("EV", [lengthen(tcl, vbl_pnp.pins["E1"], ev_x), r2.pins["B"]], ev_x)]
+        del found["VBL"]
+        requests = [(x, x, *span(pins)) for _, pins, x in fixed]
 
-        # E1 in the gap right of the PNP array, from the core pfets and the amplifier's gate
-        gap_x = (pnp.outer.x1 + core.outer.x0) // 2
-        if min(gap_x - pnp.outer.x1, gap_x - diodes.outer.x1) < SIDE_GAP // 2:
-            raise LayoutError(f"{self.name}: no room for the E1 column right of the PNP array")
-        e1 = [lengthen(tcl, pin, gap_x) for pin in (pnp.pins["E1"], core.pins["E1"], amplifier.pins["E1"])]
-
-        # NB from the sense and its pull to the amplifier, the next column over
-        nb_x = gap_x + COLUMN_PITCH
-        if nb_x + COLUMN_PITCH // 2 > amplifier.outer.x0:
-            raise LayoutError(f"{self.name}: no room for the NB column left of the amplifier")
-        nb = [lengthen(tcl, pin, nb_x) for pin in (diodes.pins["NB"], diodes.pins[gate_key("NB")],
-                                                    amplifier.pins["NB"])]
-
-        # E8 from r1's top end along over r2 and the VBL PNP, then down to the array's top row
-        # right of the kick and the start-up pfet, which keeps the branch short
+        # E8 from r1's upper end across to the array's track
         e8_low, e8_high = reach(pnp.pins["E8"])
-        e8_low = max(e8_low, rows["kick"].outer.x1, rows["startup"].outer.x1)
+        requests.append((e8_low, e8_high, *span([pnp.pins["E8"], r1.pins["B"]])))
 
-        fixed = [
-            ("E1", e1, gap_x),
-            ("NB", nb, nb_x),
-            ("RT", [r1.pins["A"], amplifier.pins["RT"], core.pins["RT"]], centre(r1.pins["A"][1])[0]),
-            ("VBL", [r2.pins["A"], core.pins["VBL"]], centre(r2.pins["A"][1])[0]),
-        ]
-        requests = []
-        for net, pins, x in fixed:
-            requests.append((x, x, *span(pins)))
-        e8_span = span([pnp.pins["E8"], r1.pins["B"]])
-        requests.append((e8_low, e8_high, *e8_span))
-
-        # the rows' other nets, a column for each group of tracks that one x reaches
-        joined = {("diodes", "NB"), ("diodes", gate_key("NB"))}
         free = []
-        for net in dict.fromkeys(net for row in self.rows.values() for net in row.nets("DGS")):
-            if net in ("E1", "RT", "VBL"):
-                continue
-            found = [pin for place, pin in self.pins_of(rows, net) if place not in joined]
-            free += [(net, group) for group in self.groups(net, found)]
+        for net, pins in found.items():
+            free += [(net, group) for group in self.groups(net, pins)]
         for net, pins in free:
             ranges = [reach(pin) for pin in pins]
             requests.append((max(r[0] for r in ranges), min(r[1] for r in ranges), *span(pins)))
 
-        # VDD from the start-up pfet's ring down to the output row's top band
-        output, startup = rows["output"], rows["startup"]
-        bands = (output.outer.y1 - BAND // 2, startup.outer.y0 + BAND // 2)
-        requests.append((startup.outer.x0 + 2 * BAND, startup.outer.x1 - 2 * BAND, *bands))
+        # supplies: VDD over the pfet rings' bands, VSS over the nfet rings' bands
+        supplies = {
+            "VDD": [(placed["output"], "top"), (placed["load"], "bottom"), (core, "bottom"),
+                    (placed["pfets"], "bottom")],
+            "VSS": [(placed["nfets"], "top"), (placed["amp_tail"], "bottom"), (placed["pair"], "bottom")],
+        }
+        bands = {}
+        for net, rings in supplies.items():
+            heights = [block.outer.y1 - BAND // 2 if side == "top" else block.outer.y0 + BAND // 2
+                       for block, side in rings]
+            low = max(block.outer.x0 for block, _ in rings) + 2 * BAND
+            high = min(block.outer.x1 for block, _ in rings) - 2 * BAND
+            bands[net] = heights
+            requests.append((low, high, min(heights) - 100, max(heights) + 100))
 
         xs = lanes(requests)
         for (net, pins, _), x in zip(fixed, xs):
@@ -296,10 +313,10 @@ class Bias(Floorplan):
         self.trunk(tcl, "E8", [pnp.pins["E8"], branch(tcl, r1.pins["B"], e8_x)], e8_x)
         for (net, pins), x in zip(free, xs[len(fixed) + 1:]):
             self.trunk(tcl, net, pins, x)
-        vdd_x = xs[-1]
-        for y in bands:
-            stack(tcl, vdd_x, y, "metal1", "metal3")
-        wire(tcl, "metal3", (vdd_x, bands[0]), (vdd_x, bands[1]))
+        for (net, heights), x in zip(bands.items(), xs[-2:]):
+            for y in heights:
+                stack(tcl, x, y, "metal1", "metal3")
+            wire(tcl, "metal3", (x, min(heights)), (x, max(heights)))
 
     def groups(self, net, pins):
         """Pins in groups that one column each joins. Where no x reaches every pin, the widest
@@ -324,15 +341,16 @@ class Bias(Floorplan):
                 groups.append(([index], first, last))
         return [[pins[bus]] + [pins[index] for index in members] for members, _, _ in groups]
 
-    def wire_supplies(self, tcl, rows, pnp, vbl_pnp, r2):
+    def wire_supplies(self, tcl, placed):
         # bases to the rings of their arrays
-        for array in (pnp, vbl_pnp):
-            self.ground(tcl, array)
+        for key in ("pnp", "vbl_pnp"):
+            self.ground(tcl, placed[key])
 
-        # VSS: the PNP array's ring up to the diodes, across to the amplifier, r2 to the VBL PNP
-        self.bridge(tcl, pnp, rows["diodes"])
-        self.link(tcl, rows["diodes"], rows["amplifier"])
-        self.link(tcl, vbl_pnp, r2)
+        # VSS rings: stacked ones bridged, the passives linked along the band
+        self.bridge(tcl, placed["nx"], placed["nfets"])
+        self.bridge(tcl, placed["vbl_pnp"], placed["nx"])
+        for left, right in (("pair", "r1"), ("r1", "pnp"), ("pnp", "r2")):
+            self.link(tcl, placed[left], placed[right])
 
     @staticmethod
     def ground(tcl, drawn):
