@@ -56,59 +56,84 @@ def test_every_part_is_defined_once():
 def test_parts_on_their_nets():
     lines = {words[0]: words for words in top_lines(Bias().spice()) if not words[0].startswith("Xbias_")}
     assert lines == {
-        "XPNP":  ["XPNP", "E1", "E8", "VSS", "VSS", "bias_pnp"],
-        "XR1":   ["XR1", "RT", "E8", "VSS", "bias_r1"],
-        "XVPNP": ["XVPNP", "EV", "VSS", "VSS", "bias_vbl_pnp"],
-        "XR2":   ["XR2", "VBL", "EV", "VSS", "bias_r2"],
+        "XPNP":     ["XPNP", "E1", "E8", "VSS", "VSS", "bias_pnp"],
+        "XR1":      ["XR1", "RT", "E8", "VSS", "bias_r1"],
+        "XVPNP":    ["XVPNP", "EV", "VSS", "VSS", "bias_vbl_pnp"],
+        "XR2":      ["XR2", "VBL", "EV", "VSS", "bias_r2"],
+        "XCORE":    ["XCORE", "E1", "RT", "VBL", "NX", "PG", "VDD", "bias_core"],
+        "XPAIR":    ["XPAIR", "RT", "E1", "PG", "ND", "NS", "VSS", "bias_pair"],
+        "XLOAD":    ["XLOAD", "ND", "PG", "VDD", "bias_load"],
+        "XAMPTAIL": ["XAMPTAIL", "NB", "NS", "VSS", "bias_amp_tail"],
+        "XNX":      ["XNX", "NX", "PO", "VSS", "bias_nx"],
+        "XOUTPUT":  ["XOUTPUT", "PO", "VBN1", "VBN2", "VBN3", "VBN4", "IREF", "VDD", "bias_output"],
     }
 
 
-def test_core_pfet_row():
+def subckt(netlist, name):
+    body = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", netlist, re.M | re.S)[0]
+    return [line.split() for line in body.splitlines()[1:-1]]
+
+
+@pytest.mark.parametrize("name, kind, w, l, units", [
+    ("bias_core",     "pfet_01v8", 24, 4, {("E1", "G"): 2, ("RT", "G"): 1, ("VBL", "G"): 1, ("NX", "G"): 1}),
+    ("bias_load",     "pfet_01v8", 12, 2, {("ND", "ND"): 2, ("PG", "ND"): 2}),
+    ("bias_amp_tail", "nfet_01v8", 16, 2, {("NB", "NB"): 1, ("NS", "NB"): 1}),
+    ("bias_nx",       "nfet_01v8", 8, 8, {("NX", "NX"): 1, ("PO", "NX"): 4}),
+    ("bias_output",   "pfet_01v8", 6, 3, {("PO", "PO"): 4, ("VBN1", "PO"): 8, ("VBN2", "PO"): 8,
+                                          ("VBN3", "PO"): 8, ("VBN4", "PO"): 8, ("IREF", "PO"): 4}),
+])
+def test_mirror_units(name, kind, w, l, units):
+    found = {}
+    for words in subckt(Bias().spice(), name):
+        assert words[5] == f"sky130_fd_pr__{kind}" and words[8] == "nf=1", words
+        assert (float(words[6][2:]), float(words[7][2:])) == (w, l), words
+        assert words[3] == words[4] == "S"
+        if words[1] != "S":
+            found[(words[1], words[2])] = found.get((words[1], words[2]), 0) + 1
+    assert found == units
+
+
+def test_pair_units():
+    lines = subckt(Bias().spice(), "bias_pair")
+    active = sorted((words[1], words[2], words[3]) for words in lines if not words[0].startswith("XMD"))
+    assert active == [("OUTN", "INP", "TAIL")] * 2 + [("OUTP", "INN", "TAIL")] * 2
+    assert all((float(words[6][2:]), float(words[7][2:])) == (14, 2) for words in lines)
+
+
+def test_pfet_row():
     lines = [words for words in top_lines(Bias().spice()) if words[0].startswith("Xbias_")]
-    unit = ("pfet_01v8", 10, 0.5)
-    assert lines[:9] == [
-        device("mpc", "E1", "PG", "VDD", "VDD", *unit),
-        device("mpr", "RT", "PG", "VDD", "VDD", *unit),
-        device("mpa", "NB", "PG", "VDD", "VDD", *unit),
-        device("mpv", "VBL", "PG", "VDD", "VDD", *unit),
-        device("mla", "ND", "ND", "VDD", "VDD", "pfet_01v8", 5, 0.5),
-        device("mlb", "PG", "ND", "VDD", "VDD", "pfet_01v8", 5, 0.5),
+    assert lines[:8] == [
         device("mfpg", "PG", "ON", "VDD", "VDD", "pfet_01v8", 0.42, 0.5),
         device("mfnd", "ND", "ON", "VDD", "VDD", "pfet_01v8", 0.42, 0.5),
+        device("mfpo", "PO", "ON", "VDD", "VDD", "pfet_01v8", 0.42, 0.5),
+        *(device(f"mfeed{index}", "NB", "PG", "VDD", "VDD", "pfet_01v8", 6, 1) for index in range(1, 5)),
         device("msp", "SU", "ONB", "VDD", "VDD", "pfet_01v8", 0.42, 8),
     ]
 
 
-def test_output_row_is_interleaved():
-    lines = [words for words in top_lines(Bias().spice()) if words[0].startswith("Xbias_mo")]
-    outputs = ["VBN1", "VBN2", "VBN3", "VBN4", "IREF"]
-    assert [words[1] for words in lines] == outputs * 4
-    assert all(words[2:] == ["PG", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", "w=10", "l=0.5", "nf=1"]
-               for words in lines)
-
-
 def test_nfet_row():
-    lines = [words for words in top_lines(Bias().spice()) if words[0].startswith("Xbias_")][29:]
-    pulls = ["NB", "SU", "IREF", "VBN1", "VBN2", "VBN3", "VBN4"]
+    lines = [words for words in top_lines(Bias().spice()) if words[0].startswith("Xbias_")][8:]
+    references = []
+    for index in range(1, 5):
+        net = f"VBN{index}"
+        references += [device(f"mfvbn{index}", net, "ONB", "VSS", "VSS", "nfet_01v8", 0.42, 0.5),
+                       *(device(f"mdn{index}{turn}", net, net, "VSS", "VSS", "nfet_01v8", 4, 0.5)
+                         for turn in "ab")]
     assert lines == [
-        device("mna", "ND", "RT", "NS", "VSS", "nfet_01v8", 10, 2),
-        device("mnb", "PG", "E1", "NS", "VSS", "nfet_01v8", 10, 2),
-        device("mnt", "NS", "NB", "VSS", "VSS", "nfet_01v8", 4, 2),
-        device("mnd", "NB", "NB", "VSS", "VSS", "nfet_01v8", 4, 2),
+        *references,
+        *(device(f"mf{net.lower()}", net, "ONB", "VSS", "VSS", "nfet_01v8", 0.42, 0.5)
+          for net in ("IREF", "NX", "NB", "SU")),
         device("msn", "SU", "NB", "VSS", "VSS", "nfet_01v8", 1, 1),
-        device("msk", "PG", "SU", "VSS", "VSS", "nfet_01v8", 0.42, 10),
-        *(device(f"mdn{index}", f"VBN{index}", f"VBN{index}", "VSS", "VSS", "nfet_01v8", 4, 0.5)
-          for index in range(1, 5)),
-        *(device(f"mf{net.lower()}", net, "ONB", "VSS", "VSS", "nfet_01v8", 0.42, 0.5) for net in pulls),
+        device("msk", "PG", "SU", "VSS", "VSS", "nfet_01v8", 2, 1),
     ]
 
 
-def test_strings_are_equal_segments_ten_to_one():
+def test_strings_are_equal_segments_seven_to_one():
     netlist = Bias().spice()
-    for name, count in (("bias_r1", 1), ("bias_r2", 10)):
+    for name, count in (("bias_r1", 1), ("bias_r2", 7)):
         body = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", netlist, re.M | re.S)[0]
-        segments = re.findall(r"^XR\d+ \S+ \S+ VSS sky130_fd_pr__res_high_po_0p35 l=(\S+)$", body, re.M)
-        assert segments == ["3.8"] * count
+        segments = re.findall(r"^XR\d+ \S+ \S+ VSS sky130_fd_pr__res_high_po_1p41 l=(\S+)$", body, re.M)
+        assert segments == ["26.6"] * count
 
 
 def test_no_multiplier_and_kit_devices_only():
@@ -124,12 +149,15 @@ def test_no_multiplier_and_kit_devices_only():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, value", [
-    ("MIRROR_W", 0.415),                # below the kit's least width
-    ("AMP_L", float("nan")),
+    ("CORE_W", 0.415),                  # below the kit's least width
+    ("PAIR_L", float("nan")),
     ("LOAD_W", "5"),
+    ("NX_L", 0.145),                    # below the kit's least length
+    ("OUTPUT_ROWS", 3),                 # leaves a branch split unevenly
     ("SWITCH_L", 0.5025),               # off the 5 nm grid
-    ("STARTUP_KICK", (0.42, None)),
-    ("SEGMENT_L", 3.805),               # off the string's 10 nm grid
+    ("STARTUP_KICK", (2.0, None)),
+    ("SEGMENT_L", 26.605),              # off the string's 10 nm grid
+    ("RES_W", 1.4),                     # no width of the kit
 ])
 def test_garbled_size_fails(monkeypatch, name, value):
     monkeypatch.setattr(module, name, value)
@@ -146,7 +174,7 @@ def test_garbled_size_fails(monkeypatch, name, value):
 @pytest.mark.parametrize("length, fails", [(module.SEGMENT_L, False), (module.SEGMENT_L + 0.01, True)])
 def test_r2_of_another_segment_fails(length, fails):
     cell = Bias()
-    cell.r2 = ResString("bias_r2", device="res_high_po", w=0.35, segment_l=length,
+    cell.r2 = ResString("bias_r2", device="res_high_po", w=module.RES_W, segment_l=length,
                         segments=module.R2_SEGMENTS)
     if not fails:
         cell.check()
@@ -178,6 +206,13 @@ def test_layout_labels_every_port_once_on_metal():
 
 
 PART_NETS = {
+    "bias_core": {"E1": "E1", "RT": "RT", "VBL": "VBL", "NX": "NX", "G": "PG", "S": "VDD"},
+    "bias_pair": {"INP": "RT", "INN": "E1", "OUTP": "PG", "OUTN": "ND", "TAIL": "NS", "VSS": "VSS"},
+    "bias_load": {"ND": "ND", "PG": "PG", "S": "VDD"},
+    "bias_amp_tail": {"NB": "NB", "NS": "NS", "S": "VSS"},
+    "bias_nx": {"NX": "NX", "PO": "PO", "S": "VSS"},
+    "bias_output": {"PO": "PO", "VBN1": "VBN1", "VBN2": "VBN2", "VBN3": "VBN3", "VBN4": "VBN4",
+                    "IREF": "IREF", "S": "VDD"},
     "bias_pnp": {"E1": "E1", "E8": "E8", "B": "VSS", "VSS": "VSS"},
     "bias_vbl_pnp": {"E1": "EV", "B": "VSS", "VSS": "VSS"},
     "bias_r1": {"A": "RT", "B": "E8", "VSS": "VSS"},
@@ -247,7 +282,8 @@ def test_every_pin_joins_its_own_net_alone(monkeypatch):
         for key, (layer, rect) in drawn.pins.items():
             net = key.removesuffix(".G") if part in rows else PART_NETS[part][key]
             nets.setdefault(net, set()).add(root_of(layer, rect))
-    assert {"PG", "ND", "NB", "SU", "ONB", "E1", "E8", "RT", "VBL", "EV", "VDD", "VSS"} <= set(nets)
+    assert {"PG", "ND", "NB", "NS", "NX", "PO", "SU", "ONB", "E1", "E8", "RT", "VBL", "EV", "VDD",
+            "VSS"} <= set(nets)
     for net, found in nets.items():
         assert len(found) == 1, f"{net} is drawn in {len(found)} pieces"
     owners = {}
@@ -259,7 +295,7 @@ def test_every_pin_joins_its_own_net_alone(monkeypatch):
 @pytest.mark.parametrize("change", ["twice", "missing"])
 def test_every_device_is_drawn_once(change):
     cell = Bias()
-    cell.kick.devices = cell.kick.devices * 2 if change == "twice" else []
+    cell.nfets.devices = cell.nfets.devices * 2 if change == "twice" else []
     with pytest.raises(LayoutError, match="exactly once"):
         cell.check()
 
@@ -272,7 +308,7 @@ def test_rings_carry_the_bodies():
 
 def test_cell_stays_within_its_area():
     outer = Bias().draw(Tcl("bias")).outer
-    assert outer.width * outer.height * 25e-6 <= 2500
+    assert outer.width * outer.height * 25e-6 <= 12000
 
 
 # ----------------------------------------------------------------------------
@@ -329,13 +365,20 @@ def test_track_off_the_widest_fails():
         Bias().groups("PG", pins)
 
 
-def test_amplifier_pair_side_by_side():
-    tcl = Tcl("bias")
-    Bias().draw(tcl)
-    found = {name: (x, y) for name, x, y, _ in instances(tcl)}
-    amplifier = sorted(found[mos.name] + (mos.name,) for mos, _ in Bias().amplifier.devices)
-    assert [name for _, _, name in amplifier[:2]] == ["bias_mna", "bias_mnb"]
-    assert amplifier[0][1] == amplifier[1][1]
+def test_pair_beside_the_strings_and_the_array(monkeypatch):
+    placed = {}
+    place = Bias.place
+
+    def recording(self, tcl, part, x, y):
+        drawn = place(self, tcl, part, x, y)
+        placed[part.name] = drawn
+        return drawn
+
+    monkeypatch.setattr(Bias, "place", recording)
+    Bias().draw(Tcl("bias"))
+    band = [placed[name].outer for name in ("bias_pair", "bias_r1", "bias_pnp", "bias_r2")]
+    assert len({outer.y0 for outer in band}) == 1
+    assert all(first.x1 + SIDE_GAP == second.x0 for first, second in zip(band, band[1:]))
 
 
 def test_strings_drawn_alike_side_by_side():
@@ -344,11 +387,9 @@ def test_strings_drawn_alike_side_by_side():
     found = {name: (x, y, parameters) for name, x, y, parameters in instances(tcl)}
     r1 = [found[name] for name in found if name.startswith("bias_r1_R")]
     r2 = [found[name] for name in found if name.startswith("bias_r2_R")]
-    assert len(r1) == 1 and len(r2) == 10
+    assert len(r1) == 1 and len(r2) == 7
     assert {str(parameters) for _, _, parameters in r1 + r2} == {str(r1[0][2])}
     assert {y for _, y, _ in r1 + r2} == {r1[0][1]}
-    # r1 next to r2's last segment, two dummies and the two rings' gap between them
-    assert 0 < r1[0][0] - max(x for x, _, _ in r2) < 1000
 
 
 def test_magic_layout_pins_on_painted_metal(tmp_path):
