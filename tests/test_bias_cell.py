@@ -308,7 +308,7 @@ def test_rings_carry_the_bodies():
 
 def test_cell_stays_within_its_area():
     outer = Bias().draw(Tcl("bias")).outer
-    assert outer.width * outer.height * 25e-6 <= 12000
+    assert outer.width * outer.height * 25e-6 <= 12500
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from fractions import Fraction
 from ..magic import GRID_NM, Drawn, Rect, Tcl, units
 from .base import ParameterError, Primitive
 from .diffpair import GAP, MARGIN, PITCH, TRACK, strap, via
-from .guardring import GuardRing
+from .guardring import CONTACT, CORNER_GAP, LAYERS, GuardRing
 from .mos import Mos
 
 RESERVED = ("G", "S")
@@ -202,10 +202,15 @@ class Mirror(Primitive):
         left, right = MARGIN, last
         ends = (-(ring_width // 2), inner_right + ring_width // 2)
 
-        # each row: its tracks below, bottom to top, and its gate track above
+        # each row: its tracks below, bottom to top, and its gate track above;
+        # a tap strip between rows keeps every unit within latch-up reach of a tap
         bands = []
+        strips = []
         y = MARGIN + TRACK // 2
-        for _ in rows:
+        for index, _ in enumerate(rows):
+            if index:
+                strips.append(y - TRACK // 2 + ring_width // 2)
+                y += ring_width + MARGIN
             track = {}
             for net in list(self.branches) + ["S"]:
                 track[net] = y
@@ -257,6 +262,14 @@ class Mirror(Primitive):
                 strap(tcl, terminals["G"], track["G"])
                 strap(tcl, terminals["S"], track["S"])
                 strap(tcl, terminals["D"], track[branch])
+
+        diffusion, contact = LAYERS[RING_KIND[self.device]]
+        for y in strips:
+            strip = Rect(-(ring_width // 2), y - ring_width // 2, inner_right + ring_width // 2, y + ring_width // 2)
+            tcl.paint(diffusion, strip)
+            tcl.paint("locali", strip)
+            cuts = Rect(CORNER_GAP, y - CONTACT // 2, inner_right - CORNER_GAP, y + CONTACT // 2)
+            tcl.paint(contact, cuts)
 
         ring = GuardRing(f"{self.name}_ring", self.kit, kind=RING_KIND[self.device], net="S",
                          width=self.ring_width,
