@@ -115,7 +115,7 @@ VCTRL_X      = 240          # column joining the two VCTRL tracks, left of the b
 FEED_PITCH   = 400          # supply stacks side by side along a pin
 
 # Supply stacks per pin. One via1 cut carries 0.29 mA at 90 C by the kit's
-# technology LEF, and a unit draws up to 0.49 mA and the bias 0.39 mA.
+# technology LEF, and a unit draws up to 0.49 mA and the bias 0.79 mA.
 FEEDS = {"unit": 3, "bias": 3, "vb_replica": 2, "sequencer": 1}
 
 # Spacing of unlike nets, internal units, for the block's own wiring
@@ -431,10 +431,11 @@ class Layout:
         self.lengths[name] = (length(sides["P"]), length(sides["N"]))
 
     def draw(self):
+        # The band may reach past the rows; the turn and the VDD strap stand right of both.
         rows = [self.row(names) for names in ROW_NAMES]
-        row_right = rows[0][-1].outer.x1
-        row_height = max(unit.outer.height for unit in rows[0])
         band = self.row(BAND)
+        row_right = max(rows[0][-1].outer.x1, band[-1].outer.x1)
+        row_height = max(unit.outer.height for unit in rows[0])
         band_height = max(unit.outer.height for unit in band)
 
         # heights, bottom up: turned row, lower channel, band, upper channel, row
