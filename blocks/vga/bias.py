@@ -92,12 +92,12 @@ class Bias(Floorplan):
                                                          **{net: REFERENCE_UNITS for net in references},
                                                          "IREF": IREF_UNITS})
         self.mirrors = {
-            "XCORE":   (self.core, ["E1", "RT", "VBL", "NX", "PG", "VDD"]),
-            "XPAIR":   (self.pair, ["RT", "E1", "PG", "ND", "NS", "VSS"]),
-            "XLOAD":   (self.load, ["ND", "PG", "VDD"]),
+            "XCORE":    (self.core, ["E1", "RT", "VBL", "NX", "PG", "VDD"]),
+            "XPAIR":    (self.pair, ["RT", "E1", "PG", "ND", "NS", "VSS"]),
+            "XLOAD":    (self.load, ["ND", "PG", "VDD"]),
             "XAMPTAIL": (self.amp_tail, ["NB", "NS", "VSS"]),
-            "XNX":     (self.nx, ["NX", "PO", "VSS"]),
-            "XOUTPUT": (self.output, ["PO", *references, "IREF", "VDD"]),
+            "XNX":      (self.nx, ["NX", "PO", "VSS"]),
+            "XOUTPUT":  (self.output, ["PO", *references, "IREF", "VDD"]),
         }
 
         # pfet pulls, feeds and start-up pull-up
@@ -179,10 +179,10 @@ class Bias(Floorplan):
 
     def draw(self, tcl):
         self.check()
-        width = {label: self.measure(part).width for label, part in
-                 (("nx", self.nx), ("output", self.output), ("core", self.core), ("pair", self.pair),
-                  ("amp_tail", self.amp_tail), ("r1", self.r1), ("pnp", self.pnp), ("r2", self.r2))}
-        cell_width = max(width["nx"], width["pair"] + width["r1"] + width["pnp"] + width["r2"] + 3 * SIDE_GAP)
+        # the rows reach across the cell, so their tracks serve as buses
+        band = [self.pair, self.r1, self.pnp, self.r2]
+        cell_width = max(self.measure(self.nx).width,
+                         sum(self.measure(part).width for part in band) + 3 * SIDE_GAP)
         for row in self.rows.values():
             row.width = cell_width - 2 * BAND
             row.width -= self.measure(row).width - cell_width
