@@ -20,9 +20,9 @@ CORE_L           = 4.0
 CORE_UNITS       = {"E1": 2, "RT": 1, "VBL": 1, "NX": 1}
 PAIR_W           = 14.0     # nfet input pair, units per side
 PAIR_L           = 2.0
-PAIR_UNITS       = 2
-LOAD_W           = 12.0     # pfet loads, ND the diode
-LOAD_L           = 2.0
+PAIR_UNITS       = 4
+LOAD_W           = 24.0     # pfet loads, ND the diode
+LOAD_L           = 4.0
 AMP_TAIL_W       = 16.0     # amplifier tail and its diode NB
 AMP_TAIL_L       = 2.0
 FEED_W           = 6.0      # pfets from PG that feed NB
@@ -37,6 +37,11 @@ TAIL_UNIT_W      = 4.0      # one unit of the block's tail mirrors, as its refer
 TAIL_UNIT_L      = 0.5
 SWITCH_W         = 0.42     # power-down pulls
 SWITCH_L         = 0.5
+
+# A pfet capacitor on PG moves the loop's dominant pole down, so that the
+# pair's gates on E1 and RT and the loads' gates on ND leave it settling.
+CAPACITOR_W      = 20.0
+CAPACITOR_L      = 20.0
 
 # The kick pulls PG down hard enough to start the core at ss_cold; the sense
 # releases it once NB carries the amplifier's tail.
@@ -122,9 +127,11 @@ class Bias(Floorplan):
             (mos("msn", "nfet_01v8", *STARTUP_SENSE), {"D": "SU", "G": "NB", "S": "VSS"}),
             (mos("msk", "nfet_01v8", *STARTUP_KICK), {"D": "PG", "G": "SU", "S": "VSS"}),
         ]
-        self.devices = [(part, "VDD") for part in pfets] + [(part, "VSS") for part in nfets]
+        capacitor = [(mos("mcpg", "pfet_01v8", CAPACITOR_W, CAPACITOR_L), {"D": "VDD", "G": "PG", "S": "VDD"})]
+        self.devices = [(part, "VDD") for part in pfets + capacitor] + [(part, "VSS") for part in nfets]
         self.pfets = DeviceRow(f"{name}_pfets", pfets, ring_net="VDD", split=True, tied=True)
         self.nfets = DeviceRow(f"{name}_nfets", nfets, ring_net="VSS", split=True, tied=True)
+        self.capacitor = DeviceRow(f"{name}_capacitor", capacitor, ring_net="VDD", tied=True)
 
         self.pnp = PnpArray(f"{name}_pnp", kit)
         self.vbl_pnp = PnpArray(f"{name}_vbl_pnp", kit, outer=0)
@@ -135,7 +142,7 @@ class Bias(Floorplan):
 
     @property
     def rows(self):
-        return {"pfets": self.pfets, "nfets": self.nfets}
+        return {"pfets": self.pfets, "nfets": self.nfets, "capacitor": self.capacitor}
 
     def check(self):
         for part in (self.pnp, self.vbl_pnp, self.r1, self.r2):
@@ -183,7 +190,7 @@ class Bias(Floorplan):
         band = [self.pair, self.r1, self.pnp, self.r2]
         cell_width = max(self.measure(self.nx).width,
                          sum(self.measure(part).width for part in band) + 3 * SIDE_GAP)
-        for row in self.rows.values():
+        for row in (self.pfets, self.nfets):
             row.width = cell_width - 2 * BAND
             row.width -= self.measure(row).width - cell_width
 
@@ -195,10 +202,12 @@ class Bias(Floorplan):
         # amplifier tail beside the loads, the core over them
         amp_tail = self.place(tcl, self.amp_tail, 0, nfets.outer.y1 + ROW_GAP)
         load = self.place(tcl, self.load, amp_tail.outer.x1 + SIDE_GAP, nfets.outer.y1 + ROW_GAP)
-        core = self.place(tcl, self.core, 0, max(amp_tail.outer.y1, load.outer.y1) + ROW_GAP)
+        core = self.place(tcl, self.core, 0, max(amp_tail.outer.y1 + ROW_GAP, load.outer.y1 + 2 * ROW_GAP))
+        # two n-wells side by side keep nwell.2a's 1.27 um
+        capacitor = self.place(tcl, self.capacitor, core.outer.x1 + 2 * SIDE_GAP, core.outer.y0)
 
         # pair and the passives side by side, the pfets on top
-        band_y = core.outer.y1 + ROW_GAP
+        band_y = max(core.outer.y1, capacitor.outer.y1) + ROW_GAP
         pair = self.place(tcl, self.pair, 0, band_y)
         r1 = self.place(tcl, self.r1, pair.outer.x1 + SIDE_GAP, band_y)
         pnp = self.place(tcl, self.pnp, r1.outer.x1 + SIDE_GAP, band_y)
@@ -212,8 +221,8 @@ class Bias(Floorplan):
         vbl_pnp = self.place(tcl, self.vbl_pnp, vbl_x, 0)
 
         placed = {"output": output, "nx": nx, "nfets": nfets, "amp_tail": amp_tail, "load": load,
-                  "core": core, "pair": pair, "r1": r1, "pnp": pnp, "r2": r2, "pfets": pfets,
-                  "vbl_pnp": vbl_pnp}
+                  "core": core, "capacitor": capacitor, "pair": pair, "r1": r1, "pnp": pnp, "r2": r2,
+                  "pfets": pfets, "vbl_pnp": vbl_pnp}
         self.keep_apart(list(placed.values()), shared=[])
         self.wire_columns(tcl, placed)
         self.wire_supplies(tcl, placed)
@@ -265,7 +274,7 @@ class Bias(Floorplan):
         for label, names in self.NETS.items():
             for key, net in names.items():
                 found.setdefault(net, []).append(placed[label].pins[key])
-        for label in ("nfets", "pfets"):
+        for label in ("nfets", "pfets", "capacitor"):
             drawn = placed[label]
             for net in self.rows[label].nets("DGS"):
                 for key in (net, gate_key(net)):
@@ -351,6 +360,9 @@ class Bias(Floorplan):
         self.bridge(tcl, placed["vbl_pnp"], placed["nx"])
         for left, right in (("pair", "r1"), ("r1", "pnp"), ("pnp", "r2")):
             self.link(tcl, placed[left], placed[right])
+
+        # the capacitor's VDD ring beside the core's
+        self.link(tcl, placed["core"], placed["capacitor"])
 
     @staticmethod
     def ground(tcl, drawn):
