@@ -80,6 +80,12 @@ let tail_ua = -t3 * 1e6
 print tail_ua
 let tail_ua = -t4 * 1e6
 print tail_ua
+* each reference once more under its own name, for the spread over samples
+let tail1_ua = -t1 * 1e6
+let tail2_ua = -t2 * 1e6
+let tail3_ua = -t3 * 1e6
+let tail4_ua = -t4 * 1e6
+print tail1_ua tail2_ua tail3_ua tail4_ua
 let vb_v = vb_end
 let vbl_v = vbl_end
 let idd_bias_ua = -ib * 1e6
