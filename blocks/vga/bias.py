@@ -21,8 +21,8 @@ CORE_UNITS       = {"E1": 2, "RT": 1, "VBL": 1, "NX": 1}
 PAIR_W           = 14.0     # nfet input pair, units per side
 PAIR_L           = 2.0
 PAIR_UNITS       = 4
-LOAD_W           = 24.0     # pfet loads, ND the diode
-LOAD_L           = 4.0
+LOAD_W           = 12.0     # pfet loads, ND the diode
+LOAD_L           = 2.0
 AMP_TAIL_W       = 16.0     # amplifier tail and its diode NB
 AMP_TAIL_L       = 2.0
 FEED_W           = 6.0      # pfets from PG that feed NB
@@ -41,7 +41,7 @@ SWITCH_L         = 0.5
 # A pfet capacitor on PG moves the loop's dominant pole down, so that the
 # pair's gates on E1 and RT and the loads' gates on ND leave it settling.
 CAPACITOR_W      = 20.0
-CAPACITOR_L      = 20.0
+CAPACITOR_L      = 10.0
 
 # The kick pulls PG down hard enough to start the core at ss_cold; the sense
 # releases it once NB carries the amplifier's tail.
