@@ -312,7 +312,7 @@ def test_rings_carry_the_bodies():
 
 
 # The long core units, the 40-unit output mirror and the 1.41 um strings
-# take 13,118 um2 as drawn at ecb6796.
+# take 13,118 um2 as drawn at 4f74809.
 def test_cell_stays_within_its_area():
     outer = Bias().draw(Tcl("bias")).outer
     assert outer.width * outer.height * 25e-6 <= 13200
