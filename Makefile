@@ -55,7 +55,7 @@ crossings: layout
 TEMPERATURES := -40,-25,-10,5,20,35,50,65,85
 bias-temperature: layout
 	for corner in tt ss_hot ff_hot; do \
-	  $(SIGNOFF) sim signoff/vga.toml bias_ptat --corner $$corner --at temp=$(TEMPERATURES) \
+	  $(SIGNOFF) sim signoff/vga.toml bias_ptat --corner $$corner --at temp=$(TEMPERATURES) --samples 0 \
 	    --out build/figures/bias_temperature/$$corner || exit 1; \
 	done
 	$(PY) doc/figures/bias_temperature.py

@@ -378,13 +378,17 @@ Number  Finding                                     Test or run                 
                                                     guess                                                 ff_cold is the kit's ngbehavior=hsa,
                                                                                                           missing from the review's deck
                                                                                                           (Section 11.2 of the study)
-4.2     The bias core's offset moves every current  bias_ptat rows over 40 samples, and the ac bench's    open: vctrl_high_mc reaches 1.73 V
-        and VBL                                     window top over its 40 samples (row vctrl_high_mc)    against 1.65 V, in
-                                                                                                          ``signoff/pending``; the core is not
-                                                                                                          redrawn
+4.2     The bias core's offset moves every current  rows bias_tail_mc, bias_vbl_mc, bias_tail1_spread to  covered: the core was redrawn with a
+        and VBL                                     bias_tail4_spread and bias_vbl_spread over 40         common-centroid pair and long mirror
+                                                    samples, and the ac bench's window top over its 40    units; tails spread 2.31 to 2.70 % and
+                                                    samples (row vctrl_high_mc)                           VBL 7.71 mV on the extracted bias, and
+                                                                                                          the window top 1.58 to 1.61 V (Section
+                                                                                                          12 of the study)
 4.3     VB settles after the precharge ends         the enable bench's release errors at every corner,    open: planned:bench_enable
                                                     and the start-up rows with the couplings' load
-4.4     The block misses the area row by 44 %       vga.area_um2 against the stretch row                  open: 28,824 um2 against 20,000 um2
+4.4     The block misses the area row by 44 %       vga.area_um2 against the stretch row                  open: 54,590 um2 against 20,000 um2
+                                                                                                          since the bias core was redrawn at
+                                                                                                          13,118 um2 (Section 12.4 of the study)
 5.1     A later release cannot cover VB's loaded    the loaded start-up rows at every corner, and the     open: planned:bench_enable
         start-up                                    power-down row with the booster drawn
 5.2     A 20 ns EN-low pulse still cuts the bias    the enable bench's EN-pulse cases and a sequencer     open: planned:bench_enable
@@ -400,5 +404,11 @@ Number  Finding                                     Test or run                 
                                                                                                           side by side, against 45 s; the whole
                                                                                                           sign-off ran in 9 min 34 s on 8 cores
                                                                                                           (Section 11.3 of the study)
-5.5     The mismatch targets equalled their rows    bias_ptat and fgu_op rows over 40 samples             open: the core is not redrawn
+5.5     The mismatch targets equalled their rows    bias_ptat and fgu_op rows over 40 samples, and the    partly covered: every row holds over
+                                                    offset budget of the study worked device by device    the samples, but the aims of 7 mV and
+                                                                                                          2.3 % are missed by up to 10 % and 17
+                                                                                                          % on the extracted bias; the tail aim
+                                                                                                          needs a third diode unit per reference
+                                                                                                          or longer unit tails (Section 12.3 of
+                                                                                                          the study)
 ======  ==========================================  ====================================================  ======================================

@@ -1675,24 +1675,28 @@ five stay in ``signoff/crossings.toml``.
 9 Bias and Sequencer
 ====================
 
-The bias cell sets every tail from one PTAT current. Two pfet_01v8 current
-sources of one mirror unit each feed the centre emitter E1 of a 1:8
-PnpArray and, through R1, the eight outer emitters. An nfet-input amplifier
-compares E1 with the top of R1 and drives the mirror gate PG, so the current
-is delta-VBE over R1, VT ln 8 / R1. A pfet's threshold near 1.0 V at 0.5 um
-length leaves no room for the usual diode-connected pfet on a PNP in
-1.8 V, which is why the core uses the amplifier (Section 6.1 of the design
-review). Four units of the same mirror feed each tail reference, a diode of
-one 4/0.5 um unit of the block's 8-unit tails, so every reference runs at
-1:8 of its tail. Four more units feed the VB replica's reference IREF.
+The bias cell sets every tail from one PTAT current. Current sources of a
+pfet_01v8 mirror on PG feed the centre emitter E1 of a 1:8 PnpArray with two
+units and, through R1, the eight outer emitters with one. An nfet-input
+amplifier compares E1 with the top of R1 and drives PG, so the current is
+delta-VBE over R1, VT ln 16 / R1. A pfet's threshold near 1.0 V at 0.5 um
+length leaves no room for the usual diode-connected pfet on a PNP in 1.8 V,
+which is why the core uses the amplifier (Section 6.1 of the design
+review). A fifth unit on PG feeds NX, an nfet diode whose mirror sinks four
+units from PO, a pfet diode. Eight units on PO feed each tail reference, two
+4/0.5 um diodes of the block's 8-unit tails, so every reference runs at 1:4
+of its tail. Four more units on PO feed the VB replica's reference IREF.
+Section 12 gives the reasons for this arrangement, which replaced a core of
+single small devices.
 
-VBL is one mirror unit's current through R2 into a lone PNP. R1 is one
-3.8 um segment of res_high_po 0.35 um and R2 ten such segments, so
-VBL = VBE + 10 VT ln 8 at a ratio that the resistor's corner cannot move.
-The start-up pulls PG down through a long nfet while the amplifier's tail is
-off. With ON low, PG and the amplifier's load gate are pulled to VDD, the
-amplifier's tail gate, the start-up node, IREF and the four references to
-VSS, the start-up's pull-up is cut, and the replica pulls VB to VSS on ONB.
+VBL is one core unit's current through R2 into a lone PNP. R1 is one
+26.6 um segment of res_high_po 1.41 um and R2 seven such segments, so
+VBL = VBE + 7 VT ln 16 at a ratio that the resistor's corner cannot move.
+The start-up pulls PG down through a 2/1 um nfet while the amplifier's tail
+is off, and a 20/10 um pfet capacitor on PG keeps the loop damped. With ON
+low, PG, PO and the amplifier's load gate are pulled to VDD, the amplifier's
+tail gate, NX, the start-up node, IREF and the four references to VSS, the
+start-up's pull-up is cut, and the replica pulls VB to VSS on ONB.
 
 The sequencer makes PC, PCB, ON and ONB from EN. EN charges the delay node D
 through ten 40 um segments of res_high_po 0.35 um (about 408 kOhm) into five
@@ -1710,15 +1714,20 @@ schematic runs at the five corners and the crossings.
 ==========================  ========================  =====================================
 Device                      Size (um)                 Role
 ==========================  ========================  =====================================
-pfet mirror unit            10/0.5                    about 11 uA at tt, 24 units
-nfet amplifier pair         10/2                      inputs at VBE
-pfet amplifier loads        5/0.5                     at the mirror unit's current density
-nfet amplifier tail, diode  4/2                       one mirror unit
-tail reference diode        4/0.5                     one unit of an 8-unit tail
+pfet core unit              24/4                      about 11 uA at tt, five units on PG
+nfet amplifier pair         14/2                      four units a side, common centroid
+pfet amplifier loads        12/2                      two units a side
+nfet amplifier tail, diode  16/2                      one unit each
+pfet amplifier feed         6/1                       four, about 44 uA
+pfet capacitor on PG        20/10                     the loop's dominant pole
+nfet NX mirror              8/8                       one diode, four sinks from PO
+pfet output mirror          6/3                       four on PO, eight per reference,
+                                                      four on IREF
+tail reference diode        4/0.5                     two units of an 8-unit tail
 start-up pull-up            pfet 0.42/8               on while ONB is low
-start-up sense, kick        nfet 1/1, nfet 0.42/10
-power-down pulls            0.42/0.5                  nine
-R1, R2                      res_high_po 0.35          1 and 10 segments of 3.8 um
+start-up sense, kick        nfet 1/1, nfet 2/1
+power-down pulls            0.42/0.5                  eleven
+R1, R2                      res_high_po 1.41          1 and 7 segments of 26.6 um
 delay resistor              res_high_po 0.35          10 segments of 40 um
 delay capacitor             pfet 10/10                five
 reset                       nfet 1/0.15
@@ -1734,10 +1743,12 @@ other gates                 inverter 0.42/0.84,
 The figure below gives the tail reference, copied into an 8-unit tail at
 0.5 V, and VBL from -40 to 85 C at tt and at the passives of ss_hot and
 ff_hot. It was drawn by ``doc/figures/bias_temperature.py`` from
-``make bias-temperature`` on the extracted cells at commit 1998198. The tail
-rises from 282.0 to 404.3 uA at tt, 1.43 times over the range. VBL bows by
-8 to 9 mV with its top between 35 and 50 C and stays between 1.2503 and 1.2624 V at
-the three corners.
+``make bias-temperature`` on the extracted cells at commit 4f74809. The tail
+rises from 277.0 to 400.6 uA at tt, 1.45 times over the range. VBL rises by
+13 to 14 mV from -40 to 85 C and stays between 1.2475 and 1.2618 V at the
+three corners. The first core's VBL bowed by 8 to 9 mV with its top between
+35 and 50 C; with seven segments of R2 on VT ln 16 the PTAT term is a little
+larger than the VBE term's slope, so the bow's top moves past 85 C.
 
 .. image:: figures/bias_temperature.png
 
@@ -1745,45 +1756,45 @@ the three corners.
 -----------
 
 The table below gives the bias and sequencer benches on the extracted cells
-at all 11 corners. The first six corners are those of ``signoff run
-signoff/vga.toml`` and the other five those of ``make crossings``, both at
-commit 1998198. Tail is the first reference's 8-unit copy, start-up the time
-from EN's rise until the tail, VB and VBL stay within 1 % of their final
-values, and the supply columns the bias cell's and the replica's currents
-with EN high. The own rows are bias_tail (210 to 544 uA), bias_vbl (1.22 to
-1.28 V), seq_tpc (1 us or less), seq_tpc_startup (1.3 or more) and
+at all 11 corners, from ``signoff sim signoff/crossings.toml bias_ptat
+sequencer sequencer_pulse bias_pd --samples 0`` on the layout of commit
+4f74809. The first six corners are those of ``signoff run signoff/vga.toml``
+and the other five those of ``make crossings``. Tail is the first
+reference's 8-unit copy, start-up the time from EN's rise until the tail, VB
+and VBL stay within 1 % of their final values, and the supply columns the
+bias cell's and the replica's currents with EN high. The own rows are
+bias_tail (210 to 544 uA), bias_vbl (1.22 to 1.28 V), seq_tpc (1 us or
+less), seq_tpc_startup (1.3 or more), seq_restart (1.3 or more) and
 bias_powerdown (1 uA or less).
 
-==============  ======  ======  ======  ========  =====  ========  ==========  ======  =======
-Corner          Tail    VBL     VB      Start-up  Tpc    Tpc over  Power-down  Bias    Replica
-                (uA)    (V)     (V)     (us)      (us)   start-up  (uA)        (uA)    (uA)
-==============  ======  ======  ======  ========  =====  ========  ==========  ======  =======
-tt              351.9   1.2598  1.1458  0.204     0.756  3.71      0.0011      282.9   162.6
-ss_cold         256.0   1.2539  1.0890  0.223     0.796  3.57      0.0001      207.9   116.5
-ss_hot          367.1   1.2611  1.2204  0.255     0.901  3.53      0.0038      291.9   171.5
-ff_cold         319.0   1.2503  1.0664  0.170     0.621  3.66      0.0002      259.6   145.0
-ff_hot          457.0   1.2569  1.1991  0.200     0.699  3.50      0.1076      364.6   213.5
-ss_lowrc_hot    484.9   1.2621  1.2376  0.262     0.678  2.59      0.0038      385.7   225.6
-ss_lowrc_cold   339.1   1.2546  1.0999  0.204     0.600  2.94      0.0001      274.9   153.7
-ff_highrc_cold  240.8   1.2495  1.0563  0.189     0.824  4.36      0.0002      196.2   109.8
-ff_highrc_hot   345.9   1.2559  1.1862  0.197     0.930  4.72      0.1076      276.2   162.2
-sf              353.9   1.2579  1.1094  0.208     0.679  3.27      0.0002      284.2   163.0
-fs              349.4   1.2599  1.1819  0.200     0.837  4.18      0.0060      281.1   162.0
-==============  ======  ======  ======  ========  =====  ========  ==========  ======  =======
+==============  ======  ======  ======  ========  =====  ========  =======  ==========  ======  =======
+Corner          Tail    VBL     VB      Start-up  Tpc    Tpc over  Restart  Power-down  Bias    Replica
+                (uA)    (V)     (V)     (us)      (us)   start-up           (uA)        (uA)    (uA)
+==============  ======  ======  ======  ========  =====  ========  =======  ==========  ======  =======
+tt              347.9   1.2572  1.1406  0.329     0.756  2.30      1.62     0.0011      615.2   160.7
+ss_cold         245.2   1.2477  1.0737  0.387     0.796  2.06      1.53     0.0002      446.9   111.4
+ss_hot          356.2   1.2605  1.2034  0.354     0.901  2.54      1.73     0.0040      610.0   166.2
+ff_cold         322.1   1.2476  1.0700  0.296     0.621  2.09      1.42     0.0003      591.4   146.4
+ff_hot          460.1   1.2618  1.2029  0.292     0.699  2.39      1.41     0.1079      796.4   215.0
+ss_lowrc_hot    457.8   1.2626  1.2039  0.317     0.678  2.14      1.44     0.0040      785.1   212.6
+ss_lowrc_cold   325.9   1.2485  1.0857  0.320     0.600  1.87      1.62     0.0002      588.7   147.5
+ff_highrc_cold  241.9   1.2467  1.0580  0.359     0.824  2.30      1.59     0.0003      448.6   110.3
+ff_highrc_hot   352.8   1.2598  1.1973  0.330     0.930  2.82      1.70     0.1079      612.7   165.6
+sf              346.9   1.2548  1.1001  0.337     0.679  2.01      1.48     0.0003      611.9   159.6
+fs              347.8   1.2578  1.1796  0.322     0.837  2.60      1.46     0.0060      615.7   161.1
+==============  ======  ======  ======  ========  =====  ========  =======  ==========  ======  =======
 
-Every own row holds at every corner. The tails run 0.727 times typical at
-ss_cold and 1.30 at ff_hot, within the design range of 0.7 to 1.36 times,
-and 1.38 times at ss_lowrc_hot and 0.684 at ff_highrc_cold, the crossings
-that the architecture's 0.68 to 1.40 allows for. These ratios lie within 1.6
-% of those of the unit benches' PTAT reference (Section 8.1), because the
-core's delta-VBE is proportional to absolute temperature as that reference
-is, and R1 is the same res_high_po 0.35 um. Tpc is longest at ff_highrc_hot,
-0.930 us, and at ss_hot, 0.901 us, where the delay resistor is high and
-warm. Its least margin over the start-up is 2.59 times at ss_lowrc_hot,
-where Tpc is short with the resistor low and the start-up long with the
-devices slow and hot. The power-down current is the sequencer's leakage,
+Every own row holds at every corner. The tails run 0.705 times typical at
+ss_cold and 1.32 at ff_hot, within the design range of 0.7 to 1.36 times,
+and 1.32 times at ss_lowrc_hot and 0.695 at ff_highrc_cold, where the
+first core gave 1.38 and 0.684 times. Tpc is longest at ff_highrc_hot, 0.930 us,
+and at ss_hot, 0.901 us, where the delay resistor is high and warm. The
+start-up takes 0.29 to 0.39 us, against 0.17 to 0.26 us for the first core,
+because PG now carries about 6 pF of gate and capacitor. Its least margin is
+1.87 times Tpc at ss_lowrc_cold and 1.41 times the Tpc left after a cut at
+ff_hot (row seq_restart). The power-down current is the sequencer's leakage,
 0.108 uA at ff_hot and ff_highrc_hot. After a 100 ns EN-low pulse Tpc keeps
-0.9993 or more of its full length at every corner (row seq_tpc_kept), and 50
+0.9994 or more of its full length at every corner (row seq_tpc_kept), and 50
 ns after EN falls the delay node lies within 0.002 % of VDD of VSS (row
 seq_reset). Shorter EN-low pulses are treated in Section 6.3 of the design
 review.
@@ -1850,6 +1861,11 @@ The row is missed by 44 %. The rows are as tall as the 58 um VGU, so each
 two 10.4 um channels add 81 um of height across the block's full width.
 Signoff prints the miss as a note of its spec check. It refuses a pending
 row for it, because a stretch row gates nothing.
+
+Since commit 4f74809 the bias cell of Section 12 takes 70.3 x 186.6 um. The
+band is then taller and wider than the rows, so the turn and the VDD strap
+stand right of the band, and the block's box grows to 54,590 um²
+(Section 12.4). The figure above shows the block before that change.
 
 10.2 Signal Routing
 -------------------
@@ -2194,10 +2210,17 @@ mismatch samples at tt (``signoff run signoff/vga.toml`` at commit 54cf371).
 Every sample's error lies between 0.585 and 0.666 dB, against 1.5 dB, and
 its range between 41.21 and 43.23 dB. The window's top spreads from 1.44 to
 1.73 V with a sigma of 70 mV and passes the 1.65 V limit in 13 samples, so
-vctrl_high_mc stands in ``signoff/pending``. The top follows the seed's VBL,
+vctrl_high_mc stood in ``signoff/pending``. The top follows the seed's VBL,
 which spreads from 1.151 to 1.365 V with a sigma of 53 mV, with a
 correlation of 0.996 and 1.30 V of top per volt of VBL. The bias core's
 amplifier offset moves VBL (design review 4.2).
+
+With the redrawn core of Section 12 (``signoff sim signoff/vga.toml ac
+--samples 40`` at commit 4f74809) the seeds' VBL spreads from 1.2461 to
+1.2694 V with a sigma of 6.8 mV, the window's top from 1.58 to 1.61 V with a
+sigma of 10 mV, and vctrl_high_mc holds. The error runs from 0.590 to
+0.660 dB and the range from 41.79 to 43.33 dB. With the top on a 10 mV grid,
+its correlation with VBL falls to 0.89.
 
 .. figure:: figures/ac_mc.png
 
@@ -2240,3 +2263,205 @@ layout loses 7.6 to 8.2 dB of maximum gain, more than the 6.0 dB of one lost
 side, and the range and error stay within 1.3 dB and 0.003 dB of the clean
 block's, as finding 2.4 foresaw. The cut schematic also drops the lowest
 bandwidth to 35 to 44 MHz, which the layout does not (739 MHz or more).
+
+12 The Bias Core's Offset
+=========================
+
+12.1 Offset Budget of the First Core
+------------------------------------
+
+The core's amplifier holds E1 equal to RT, so its input offset adds to
+delta-VBE. Every tail moves by the offset over delta-VBE (53.5 mV at 27 C)
+and VBL by R2/R1 = 10 times the offset. A current error between the mirror
+units also moves the core. One between the R1 branch and the E1 branch
+shifts delta-VBE by VT times the error, and one between the R1 branch and the
+VBL branch moves VBL by the whole drop across R2 (535 mV) times the error.
+
+The table below gives the budget device by device. Each device's threshold
+sigma is the kit's coefficient over the root of its gate area (3.36 mV um
+for nfet_01v8 and 5.86 mV um for pfet_01v8). The sensitivity of a tail and of
+VBL to 1 mV on each gate was read from the schematic at tt, with a 1 mV
+source in series with that gate and one operating point per device. That
+run was made outside the repository and is not kept. The resistors' sigma
+comes from the kit's model by hand. A res_high_po has a head of about
+690 Ohm whose resistance varies by 6.3 % over the root of its width, and a
+body that varies by 2.06 % over the root of its area, so one 0.35 by 3.8 um
+segment of 4454 Ohm varies by 2.0 %. Terms of one row add in quadrature over
+the devices that the row counts.
+
+=========================  =====  ==========  ===========  ===========
+Devices                    Count  Vt sigma    Tail sigma   VBL sigma
+=========================  =====  ==========  ===========  ===========
+pfet loads, 5/0.5          2      3.71 mV     7.1 %        37.1 mV
+R1 mirror unit, 10/0.5     1      2.62 mV     4.9 %        25.3 mV
+VBL mirror unit, 10/0.5    1      2.62 mV     0.0 %        16.9 mV
+E1 mirror unit, 10/0.5     1      2.62 mV     1.6 %        8.5 mV
+input pair, 10/2           2      0.75 mV     1.9 %        10.1 mV
+tail reference diode       1      2.38 mV     2.0 %        0.0 mV
+reference units, 10/0.5    4      2.62 mV     1.6 %        0.0 mV
+R1 and R2, 0.35 um         1, 10  2.0 %       2.0 %        11.2 mV
+Sum in quadrature                             9.6 %        50.8 mV
+=========================  =====  ==========  ===========  ===========
+
+The input pair's terms check the method by hand. One 10/2 um device has a
+sigma of 3.36 / 20^0.5 = 0.75 mV, which moves VBL by 10 x 0.75 = 7.5 mV and
+a tail by 0.75 / 53.5 = 1.4 %; the gate-offset runs read 7.2 mV and 1.4 %.
+The pfet units run at a gm/ID of 18.5 /V, close to weak inversion, so every
+millivolt of their threshold costs 1.9 % of current. Over 40 fixed-seed
+samples at tt, bias_ptat gives a VBL sigma of 56.7 mV and tail sigmas of
+9.4 to 10.8 % of about 350 uA on the schematic (``signoff sim signoff/vga.toml
+bias_ptat --schematic --samples 40`` at commit 68bd60e), and 47.7 mV and 7.4
+to 8.9 % on the extracted bias (at commit fde94dc). The budget predicts
+50.8 mV and 9.6 %. It leaves out the current factor's mismatch, which the
+samples include.
+
+12.2 The Redrawn Core
+---------------------
+
+Three changes carry most of the budget. The resistors move to 1.41 um
+res_high_po, whose head is a smaller share of a longer segment, so one
+segment of R1 varies by 0.37 % in place of 2.0 %. The amplifier's pair grows
+to four 14/2 um units a side in a common-centroid `DiffPair` with its own
+ring, and its loads to two 12/2 um units a side in a `Mirror`. The core's
+mirror units grow to 24/4 um, which lowers their gm/ID to about 10 /V and
+their threshold sigma to 0.60 mV.
+
+Long units for every branch would put about 35 pF of gate on PG, the node
+that the amplifier drives, and the 36 reference units alone would take over
+3000 um2. PG therefore carries only the five precise units (two on E1, one
+each on RT, VBL and NX). NX feeds an nfet diode whose mirror sinks four units
+from PO, a pfet diode that drives the 6/3 um reference units at 11 uA each.
+PO is a diode node, so its gates settle with its own gm and stay out of the
+loop.
+
+Each tail reference gets two diode units and eight reference units, because
+one 4/0.5 um diode against the unit's eight 4/0.5 um tail devices holds
+2.0 % of tail sigma by itself. Two E1 units raise delta-VBE to VT ln 16
+(71.7 mV at 27 C), so the amplifier's offset costs 1.4 % of tail per
+millivolt in place of 1.9 %, and R2/R1 falls to seven segments. R1 is one
+segment of 26.6 um.
+
+The loop drives about 6 pF on PG, where the first core drove about 1 pF. The
+pair's gates load E1 and RT and the loads' gates load ND, and with 24/4 um
+loads or without a capacitor on PG the loop rang at the cold corners and
+took 0.4 us to more than 2 us to settle to 1 % on the schematic. A 20/10 um
+pfet capacitor on PG moves the dominant pole down, and the 12/2 um loads
+keep ND's pole above the loop's crossing. The kick nfet grows to 2/1 um and
+the amplifier's feed to four 6/1 um units (44 uA), so that PG still travels
+in about 100 ns. A stronger start-up sense ended the kick too early and a
+resistor in series with the capacitor slowed the settling, so neither is
+used.
+
+The table below gives the redrawn core's budget in the same way as Section
+12.1, with the sensitivities read from the schematic at tt.
+
+=========================  =====  ==========  ===========  ===========
+Devices                    Count  Vt sigma    Tail sigma   VBL sigma
+=========================  =====  ==========  ===========  ===========
+R1 mirror unit, 24/4       1      0.60 mV     0.63 %       3.55 mV
+VBL mirror unit, 24/4      1      0.60 mV     0.00 %       2.57 mV
+input pair, 14/2           8      0.64 mV     0.59 %       3.33 mV
+pfet loads, 12/2           4      1.20 mV     0.69 %       3.82 mV
+E1 mirror units, 24/4      2      0.60 mV     0.12 %       0.69 mV
+NX mirror unit, 24/4       1      0.60 mV     0.46 %       0.00 mV
+NX diode and sinks, 8/8    5      0.42 mV     0.28 %       0.00 mV
+PO diode and units, 6/3    12     1.38 mV     0.39 %       0.00 mV
+tail reference diodes      2      2.38 mV     1.46 %       0.00 mV
+R1 and R2, 1.41 um         1, 7   0.37 %      0.37 %       1.98 mV
+Sum in quadrature                             2.0 %        7.0 mV
+=========================  =====  ==========  ===========  ===========
+
+The pair's terms again check the method by hand. Four 14/2 um units a side
+give 3.36 / 28^0.5 / 4^0.5 = 0.32 mV a side, which moves VBL by
+7 x 0.32 = 2.2 mV and a tail by 0.32 / 71.7 = 0.45 %; the gate-offset runs
+read 2.36 mV and 0.42 %. The bench's own copy of a unit's tail, eight
+4/0.5 um devices, adds 0.72 % to each tail that it reads, so the budget for
+the bench's tails is 2.1 %.
+
+12.3 Spread Over 40 Samples
+---------------------------
+
+The table below gives the spread of bias_ptat over its 40 fixed-seed samples
+at tt, from ``signoff sim signoff/vga.toml bias_ptat fgu_op --samples 40``
+on the schematic and on the extracted cells of commit 4f74809, beside the
+budget of Section 12.2. The rows hold a tail's sigma over its mean at 3 % or
+less and VBL's sigma at 10 mV or less. The design aimed at 2.3 % and 7 mV,
+three quarters of the rows, because a sigma from 40 samples scatters by
+about 11 %.
+
+==================  ======  ===============  ===============  ===========
+Figure              Budget  Schematic        Extracted        Row
+==================  ======  ===============  ===============  ===========
+tail sigma / mean   2.1 %   2.08 to 2.64 %   2.31 to 2.70 %   3 %
+VBL sigma           7.0 mV  7.12 mV          7.71 mV          10 mV
+VBL, least          -       1.2448 V         1.2376 V         1.22 V
+VBL, greatest       -       1.2714 V         1.2759 V         1.28 V
+==================  ======  ===============  ===============  ===========
+
+Every row holds over the samples, and the spreads fell by three to six
+times from the first core. The budget meets both aims, but the samples miss
+them. VBL's sigma lies 2 % and 10 % over 7 mV, within the scatter of a
+40-sample sigma. The tails lie between 10 % under the aim and 17 % over it. The budget
+counts only the threshold, while the samples also draw the current factor,
+which weighs most on the 4/0.5 um diodes and tail devices. Those two terms
+alone give 1.6 % of threshold mismatch, so the tail aim cannot be met
+without a third diode unit per reference (44 uA more each at tt) or longer
+tail devices in the units. The first costs supply current that the block
+does not have to spare (Section 12.4), and the second is a change to the
+units, not to the bias, so neither is made here.
+
+The sign-off draws its samples at tt and 27 C only. The same 40 samples at
+the nine temperatures of Section 9.2 (the mismatch rows of ``signoff sim
+signoff/vga.toml bias_ptat --corner tt --at temp=-40,-25,-10,5,20,35,50,65,85``
+at commit 4f74809) give tail spreads of
+1.93 to 2.22 % at 85 C and 3.03 to 3.56 % at -40 C, where every tail misses
+3 %, because delta-VBE shrinks and the devices' gm/ID rises as they cool.
+VBL's sigma runs from 7.45 mV at -40 C to 8.15 mV at 85 C, and one sample
+reaches 1.2811 V at 85 C, past 1.28 V. No row holds the spread at other
+temperatures, so these misses gate nothing.
+
+Over the same samples on the extracted cells the FGU's tail margin stays at
+122.9 mV or more and its input margin at 240.6 mV or more, against 100 and
+50 mV (rows fgu_tail_margin_mc and fgu_input_margin_mc). The ac bench's
+window top spreads from 1.58 to 1.61 V over its 40 samples (Section 11.5).
+
+12.4 Area and Supply Current
+----------------------------
+
+From the bottom up, the bias cell stacks the output mirror in four rows with
+the VBL PNP beside it, the NX mirror, the row of nfet pulls and diodes, the
+amplifier's tail beside its loads, the core mirror beside the capacitor, the
+pair beside R1, the PNP array and R2, and the row of pfet pulls and feeds.
+Each matched group is a `Mirror` or the `DiffPair` in its own ring, with
+dummies at both ends. The cell takes 13,118 um2 as drawn at commit 4f74809,
+against 2,322 um2 for the first core (signoff's bias.area_um2) and a share of 4,500 um2 for the bias, the VB replica,
+the sequencer and their wiring (architecture section 4.4). The five core
+units, the 40-unit output mirror in four rows, the capacitor and the seven
+1.41 um segments of R2 take most of it. The band of vga widens with it, and
+the block's bounding box grows from 28,824 to 54,590 um2, which moves the
+stretch row of 20,000 um2 further out of reach.
+
+The table below gives the block's supply current at VCTRL = 1.4 V at the six
+corners of CI, each from one operating point of the extracted vga with the
+ac bench's nodeset and no stepped solve. Both columns are runs outside the
+repository on the netlists that ``signoff sim signoff/vga.toml ac`` wrote,
+with the first core at commit 68bd60e and the redrawn core at 4f74809.
+
+============  ===========  ============
+Corner        First core   Redrawn core
+              (mA)         (mA)
+============  ===========  ============
+tt            1.788        2.103
+ss_cold       1.296        1.488
+ss_hot        1.836        2.111
+ff_cold       1.622        1.968
+ff_hot        2.317        2.764
+ss_lowrc_hot  2.335        2.640
+============  ===========  ============
+
+The redrawn core adds 0.19 to 0.45 mA. Over the ac bench's 40 samples at tt
+the supply current runs from 2.030 to 2.175 mA with a sigma of 1.45 % of
+its mean. Three sigma of that spread added to the worst corner, ff_hot,
+gives 2.764 x (1 + 3 x 0.0145) = 2.88 mA against the 3 mA row. The row
+itself is measured by the power bench, which is not yet built
+(planned:bench_power).
