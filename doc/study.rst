@@ -2425,6 +2425,14 @@ Over the same samples on the extracted cells the FGU's tail margin stays at
 50 mV (rows fgu_tail_margin_mc and fgu_input_margin_mc). The ac bench's
 window top spreads from 1.58 to 1.61 V over its 40 samples (Section 11.5).
 
+The redrawn core's VBL lies up to 5 mV above the first core's at the hot
+corners, which raises the window by about as much. With ``signoff sim
+signoff/crossings.toml ac`` at the five crossings on commit 4f74809, the
+window's top reaches 1.66 V at ff_highrc_hot, past the 1.65 V row, and the
+slope 104.52 dB/V at ff_highrc_cold. CI does not run these crossings, so
+neither gates it, and at the six corners of CI the top reaches 1.65 V at
+ff_hot.
+
 12.4 Area and Supply Current
 ----------------------------
 
