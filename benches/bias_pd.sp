@@ -10,7 +10,7 @@ ven en 0 0
 
 xseq en pc pcb on onb vdds 0 sequencer
 xbias vddb 0 on onb vbn1 vbn2 vbn3 vbn4 iref vbl bias
-xrep vb vddr 0 iref onb vb_replica
+xrep vb vddr 0 iref onb pcb pc on vb_replica
 
 .control
 op

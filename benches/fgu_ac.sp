@@ -15,7 +15,7 @@ vss vss 0 0
 
 * bias and replica
 xbias vdd vss vdd vss vbn1 vbn2 vbn3 vbn4 iref vbl bias
-xrep vb vdd vss iref vss vb_replica
+xrep vb vdd vss iref vss vdd vss vdd vb_replica
 
 * control and input, 1 V differential at the FGU's gates
 vc vc 0 1.35

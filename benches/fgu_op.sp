@@ -14,7 +14,7 @@ vss vss 0 0
 
 * bias, replica and unit
 xbias vdd vss vdd vss vbn1 vbn2 vbn3 vbn4 iref vbl bias
-xrep vb vdd vss iref vss vb_replica
+xrep vb vdd vss iref vss vdd vss vdd vb_replica
 xdut vb vb outp outn vbn1 vdd vss fgu
 
 * shadows of a tail unit and of an input unit on each side

@@ -11,7 +11,7 @@ ven en 0 pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0 4.1u 0 4.101u {vdd})
 
 xseq en pc pcb on onb vdd 0 sequencer
 xbias vdd 0 on onb vbn1 vbn2 vbn3 vbn4 iref vbl bias
-xrep vb vdd 0 iref onb vb_replica
+xrep vb vdd 0 iref onb pcb pc on vb_replica
 
 * one tail copy on the first reference
 vt1 t1 0 0.5

@@ -10,7 +10,7 @@ ven en 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 3.002u 0 3.003u {vdd} 5u {v
 
 xseq en pc pcb on onb vdd 0 sequencer
 xbias vdd 0 on onb vbn1 vbn2 vbn3 vbn4 iref vbl bias
-xrep vb vdd 0 iref onb vb_replica
+xrep vb vdd 0 iref onb pcb pc on vb_replica
 
 * one tail copy on the first reference
 vt1 t1 0 0.5

@@ -16,10 +16,25 @@ from .floorplan import (BAND, COLUMN_PITCH, EDGE_CLEAR, ROW_GAP, SIDE_GAP, VIA1,
 from .rows import DeviceRow, gate_key
 
 STUDY_PORTS = ["VB", "VDD", "VSS", "IREF"]
-PORTS = STUDY_PORTS + ["ONB"]
+PORTS = STUDY_PORTS + ["ONB", "PCB", "PC", "ON"]
 
 # With the bias cut, nothing drives VB, so a pull on ONB takes it to VSS.
 PULL = "xpull VB ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1"
+
+# While PC is high and the bias runs, more units of both output mirrors slew
+# VB into the four couplings' capacitors. Source and sink grow together, so
+# VB's operating point does not move when they switch off, and either signal
+# opens both switches of a side, so the boost never meets the pull.
+BOOST_UNITS = 7
+BOOST = ([f"xbsrc{index} BP PM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1"
+          for index in range(1, BOOST_UNITS + 1)]
+         + [f"xbsnk{index} BN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1"
+            for index in range(1, BOOST_UNITS + 1)]
+         + ["xbpc BQ PCB BP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1",
+            "xbonb VB ONB BQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1",
+            "xbpcn BM PC BN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1",
+            "xbon VB ON BM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1"]
+         + [f"xcapb{index} VSS VB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1" for index in range(1, 4)])
 
 # ----------------------------------------------------------------------------
 # Drawing, internal units (5 nm)
@@ -138,6 +153,7 @@ class VbReplica(Floorplan):
         if self.study_ports != STUDY_PORTS:
             raise ValueError(f"the study's ports {self.study_ports} are not {STUDY_PORTS}")
         self.devices.append(parse_line(PULL))
+        self.devices += [parse_line(line) for line in BOOST]
 
         # transistors by kind, MOS capacitors (drain on source) apart
         mos = [device for device in self.devices if not device.resistor]
@@ -231,7 +247,10 @@ class VbReplica(Floorplan):
             if not words or words[0].lower() in (".subckt", ".ends"):
                 continue
             lines.append(line if line.startswith("*") else self.device_line(devices[words[0]]))
-        lines += ["* power-down", self.device_line(self.devices[-1]), f".ends {self.name}"]
+        extra = self.devices[-1 - len(BOOST):]
+        lines += ["* power-down", self.device_line(extra[0]),
+                  "* boost while PC is high", *(self.device_line(device) for device in extra[1:]),
+                  f".ends {self.name}"]
         parts = [self.strings[device.name].spice() for device in self.devices if device.resistor]
         return "".join(parts) + "\n".join(lines) + "\n"
 
@@ -368,7 +387,8 @@ class VbReplica(Floorplan):
         outer = Rect(min(block.outer.x0 for block in blocks), min(block.outer.y0 for block in blocks),
                      max(block.outer.x1 for block in blocks), max(block.outer.y1 for block in blocks))
         pins = {"VB": pfets.pins["VB"], "VDD": pfets.pins[self.supply], "VSS": nfets.pins[self.ground],
-                "IREF": nfets.pins["IREF"], "ONB": nfets.pins["ONB"]}
+                "IREF": nfets.pins["IREF"], "ONB": nfets.pins["ONB"],
+                "PCB": pfets.pins["PCB"]}
         return Drawn(outer, pins)
 
     # ------------------------------------------------------------------------

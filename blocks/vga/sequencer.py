@@ -22,6 +22,16 @@ CAP_UNITS        = 5
 RESET_W          = 1.0      # discharges D in about 10 ns
 RESET_L          = 0.15
 
+# ONR falls once EN is low and D is below the first inverter's threshold.
+# ONBR then clears D to VSS within a few nanoseconds, while the bias sees the
+# cut only through an RC of about 5 ns, so every pulse that cuts the bias
+# restarts from an empty D with a whole Tpc.
+CLEAR_W          = 2.0
+CLEAR_L          = 0.15
+CUT_SEGMENT_L    = 20.0     # res_high_po 0.35 um, one segment, about 20 kOhm
+CUT_CAP_W        = 10.0     # nfet gate on X
+CUT_CAP_L        = 10.0
+
 # The first inverter sees the slow ramp on D, so its long channel keeps the
 # crowbar current to about 1 uA.
 SLOW_INVERTER    = dict(wn=0.42, wp=0.42, l=0.5)
@@ -46,7 +56,9 @@ GATES = [
     ("id2", "inv",   INVERTER,      ("DB",),        "DD"),
     ("npc", "nand2", NAND,          ("EN", "DD"),   "PC"),
     ("ipc", "inv",   INVERTER,      ("PC",),        "PCB"),
-    ("non", "nand2", NAND,          ("ENB", "DB"),  "ON"),
+    ("non", "nand2", NAND,          ("ENB", "DB"),  "ONR"),
+    ("ionr", "inv",  INVERTER,      ("ONR",),       "ONBR"),
+    ("icut", "inv",  SLOW_INVERTER, ("X",),         "ON"),
     ("ion", "inv",   INVERTER,      ("ON",),        "ONB"),
 ]
 
@@ -63,6 +75,12 @@ class Sequencer(Floorplan):
                       for label, kind, sizes, inputs, output in GATES]
         self.delay = ResString(f"{name}_rd", kit, device="res_high_po", w=0.35,
                                segment_l=DELAY_SEGMENT_L, segments=DELAY_SEGMENTS)
+        self.cut = ResString(f"{name}_rx", kit, device="res_high_po", w=0.35,
+                             segment_l=CUT_SEGMENT_L, segments=1)
+        self.cut_cap = DeviceRow(f"{name}_cut_cap", [
+            (Mos(f"{name}_mcx", kit, device="nfet_01v8", w=CUT_CAP_W, l=CUT_CAP_L),
+             {"D": "VSS", "G": "X", "S": "VSS"}),
+        ], ring_net="VSS")
         self.caps = DeviceRow(f"{name}_caps", [
             (Mos(f"{name}_mc{index}", kit, device="pfet_01v8", w=CAP_W, l=CAP_L),
              {"D": "VDD", "G": "D", "S": "VDD"})
@@ -71,13 +89,16 @@ class Sequencer(Floorplan):
         self.reset = DeviceRow(f"{name}_reset", [
             (Mos(f"{name}_mrst", kit, device="nfet_01v8", w=RESET_W, l=RESET_L),
              {"D": "D", "G": "ENB", "S": "VSS"}),
+            (Mos(f"{name}_mclr", kit, device="nfet_01v8", w=CLEAR_W, l=CLEAR_L),
+             {"D": "D", "G": "ONBR", "S": "VSS"}),
         ], ring_net="VSS")
 
     def check(self):
         self.delay.check()
+        self.cut.check()
         for gate, _, _ in self.gates:
             gate.check()
-        for row in (self.caps, self.reset):
+        for row in (self.caps, self.reset, self.cut_cap):
             for mos, _ in row.devices:
                 mos.check()
 
@@ -92,11 +113,13 @@ class Sequencer(Floorplan):
         lines = [f"* {self.name}: precharge timer and bias enable",
                  f".subckt {self.name} {' '.join(PORTS)}",
                  f"XRD EN D VSS {self.delay.name}",
+                 f"XRX ONBR X VSS {self.cut.name}",
                  *self.caps.spice_lines(),
+                 *self.cut_cap.spice_lines(),
                  *self.reset.spice_lines(),
                  *instances,
                  f".ends {self.name}"]
-        parts = [self.delay.spice(), *(gate.spice() for gate, _, _ in self.gates)]
+        parts = [self.delay.spice(), self.cut.spice(), *(gate.spice() for gate, _, _ in self.gates)]
         return "".join(parts) + "\n".join(lines) + "\n"
 
     # ------------------------------------------------------------------------

@@ -20,7 +20,7 @@ INSTANCES = [
     ("xseq",     "sequencer",  dict(EN="EN", PC="PC", PCB="PCB", ON="ON", ONB="ONB")),
     ("xbias",    "bias",       dict(ON="ON", ONB="ONB", VBN1="VBN1", VBN2="VBN2", VBN3="VBN3",
                                     VBN4="VBN4", IREF="IREF", VBL="VBL")),
-    ("xreplica", "vb_replica", dict(VB="VB", IREF="IREF", ONB="ONB")),
+    ("xreplica", "vb_replica", dict(VB="VB", IREF="IREF", ONB="ONB", PCB="PCB", PC="PC", ON="ON")),
     ("xcin",     "coupling",   dict(INP="INP", INN="INN", OUTP="G1P", OUTN="G1N", BIAS="VB")),
     ("xfgu1",    "fgu",        dict(INP="G1P", INN="G1N", OUTP="D1P", OUTN="D1N", VBN="VBN1")),
     ("xc1",      "coupling",   dict(INP="D1P", INN="D1N", OUTP="G2P", OUTN="G2N", BIAS="VCTRL")),
