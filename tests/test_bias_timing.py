@@ -176,7 +176,7 @@ def pulse_record(path, kept=0.5, tail_level=350.0, cuts=None):
     widths = sequencer_pulse.WIDTHS
     kept = kept if isinstance(kept, (list, tuple)) else [kept] * len(widths)
     cuts = cuts or [True] * len(widths)
-    time = np.arange(0, 19e-6 + STEP / 2, STEP)
+    time = np.arange(0, 23e-6 + STEP / 2, STEP)
     tpc = 0.7e-6
     en = ramp(time, 1e-6, 1e-9)
     pc = VDD - ramp(time, 1e-6 + tpc, 1e-9)
@@ -206,6 +206,7 @@ def test_pulse_figures_against_hand_values(tmp_path, kept):
     for width in sequencer_pulse.WIDTHS:
         assert found[f"kept_{width}ns"] == pytest.approx(kept, abs=3e-3)
         assert found[f"tail_least_{width}ns_pct"] == pytest.approx(25.0)
+    assert found["cut_kept"] == pytest.approx(kept, abs=3e-3)
     assert found["restart_over_startup"] == pytest.approx(kept * 0.7 / startup, rel=0.02)
 
 
@@ -214,6 +215,7 @@ def test_restart_is_the_least_over_the_pulses_that_cut(tmp_path, least_at):
     kept = [0.8] * len(sequencer_pulse.WIDTHS)
     kept[least_at] = 0.4
     found = pulse_figures(pulse_record(tmp_path / "p.txt", kept))
+    assert found["cut_kept"] == pytest.approx(0.4, abs=3e-3)
     assert found["restart_over_startup"] == pytest.approx(0.4 * 0.7 / (0.03 * np.log(100)), rel=0.02)
 
 
@@ -221,6 +223,7 @@ def test_pulse_that_leaves_the_bias_running_is_no_restart(tmp_path):
     kept = [0.1] + [0.8] * (len(sequencer_pulse.WIDTHS) - 1)
     cuts = [False] + [True] * (len(sequencer_pulse.WIDTHS) - 1)
     found = pulse_figures(pulse_record(tmp_path / "p.txt", kept, cuts=cuts))
+    assert found["cut_kept"] == pytest.approx(0.8, abs=3e-3)
     assert found["restart_over_startup"] == pytest.approx(0.8 * 0.7 / (0.03 * np.log(100)), rel=0.02)
 
 

@@ -12,7 +12,7 @@ from kabcellkit.measure.sequencer import precharge
 
 TABLE   = "sequencer_pulse.txt"
 VECTORS = ("en", "pc", "tail", "vb", "vbl")
-WIDTHS  = (2, 5, 6, 7, 8, 10, 20, 50)   # ns, in the deck's order
+WIDTHS  = (2, 5, 6, 7, 8, 10, 11, 12, 20, 50)   # ns, in the deck's order
 FIRST   = 3e-6                  # s, the first pulse falls here
 SPACING = 2e-6                  # s between pulses
 WATCH   = 0.3e-6                # s after a fall in which the tail's dip is read
@@ -21,7 +21,8 @@ CUT_PCT = 90                    # a pulse whose tail dips below this has cut the
 
 def figures(time, signals):
     """Tpc after each pulse as a share of the first Tpc, the tail's least current in % of its level,
-    and the least Tpc after a pulse that cut the bias over the start-up from the first rise."""
+    and the least Tpc after a pulse that cut the bias, over the first Tpc and over the start-up
+    from the first rise."""
     full = precharge(time, signals)
     early, early_signals = bias_ptat.window(time, signals, FIRST - 0.1e-6)
     start = bias_ptat.startup(early, early_signals)
@@ -39,10 +40,11 @@ def figures(time, signals):
         found[f"kept_{width}ns"] = kept
         found[f"tail_least_{width}ns_pct"] = least
         if least < CUT_PCT:
-            restarts.append(kept * full / start)
+            restarts.append(kept)
     if not restarts:
         raise settling.RecordError(f"no pulse of {', '.join(map(str, WIDTHS))} ns cut the bias")
-    found["restart_over_startup"] = min(restarts)
+    found["cut_kept"] = min(restarts)
+    found["restart_over_startup"] = min(restarts) * full / start
     return found
 
 
