@@ -97,7 +97,9 @@ def test_unit_bench_runs_the_bias_on(bench, units):
     bias = found["bias"]
     assert (bias["ON"], bias["ONB"]) == (bias["VDD"], bias["VSS"])
     if "vb_replica" in found:
-        assert found["vb_replica"]["ONB"] == bias["VSS"]
+        replica = found["vb_replica"]
+        assert (replica["ON"], replica["ONB"]) == (bias["VDD"], bias["VSS"])
+        assert (replica["PCB"], replica["PC"]) == (bias["VDD"], bias["VSS"])
 
 
 def test_ideal_vbl_is_found(units):
@@ -110,7 +112,8 @@ def test_ideal_vbl_is_found(units):
 def test_unit_on_another_reference_is_found(units):
     text = (BENCHES / "fgu_ac.sp").read_text()
     assert bias_misses(text.replace("vbn1 vdd vss fgu", "vbn2 vdd vss fgu"), units) == ["fgu.VBN"]
-    text = text.replace("xrep vb vdd vss iref vss vb_replica", "xrep vb vdd vss irefx vss vb_replica")
+    text = text.replace("xrep vb vdd vss iref vss vdd vss vdd vb_replica",
+                        "xrep vb vdd vss irefx vss vdd vss vdd vb_replica")
     assert bias_misses(text, units) == ["vb_replica.IREF"]
 
 

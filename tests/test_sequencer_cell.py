@@ -40,14 +40,19 @@ def test_netlist_devices():
              "w=10", "l=10", "nf=1"] for index in range(1, 6)]
     assert top(Sequencer().spice()) == [
         ["XRD", "EN", "D", "VSS", "sequencer_rd"],
+        ["XRX", "ONBR", "X", "VSS", "sequencer_rx"],
         *caps,
+        ["Xsequencer_mcx", "VSS", "X", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "w=10", "l=10", "nf=1"],
         ["Xsequencer_mrst", "D", "ENB", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "w=1", "l=0.15", "nf=1"],
+        ["Xsequencer_mclr", "D", "ONBR", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "w=2", "l=0.15", "nf=1"],
         ["XIEN", "EN", "ENB", "VDD", "VSS", "sequencer_ien"],
         ["XID1", "D", "DB", "VDD", "VSS", "sequencer_id1"],
         ["XID2", "DB", "DD", "VDD", "VSS", "sequencer_id2"],
         ["XNPC", "EN", "DD", "PC", "VDD", "VSS", "sequencer_npc"],
         ["XIPC", "PC", "PCB", "VDD", "VSS", "sequencer_ipc"],
-        ["XNON", "ENB", "DB", "ON", "VDD", "VSS", "sequencer_non"],
+        ["XNON", "ENB", "DB", "ONR", "VDD", "VSS", "sequencer_non"],
+        ["XIONR", "ONR", "ONBR", "VDD", "VSS", "sequencer_ionr"],
+        ["XICUT", "X", "ON", "VDD", "VSS", "sequencer_icut"],
         ["XION", "ON", "ONB", "VDD", "VSS", "sequencer_ion"],
     ]
 
@@ -57,8 +62,16 @@ def test_delay_string_and_slow_inverter_sizes():
     string = re.search(r"^\.subckt sequencer_rd .*?^\.ends", netlist, re.M | re.S)[0]
     segments = re.findall(r"^XR\d+ \S+ \S+ VSS sky130_fd_pr__res_high_po_0p35 l=40$", string, re.M)
     assert len(segments) == 10
-    slow = re.search(r"^\.subckt sequencer_id1 .*?^\.ends", netlist, re.M | re.S)[0]
-    assert re.findall(r"w=(\S+) l=(\S+)", slow) == [("0.42", "0.5"), ("0.42", "0.5")]
+    for name in ("id1", "icut"):
+        slow = re.search(rf"^\.subckt sequencer_{name} .*?^\.ends", netlist, re.M | re.S)[0]
+        assert re.findall(r"w=(\S+) l=(\S+)", slow) == [("0.42", "0.5"), ("0.42", "0.5")]
+
+
+def test_cut_string_is_one_segment():
+    netlist = Sequencer().spice()
+    string = re.search(r"^\.subckt sequencer_rx .*?^\.ends", netlist, re.M | re.S)[0]
+    segments = re.findall(r"^XR\d+ \S+ \S+ VSS sky130_fd_pr__res_high_po_0p35 l=20$", string, re.M)
+    assert len(segments) == 1
 
 
 # ----------------------------------------------------------------------------
@@ -80,6 +93,11 @@ def test_nokit_fails():
     ("RESET_L",         0.152),
     ("DELAY_SEGMENT_L", 40.005),
     ("DELAY_SEGMENTS",  2.5),
+    ("CLEAR_W",         0.415),
+    ("CLEAR_L",         0.152),
+    ("CUT_SEGMENT_L",   20.005),
+    ("CUT_CAP_W",       "10"),
+    ("CUT_CAP_L",       float("nan")),
 ])
 def test_garbled_size_fails(monkeypatch, key, value):
     monkeypatch.setattr(module, key, value)
@@ -90,8 +108,9 @@ def test_garbled_size_fails(monkeypatch, key, value):
         cell.draw(Tcl("sequencer"))
 
 
-def test_reset_at_the_least_width_passes(monkeypatch):
-    monkeypatch.setattr(module, "RESET_W", 0.42)
+@pytest.mark.parametrize("key", ["RESET_W", "CLEAR_W"])
+def test_reset_at_the_least_width_passes(monkeypatch, key):
+    monkeypatch.setattr(module, key, 0.42)
     Sequencer().draw(Tcl("sequencer"))
 
 
@@ -111,8 +130,9 @@ def test_capacitor_rows_that_miss_a_unit_fail(monkeypatch):
         Sequencer().draw(Tcl("sequencer"))
 
 
-def test_gate_column_without_a_gate_fails(monkeypatch):
-    monkeypatch.setattr(module, "STACK", [label for label in module.STACK if label != "ipc"])
+@pytest.mark.parametrize("label", ["ipc", "icut"])
+def test_gate_column_without_a_gate_fails(monkeypatch, label):
+    monkeypatch.setattr(module, "STACK", [other for other in module.STACK if other != label])
     with pytest.raises(LayoutError, match="gate column"):
         Sequencer().draw(Tcl("sequencer"))
 
@@ -124,7 +144,8 @@ def test_gate_column_without_a_gate_fails(monkeypatch):
 def generator_cells():
     cell = Sequencer()
     names = [f"sequencer_rd_R{number}" for number in range(1, 11)] + ["sequencer_rd_D1", "sequencer_rd_D2"]
-    names += [mos.name for row in (cell.caps, cell.reset) for mos, _ in row.devices]
+    names += ["sequencer_rx_R1", "sequencer_rx_D1", "sequencer_rx_D2"]
+    names += [mos.name for row in (cell.caps, cell.cut_cap, cell.reset) for mos, _ in row.devices]
     for gate, _, _ in cell.gates:
         names += [mos.name for device in ("nfet_01v8", "pfet_01v8") for mos, _ in gate.devices(device)]
     return names

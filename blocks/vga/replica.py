@@ -328,20 +328,20 @@ class VbReplica(Floorplan):
         first_track = pfet_x + BAND + MARGIN
         self.nfets.width = first_track - BAND + 2 * EDGE_CLEAR + max(count - 1, 0) * COLUMN_PITCH + MARGIN
         nfet_box = self.measure(self.nfets)
-        cap_x = nfet_box.width + SIDE_GAP
-        cap_box = self.measure(self.caps)
-        upper_y = max(nfet_box.height, cap_box.height) + ROW_GAP
+        upper_y = nfet_box.height + ROW_GAP
 
-        # the pfet row covers the capacitor row
-        self.pfets.width = cap_x + cap_box.width - pfet_x - 2 * BAND
+        # The capacitor row stands on the pfet row, so the cell grows up and
+        # not along the band, which the bias's height leaves free.
         pfet_box = self.measure(self.pfets)
-        gap_x = max(cap_x + cap_box.width, pfet_x + pfet_box.width) + SIDE_GAP // 2
+        cap_box = self.measure(self.caps)
+        cap_y = upper_y + pfet_box.height + ROW_GAP
+        gap_x = max(nfet_box.width, cap_box.width, pfet_x + pfet_box.width) + SIDE_GAP // 2
         set_x = gap_x + SIDE_GAP // 2
 
         # blocks
         nfets = self.place(tcl, self.nfets, 0, 0)
-        caps = self.place(tcl, self.caps, cap_x, 0)
         pfets = self.place(tcl, self.pfets, pfet_x, upper_y)
+        caps = self.place(tcl, self.caps, 0, cap_y)
         chain = []
         y = upper_y
         for string in strings:
@@ -376,19 +376,19 @@ class VbReplica(Floorplan):
         ground_end = "B" if set_end == "A" else "A"
         self.tie(tcl, setting, ground_end)
 
-        # ground rings: bridges up the chain, links along the lower level
+        # ground rings: bridges up the chain to the capacitors, a link to the set resistor
         self.bridge(tcl, nfets, chain[0])
-        for lower, upper in zip(chain, chain[1:]):
+        rings = chain + [caps]
+        for lower, upper in zip(rings, rings[1:]):
             self.bridge(tcl, lower, upper)
-        self.link(tcl, nfets, caps)
-        self.link(tcl, caps, setting)
+        self.link(tcl, nfets, setting)
 
         blocks = [nfets, caps, pfets, setting, *chain]
         outer = Rect(min(block.outer.x0 for block in blocks), min(block.outer.y0 for block in blocks),
                      max(block.outer.x1 for block in blocks), max(block.outer.y1 for block in blocks))
         pins = {"VB": pfets.pins["VB"], "VDD": pfets.pins[self.supply], "VSS": nfets.pins[self.ground],
                 "IREF": nfets.pins["IREF"], "ONB": nfets.pins["ONB"],
-                "PCB": pfets.pins["PCB"]}
+                "PCB": pfets.pins["PCB"], "PC": nfets.pins["PC"], "ON": nfets.pins["ON"]}
         return Drawn(outer, pins)
 
     # ------------------------------------------------------------------------

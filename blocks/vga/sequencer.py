@@ -8,7 +8,7 @@ from kabcellkit.primitives.base import KIT
 from kabcellkit.primitives.diffpair import TRACK
 from kabcellkit.primitives.guardring import NWELL_ENCLOSURE
 
-from .floorplan import BAND, ROW_GAP, SIDE_GAP, VIA1, Floorplan, lanes, lengthen, reach, span
+from .floorplan import BAND, ROW_GAP, SIDE_GAP, VIA1, Floorplan, branch, lanes, lengthen, reach, span
 from .rows import DeviceRow
 
 # ----------------------------------------------------------------------------
@@ -43,11 +43,14 @@ PORTS = ["EN", "PC", "PCB", "ON", "ONB", "VDD", "VSS"]
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
-# The gates stand in one column, bottom first, beside the delay string. The
-# capacitors are drawn in rows of CAP_ROWS units, the narrow row at the
-# bottom beside the reset nfet, so that the cell is no taller than the string.
-STACK    = ["id1", "ien", "id2", "non", "npc", "ipc", "ion"]
-CAP_ROWS = (1, 2, 2)
+# The first COLUMN_GATES gates stand in one column, bottom first, beside the
+# delay string. The others stand over the reset row in a second column,
+# under the cut string. The capacitors are drawn in rows of CAP_ROWS units,
+# the cut capacitor at the left of the top row, so that the cell is no
+# taller than the string.
+STACK        = ["id1", "ien", "id2", "non", "npc", "ipc", "ion", "icut", "ionr"]
+COLUMN_GATES = 7
+CAP_ROWS     = (2, 2, 1)
 
 # Gate instances: name, kind, sizes, inputs, output
 GATES = [
@@ -149,36 +152,52 @@ class Sequencer(Floorplan):
 
         # the string at the left, the gates right-aligned beside it
         string = self.place(tcl, self.delay, 0, 0)
+        column = STACK[:COLUMN_GATES]
         column_right = (string.outer.x1 + SIDE_GAP
-                        + max(self.measure(labelled[label][0]).width for label in STACK))
+                        + max(self.measure(labelled[label][0]).width for label in column))
         gates = {}
         y = 0
-        for label in STACK:
+        for label in column:
             gate = labelled[label][0]
             gates[label] = self.place(tcl, gate, column_right - self.measure(gate).width, y)
             y = gates[label].outer.y1 + ROW_GAP
 
-        # reset and capacitor rows at the right
-        region_x = column_right + SIDE_GAP
-        reset = self.place(tcl, self.reset, region_x, 0)
+        # second column: reset row, the cut gates, the cut string
+        middle_x = column_right + SIDE_GAP
+        middle_right = middle_x + max(self.measure(labelled[label][0]).width for label in STACK[COLUMN_GATES:])
+        reset = self.place(tcl, self.reset, middle_x, 0)
+        y = reset.outer.y1 + ROW_GAP
+        for label in STACK[COLUMN_GATES:]:
+            gate = labelled[label][0]
+            gates[label] = self.place(tcl, gate, middle_right - self.measure(gate).width, y)
+            y = gates[label].outer.y1 + ROW_GAP
+        cut = self.place(tcl, self.cut, middle_x, y)
+
+        # capacitor rows at the right, the cut capacitor first in the top row
+        region_x = middle_right + SIDE_GAP
         caps = []
         y = 0
         for number, row in enumerate(self.cap_rows()):
-            x = reset.outer.x1 + SIDE_GAP if number == 0 else region_x
+            x = region_x
+            if number == len(CAP_ROWS) - 1:
+                cut_cap = self.place(tcl, self.cut_cap, region_x, y)
+                x = cut_cap.outer.x1 + SIDE_GAP
             caps.append(self.place(tcl, row, x, y))
             y = caps[-1].outer.y1 + ROW_GAP
-        blocks = [string, reset, *gates.values(), *caps]
+        blocks = [string, reset, cut, cut_cap, *gates.values(), *caps]
         outer = Rect(min(block.outer.x0 for block in blocks), min(block.outer.y0 for block in blocks),
                      max(block.outer.x1 for block in blocks), max(block.outer.y1 for block in blocks))
         if outer.y1 > string.outer.y1:
             raise LayoutError(f"{self.name}: the gates or capacitors stand above the delay string")
 
-        self.wire_delay(tcl, string, gates, reset, caps, column_right + SIDE_GAP // 2)
+        self.wire_delay(tcl, string, gates, reset, caps, column_right + SIDE_GAP // 2,
+                        middle_right + SIDE_GAP // 2)
         self.wire_gates(tcl, string, gates, reset)
-        self.wire_supplies(tcl, string, gates, reset, caps, column_right, region_x)
+        self.wire_cut(tcl, gates, reset, cut, cut_cap, middle_x, middle_right)
+        self.wire_supplies(tcl, string, gates, reset, cut, cut_cap, caps, column_right, middle_right, region_x)
 
         pins = {"EN": gates["ien"].pins["A"], "PC": gates["npc"].pins["Y"], "PCB": gates["ipc"].pins["Y"],
-                "ON": gates["non"].pins["Y"], "ONB": gates["ion"].pins["Y"],
+                "ON": gates["icut"].pins["Y"], "ONB": gates["ion"].pins["Y"],
                 "VDD": caps[-1].pins["VDD"], "VSS": string.pins["VSS"]}
         return Drawn(outer, pins)
 
@@ -186,8 +205,9 @@ class Sequencer(Floorplan):
     # Wiring
     # ------------------------------------------------------------------------
 
-    def wire_delay(self, tcl, string, gates, reset, caps, x):
-        """D from the string's B end to the first inverter, then on a column at x to the reset and capacitors."""
+    def wire_delay(self, tcl, string, gates, reset, caps, x, right_x):
+        """D from the string's B end to the first inverter and the reset row on a column at x,
+        then along the reset's track to a column at right_x that takes the capacitors."""
         _, end = string.pins["B"]
         end_x, end_y = centre(end)
         stub_x = string.outer.x1 + SIDE_GAP // 2
@@ -195,22 +215,32 @@ class Sequencer(Floorplan):
         tcl.paint("metal2", Rect(end_x - TRACK // 2, end_y - TRACK // 2, stub_x + TRACK // 2, end_y + TRACK // 2))
         tcl.paint("metal2", Rect(stub_x - TRACK // 2, end_y - TRACK // 2, stub_x + TRACK // 2,
                                  inverter[1].y1))
-        pins = [lengthen(tcl, inverter, x), lengthen(tcl, reset.pins["D"], x)]
-        pins += [lengthen(tcl, row.pins["D"], x) for row in caps]
-        self.trunk(tcl, "D", pins, x)
+        track = lengthen(tcl, lengthen(tcl, reset.pins["D"], x), right_x)
+        self.trunk(tcl, "D", [lengthen(tcl, inverter, x), track], x)
+
+        # the rows that reach the reset's column, then the rest from the row below
+        near = [row for row in caps if row.outer.x0 - SIDE_GAP < right_x]
+        self.trunk(tcl, "D", [track] + [lengthen(tcl, row.pins["D"], right_x) for row in near], right_x)
+        for row in caps:
+            if row in near:
+                continue
+            below = max((other for other in near if other.outer.y1 <= row.outer.y0), key=lambda other: other.outer.y1)
+            low, high = reach(row.pins["D"])
+            self.trunk(tcl, "D", [below.pins["D"], row.pins["D"]], (low + high) // 2)
 
     def wire_gates(self, tcl, string, gates, reset):
         # EN up a column over the string from its A end
         _, end = string.pins["A"]
         x = centre(end)[0]
         labelled = self.labelled()
-        inputs = [(label, pin) for label in STACK for pin, net in zip("AB", labelled[label][1]) if net == "EN"]
+        column = STACK[:COLUMN_GATES]
+        inputs = [(label, pin) for label in column for pin, net in zip("AB", labelled[label][1]) if net == "EN"]
         self.trunk(tcl, "EN", [string.pins["A"]] + [lengthen(tcl, gates[label].pins[pin], x)
                                                     for label, pin in inputs], x)
 
-        # the other nets on columns over the gates, ENB on to the reset gate
+        # the other nets of the column on columns over it, ENB on to the reset gate
         nets = {}
-        for label in STACK:
+        for label in column:
             _, names, output = labelled[label]
             for pin, net in (*zip("AB", names), ("Y", output)):
                 if net not in ("EN", "D"):
@@ -227,10 +257,34 @@ class Sequencer(Floorplan):
                 pins = pins + [lengthen(tcl, extra[net], x)]
             self.trunk(tcl, net, pins, x)
 
-    def wire_supplies(self, tcl, string, gates, reset, caps, column_right, region_x):
-        stack = [gates[label] for label in STACK]
+    def wire_cut(self, tcl, gates, reset, cut, cut_cap, middle_x, middle_right):
+        """The cut gates' nets on columns over the second column; the column gates' pins run on
+        to them, and X meets the cut string's B end on met2 straight from the capacitor."""
+        _, top = cut.pins["B"]
+        x_cut = centre(top)[0]
+        lengthen(tcl, cut_cap.pins["X"], x_cut)
+        nets = {
+            "X":    ([cut.pins["B"]], [gates["icut"].pins["A"]]),
+            "ONBR": ([gates["ionr"].pins["Y"]], [reset.pins["ONBR"]]),
+            "ON":   ([gates["icut"].pins["Y"]], [gates["ion"].pins["A"]]),
+            "ONR":  ([gates["ionr"].pins["A"]], [gates["non"].pins["Y"]]),
+        }
+        requests = []
+        for net, (fixed, _) in nets.items():
+            ranges = [reach(pin) for pin in fixed]
+            heights = span(fixed + nets[net][1] + ([cut.pins["A"]] if net == "ONBR" else []))
+            requests.append((max(r[0] for r in ranges), min(r[1] for r in ranges), *heights))
+        for (net, (fixed, free)), x in zip(nets.items(), lanes(requests)):
+            pins = fixed + [lengthen(tcl, pin, x) for pin in free]
+            if net == "ONBR":
+                pins.append(branch(tcl, cut.pins["A"], x))
+            self.trunk(tcl, net, pins, x)
 
-        # VSS links from the string's ring to each gate
+    def wire_supplies(self, tcl, string, gates, reset, cut, cut_cap, caps, column_right, middle_right, region_x):
+        stack = [gates[label] for label in STACK[:COLUMN_GATES]]
+        second = [gates[label] for label in STACK[COLUMN_GATES:]]
+
+        # VSS links from the string's ring to each gate of the column
         for gate in stack:
             self.link(tcl, string, gate)
 
@@ -244,23 +298,41 @@ class Sequencer(Floorplan):
         for x in ends:
             tcl.paint("via1", Rect.centred(x, y, VIA1, VIA1))
 
-        # VDD up the gate column and the capacitor rows, wells merged
-        for lower, upper in zip(stack, stack[1:]):
-            tcl.paint("metal1", Rect(column_right - 4 * BAND, lower.outer.y1 - BAND,
-                                     column_right, upper.outer.y0 + BAND))
-            left = max(lower.pins["VDD"][1].x0, upper.pins["VDD"][1].x0) - NWELL_ENCLOSURE
-            tcl.paint("nwell", Rect(left, lower.outer.y1, column_right + NWELL_ENCLOSURE, upper.outer.y0))
+        # VSS up the second column to the cut string, across to the cut capacitor
+        rings = [reset, *second, cut]
+        for lower, upper in zip(rings, rings[1:]):
+            self.bridge(tcl, lower, upper)
+        self.link(tcl, cut, cut_cap)
+
+        # VDD up the gate columns and the capacitor rows, wells merged
+        for right, gates_up in ((column_right, stack), (middle_right, second)):
+            for lower, upper in zip(gates_up, gates_up[1:]):
+                tcl.paint("metal1", Rect(right - 4 * BAND, lower.outer.y1 - BAND, right, upper.outer.y0 + BAND))
+                left = max(lower.pins["VDD"][1].x0, upper.pins["VDD"][1].x0) - NWELL_ENCLOSURE
+                tcl.paint("nwell", Rect(left, lower.outer.y1, right + NWELL_ENCLOSURE, upper.outer.y0))
         for lower, upper in zip(caps, caps[1:]):
             self.bridge(tcl, lower, upper)
             tcl.paint("nwell", Rect(max(lower.outer.x0, upper.outer.x0) - NWELL_ENCLOSURE, lower.outer.y1,
                                     min(lower.outer.x1, upper.outer.x1) + NWELL_ENCLOSURE, upper.outer.y0))
 
-        # the gate column joins the capacitor rows that face it across the gap
+        # the second column's gates join the capacitor rows that face them
         facing = [row for row in caps if row.outer.x0 == region_x]
-        bottom, top = facing[0].outer.y0, min(facing[-1].outer.y1, stack[-1].outer.y1)
-        pairs = [(gate, row) for gate in stack for row in facing
+        pairs = [(gate, row) for gate in second for row in facing
                  if row.outer.y0 <= gate.outer.y0 and gate.outer.y0 + BAND <= row.outer.y1]
         if not pairs:
             raise LayoutError(f"{self.name}: no gate faces the capacitor rows")
         self.link(tcl, *pairs[0])
-        tcl.paint("nwell", Rect(column_right, bottom - NWELL_ENCLOSURE, region_x, top + NWELL_ENCLOSURE))
+        tcl.paint("nwell", Rect(middle_right, second[0].outer.y0 - NWELL_ENCLOSURE,
+                                region_x, second[-1].outer.y1 + NWELL_ENCLOSURE))
+
+        # The reset row parts the gate column from the capacitors, so their
+        # VDD crosses on met2 in the gap above it, ring band to ring band.
+        y = (reset.outer.y1 + second[0].outer.y0) // 2
+        beside = [gate for gate in stack if gate.outer.y0 + BAND <= y <= gate.outer.y1 - BAND]
+        rows = [row for row in facing if row.outer.y0 + BAND <= y <= row.outer.y1 - BAND]
+        if not beside or not rows:
+            raise LayoutError(f"{self.name}: no VDD rings face each other across the reset row")
+        ends = (column_right - BAND // 2, region_x + BAND // 2)
+        tcl.paint("metal2", Rect(ends[0] - TRACK // 2, y - TRACK // 2, ends[1] + TRACK // 2, y + TRACK // 2))
+        for x in ends:
+            tcl.paint("via1", Rect.centred(x, y, VIA1, VIA1))

@@ -627,6 +627,7 @@ class Layout:
                 (sequencer, "PC", both, 15.3), (sequencer, "PCB", both, 16.5),
                 (sequencer, "ON", up, 17.7), (sequencer, "ONB", up, 18.9), (sequencer, "EN", down, 17.7),
                 (replica, "VB", both, 20.0), (replica, "ONB", up, 12.0), (replica, "IREF", down, 6.0),
+                (replica, "PCB", both, 30.0), (replica, "PC", both, 14.0), (replica, "ON", up, 16.0),
                 (bias, "VBN1", up, 3.0), (bias, "VBN2", up, 5.0), (bias, "VBN3", down, 7.0),
                 (bias, "VBN4", down, 9.0), (bias, "IREF", down, 11.0), (bias, "VBL", both, 25.0),
                 (bias, "ON", up, 31.0), (bias, "ONB", up, 13.0)):
