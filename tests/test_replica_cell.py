@@ -8,7 +8,7 @@ from dataclasses import replace
 import pytest
 
 from blocks.vga import replica as module
-from blocks.vga.replica import PORTS, PULL, STUDY_PORTS, VbReplica, committed, lanes, parse, parse_line
+from blocks.vga.replica import BOOST, PORTS, PULL, STUDY_PORTS, VbReplica, committed, lanes, parse, parse_line
 from blocks.vga.rows import DeviceRow, gate_key
 from kabcellkit.magic import LayoutError, Tcl
 from kabcellkit.primitives import Mos, ResString
@@ -47,9 +47,12 @@ def test_devices_equal_the_study():
     _, _, study = parse(fgu.replica_subckt(unit, chosen))
     top = subcircuit(netlist, "vb_replica").splitlines()
     lines = [line.split() for line in top[1:-1] if not line.startswith("*")]
-    # the study's devices, then the power-down pull on VB
-    assert [words[0] for words in lines] == [device.name for device in study] + ["xpull"]
-    assert lines[-1] == PULL.split()
+    # the study's devices, the power-down pull on VB, then the boost
+    boost = [line.split() for line in BOOST]
+    assert [words[0] for words in lines] == ([device.name for device in study] + ["xpull"]
+                                             + [words[0] for words in boost])
+    assert lines[len(study)] == PULL.split()
+    assert lines[len(study) + 1:] == boost
     for words, device in zip(lines, study):
         if not device.resistor:
             assert words == [device.name, *device.nets, device.model, f"w={device.w:g}",
@@ -206,7 +209,38 @@ def test_strings_are_one_segment_each():
 
 
 def test_pull_takes_vb_to_vss_on_onb():
-    assert PORTS == STUDY_PORTS + ["ONB"]
+    assert PORTS == STUDY_PORTS + ["ONB", "PCB", "PC", "ON"]
     device = parse_line(PULL)
     assert device.nets == ("VB", "ONB", "VSS", "VSS") and device.kind == "nfet_01v8"
-    assert VbReplica().devices[-1] == device
+    assert VbReplica().devices[-1 - len(BOOST)] == device
+
+
+def test_boost_nets_and_sizes():
+    devices = {device.name: device for device in VbReplica().devices[-len(BOOST):]}
+    assert len(devices) == len(BOOST) == 2 * 7 + 4 + 3
+    for index in range(1, 8):
+        assert devices[f"xbsrc{index}"].nets == ("BP", "PM", "VDD", "VDD")
+        assert (devices[f"xbsrc{index}"].w, devices[f"xbsrc{index}"].l) == (8, 1)
+        assert devices[f"xbsnk{index}"].nets == ("BN", "NB", "VSS", "VSS")
+        assert (devices[f"xbsnk{index}"].w, devices[f"xbsnk{index}"].l) == (2, 1)
+    switches = {"xbpc": (("BQ", "PCB", "BP", "VDD"), 4), "xbonb": (("VB", "ONB", "BQ", "VDD"), 4),
+                "xbpcn": (("BM", "PC", "BN", "VSS"), 2), "xbon": (("VB", "ON", "BM", "VSS"), 2)}
+    for name, (nets, width) in switches.items():
+        assert devices[name].nets == nets and (devices[name].w, devices[name].l) == (width, 0.15)
+    for index in range(1, 4):
+        assert devices[f"xcapb{index}"].nets == ("VSS", "VB", "VSS", "VSS")
+        assert (devices[f"xcapb{index}"].w, devices[f"xcapb{index}"].l) == (10, 10)
+
+
+def test_each_device_written_once():
+    cell = VbReplica()
+    lines = subcircuit(cell.spice(), "vb_replica").splitlines()[1:-1]
+    names = [line.split()[0] for line in lines if not line.startswith("*")]
+    assert sorted(names) == sorted(device.name for device in cell.devices)
+
+
+@pytest.mark.parametrize("old, new", [("w=8 l=1", "w=8 l=1.0x"), ("w=4 l=0.15", "w=4 l=0.152")])
+def test_garbled_boost_size_fails(monkeypatch, old, new):
+    monkeypatch.setattr(module, "BOOST", [line.replace(old, new) for line in BOOST])
+    with pytest.raises((ValueError, ParameterError)):
+        VbReplica().spice()
