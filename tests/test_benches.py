@@ -138,33 +138,35 @@ def test_fgu_op_shadows_are_the_input_unit():
 
 
 # ----------------------------------------------------------------------------
-# Tail probes of the vga_enable bench
+# Probes of the vga_enable bench
 # ----------------------------------------------------------------------------
 
-def probed_tail_units(text):
-    """Numbers of the tail mirror units in each of the deck's loops over them."""
-    loops = re.findall(r"^\s*foreach k ([\d ]+)$", text, re.M)
-    if not loops:
-        raise ValueError("the deck has no loop over tail units")
-    return [[int(number) for number in loop.split()] for loop in loops]
+def probed_nets(text):
+    """Inner nets of the block that the deck reads, as v(xvga.NET)."""
+    nets = re.findall(r"v\(xvga\.(\w+)\)", text)
+    if not nets:
+        raise ValueError("the deck reads no inner net of the block")
+    return nets
 
 
-def drawn_tail_units(netlist, unit):
-    body = re.search(rf"^\.subckt {unit}_tail .*?^\.ends", netlist, re.M | re.S)[0]
-    return sorted(int(number) for number in re.findall(r"^XTAIL_(\d+) ", body, re.M))
+def top_nets(netlist):
+    body = re.search(r"^\.subckt vga .*?^\.ends", netlist, re.M | re.S)[0]
+    return {net.lower() for line in body.splitlines()[1:-1] if line[:1].upper() == "X"
+            for net in line.split()[1:-1]}
 
 
-@pytest.mark.parametrize("unit", ["fgu", "vgu"])
-def test_vga_enable_sums_every_tail_unit(unit):
-    netlist = cells()["vga"].spice()
+def test_vga_enable_reads_only_nets_of_the_top_cell():
     text = (BENCHES / "vga_enable.sp").read_text()
-    for loop in probed_tail_units(text):
-        assert loop == drawn_tail_units(netlist, unit)
-    instances = re.findall(rf"^X({unit}\d) .* {unit}$", netlist, re.M | re.I)
-    for units in re.findall(r"^\s*foreach unit ([\w ]+)$", text, re.M):
-        assert [name for name in units.split() if name.startswith(unit)] == [name.lower() for name in instances]
+    assert set(probed_nets(text)) <= top_nets(cells()["vga"].spice())
 
 
-def test_tail_probes_of_a_deck_without_them_fail():
+def test_vga_enable_writes_the_vectors_its_post_script_reads():
+    from kabcellkit.measure import vga_enable
+    text = (BENCHES / "vga_enable.sp").read_text()
+    line = re.search(r"^wrdata vga_enable\.txt (.*)$", text, re.M)[1]
+    assert len(line.split()) == len(vga_enable.VECTORS)
+
+
+def test_probes_of_a_deck_without_them_fail():
     with pytest.raises(ValueError):
-        probed_tail_units("foreach unit fgu1\n  save all\nend\n")
+        probed_nets("tran 1n 2u\nwrdata x.txt v(en)\n")
