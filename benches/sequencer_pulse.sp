@@ -2,11 +2,11 @@ Sequencer: restart after EN-low pulses of 2 to 50 ns, with the bias
 * ============================================================================
 * sequencer_pulse.sp  Tpc and the tail after short EN-low pulses
 * ============================================================================
-* EN rises at 1 us. EN-low pulses of 2, 5, 6, 7, 8, 10, 11, 12, 20, 50 ns start 2 us apart,
+* EN rises at 1 us. EN-low pulses of 2, 5, 6, 7, 8, 10, 14, 18, 20, 50 ns start 2 us apart,
 * from 3 us, so each rise finds the delay node charged and the bias settled.
 
 vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 3.003u 0 3.004u {vdd} 5u {vdd} 5.001u 0 5.006u 0 5.007u {vdd} 7u {vdd} 7.001u 0 7.007u 0 7.008u {vdd} 9u {vdd} 9.001u 0 9.008u 0 9.009u {vdd} 11u {vdd} 11.001u 0 11.009u 0 11.01u {vdd} 13u {vdd} 13.001u 0 13.011u 0 13.012u {vdd} 15u {vdd} 15.001u 0 15.012u 0 15.013u {vdd} 17u {vdd} 17.001u 0 17.013u 0 17.014u {vdd} 19u {vdd} 19.001u 0 19.021u 0 19.022u {vdd} 21u {vdd} 21.001u 0 21.051u 0 21.052u {vdd})
+ven en 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 3.003u 0 3.004u {vdd} 5u {vdd} 5.001u 0 5.006u 0 5.007u {vdd} 7u {vdd} 7.001u 0 7.007u 0 7.008u {vdd} 9u {vdd} 9.001u 0 9.008u 0 9.009u {vdd} 11u {vdd} 11.001u 0 11.009u 0 11.01u {vdd} 13u {vdd} 13.001u 0 13.011u 0 13.012u {vdd} 15u {vdd} 15.001u 0 15.015u 0 15.016u {vdd} 17u {vdd} 17.001u 0 17.019u 0 17.02u {vdd} 19u {vdd} 19.001u 0 19.021u 0 19.022u {vdd} 21u {vdd} 21.001u 0 21.051u 0 21.052u {vdd})
 
 xseq en pc pcb on onb vdd 0 sequencer
 xbias vdd 0 on onb vbn1 vbn2 vbn3 vbn4 iref vbl bias

@@ -384,15 +384,24 @@ Number  Finding                                     Test or run                 
                                                     samples (row vctrl_high_mc)                           VBL 7.71 mV on the extracted bias, and
                                                                                                           the window top 1.58 to 1.61 V (Section
                                                                                                           12 of the study)
-4.3     VB settles after the precharge ends         the enable bench's release errors at every corner,    open: planned:bench_enable
-                                                    and the start-up rows with the couplings' load
+4.3     VB settles after the precharge ends         rows tpc_over_vb_start, fgu_release and vgu_release   partly covered: the boost brings VB
+                                                    of the vga_enable bench on the extracted vga at       within 5 mV 1.32 times Tpc or more
+                                                    every corner                                          ahead of release; the release errors
+                                                                                                          reach 6.70 mV (FGU) and 4.11 mV (VGU)
+                                                                                                          and stand in signoff/pending (Section
+                                                                                                          13 of the study)
 4.4     The block misses the area row by 44 %       vga.area_um2 against the stretch row                  open: 54,590 um2 against 20,000 um2
                                                                                                           since the bias core was redrawn at
                                                                                                           13,118 um2 (Section 12.4 of the study)
-5.1     A later release cannot cover VB's loaded    the loaded start-up rows at every corner, and the     open: planned:bench_enable
-        start-up                                    power-down row with the booster drawn
-5.2     A 20 ns EN-low pulse still cuts the bias    the enable bench's EN-pulse cases and a sequencer     open: planned:bench_enable
-                                                    row on the Tpc left after a cut
+5.1     A later release cannot cover VB's loaded    row tpc_over_vb_start at every corner, and bias_pd    covered: the boost runs only while PC
+        start-up                                    with the boost drawn                                  is high and the bias is live; Tpc over
+                                                                                                          VB's start-up is 1.32 or more and the
+                                                                                                          power-down current 0.108 uA at most
+                                                                                                          (Section 13 of the study)
+5.2     A 20 ns EN-low pulse still cuts the bias    sequencer_pulse with pulses of 14 and 18 ns, the      covered: D is cleared before the cut
+                                                    widths that just reach the cut at ff_hot and          reaches the bias, so every pulse that
+                                                    ss_cold, and row seq_cut_kept                         cuts the bias leaves 0.9998 of Tpc or
+                                                                                                          more (Section 13.1 of the study)
 5.3     One seed can carry a wrong state into       ``test_tail_at_zero_fails``,                          covered: the check refused a stepped
         every step                                  ``test_vb_at_vss_fails`` and the bound cases in       seed with VB at 3.4 V and an Rb string
                                                     ``tests/test_block_op.py``; the seed from a start-up  near 170 V, and the transient seed

@@ -1978,7 +1978,8 @@ the VGU gates 0.12 mV from VCTRL. The same bench at ss_cold (commit
 481a132) gives VB's
 start-up as 1.24 us against a Tpc of 0.766 us and leaves the VGU gates
 10.2 mV from VCTRL 50 ns after release, ten times the 1 mV budget. The enable
-bench must judge this, and it stands in planned:bench_enable.
+bench must judge this. Section 13 gives the boost and the bias cut that
+answer it, and the vga_enable bench's rows on the extracted block.
 
 11 The Chain
 ============
@@ -2473,3 +2474,104 @@ its mean. Three sigma of that spread added to the worst corner, ff_hot,
 gives 2.764 x (1 + 3 x 0.0145) = 2.88 mA against the 3 mA row. The row
 itself is measured by the power bench, which is not yet built
 (planned:bench_power).
+
+13 The Enable Path
+==================
+
+13.1 Bias Cut and Clear
+-----------------------
+
+The first sequencer cut the bias as soon as the delay node D fell below its
+first inverter's threshold, about VDD/2. A 20 ns EN-low pulse stopped every
+tail for about 10 ns and left about 60 % of Tpc for the restart (design
+review 5.2). A gate with its threshold near VSS cannot read D either, because
+the restart leaves 90 % of Tpc only if D is below about 0.12 V when EN rises,
+under any MOS threshold.
+
+The sequencer therefore clears D itself. The NAND of ENB and DB is now ONR.
+Its inverse ONBR drives a 2/0.15 um nfet that pulls D to VSS within a few
+nanoseconds, and reaches the bias only through a 20 um res_high_po segment
+into a 10/10 um nfet gate and a slow inverter, which give ON and then ONB.
+Every pulse that cuts the bias has therefore cleared D first and restarts
+with a whole Tpc. A shorter pulse leaves the bias running and D partly
+discharged, so PC holds for part of Tpc while the bias stays live. The RC
+delays ON's rise after EN by the same few nanoseconds, which the start-up
+absorbs.
+
+The sequencer_pulse bench now adds pulses of 14 and 18 ns, the widths that
+just reach the cut on the extracted cells at ff_hot (13 ns leaves the tail
+at 99.6 %, 14 ns takes it to 79.7 %) and at ss_cold (17 ns leaves it at
+99.2 %, 18 ns cuts it), found by a scan of 13 to 19 ns outside the
+repository. Its row seq_cut_kept holds the least Tpc after a pulse that cut
+the bias, over a full Tpc, at 0.9 or more.
+
+13.2 VB Boost
+-------------
+
+VB charges the four FGU-side coupling capacitors through the precharge
+switches, 4.6 pF at ss_cold, from a replica OTA whose output mirrors carry
+about 11 uA. On the schematic of the first block VB reached 1 % of its end
+value 0.74 us after EN at tt and 1.24 us at ss_cold (design review 4.3 and
+5.1). Boosting the OTA's tail current moved its systematic offset, and VB
+then stepped by several millivolts when the boost stopped at PC's fall.
+The boost therefore adds seven units to both output mirrors (8/1 um pfets on
+PM, 2/1 um nfets on NB), so source and sink grow together and VB's operating
+point does not move. Each side runs through two switches in series: pfets on
+PCB and ONB for the source, nfets on PC and ON for the sink. The boost runs
+only while PC is high and the bias is live, so it never meets VB's pull-down
+in power-down. Three more 10/10 um nfet gates on VB keep the step of the
+switches' release within 1 % of VB when the replica drives nothing but its
+own capacitors, as in the bias_ptat and sequencer benches.
+
+13.3 Results
+------------
+
+The vga_enable bench runs the extracted block from a power-up with every
+node at 0 V (``uic``), so it solves no operating point, and raises EN at
+0.2 us with the inputs at 0.9 V, VCTRL at 1.3 V and 200 fF on each output.
+It reads only nets labelled in the top cell. The table below gives its
+figures at the 11 corners from ``signoff sim signoff/crossings.toml
+vga_enable --samples 0`` on the layout of commit 51c7a4e. VB's start-up is
+the time from EN's rise after which VB stays within 5 mV of its end value up
+to PC's fall, and the release errors are the largest over the four nodes of
+each kind 50 ns after PC falls, against VB's end value and VCTRL. The rows
+are tpc_over_vb_start (1.1 or more), fgu_release (5 mV or less) and
+vgu_release (2.5 mV or less).
+
+==============  =====  ========  ========  ===========  ===========
+Corner          Tpc    VB start  Tpc over  FGU release  VGU release
+                (us)   (us)      VB start  (mV)         (mV)
+==============  =====  ========  ========  ===========  ===========
+tt              0.760  0.411     1.85      3.92         3.73
+ss_cold         0.799  0.596     1.34      1.92         3.51
+ss_hot          0.904  0.446     2.03      5.09         3.45
+ff_cold         0.623  0.380     1.64      2.47         3.49
+ff_hot          0.701  0.338     2.08      5.30         3.34
+ss_lowrc_hot    0.681  0.374     1.82      6.70         2.95
+ss_lowrc_cold   0.603  0.458     1.32      3.10         3.13
+ff_highrc_cold  0.827  0.487     1.70      1.97         4.11
+ff_highrc_hot   0.933  0.410     2.28      4.16         3.91
+sf              0.682  0.430     1.59      3.05         3.66
+fs              0.840  0.396     2.12      4.87         3.69
+==============  =====  ========  ========  ===========  ===========
+
+VB now reaches the couplings 1.32 times Tpc ahead of release or more, where
+the first block released it 0.5 us early at ss_cold. The release errors miss
+their rows. On the schematic the same bench gives 0.59 to 2.02 mV on the
+FGU nodes and 0.21 to 0.57 mV on the VGU nodes at the six corners of CI
+(``--schematic`` at commit 20cb24f). The extracted coupling cell runs PC
+nearer its n node and PCB nearer its p node (0.52 against 0.09 fF and 0.14
+against 0.65 fF of wiring), so PC's fall and PCB's rise push the two sides
+apart by about 1.1 mV. The FGU amplifies that difference, and its output
+carries it through the next coupling onto the VGU nodes, which open at the
+same moment, as 3 to 4 mV of differential error that decays with Rb Cc.
+At the hot corners VB's own step as the boost stops adds to the FGU nodes.
+Both rows stand in ``signoff/pending`` until the coupling cell balances its
+PC and PCB wiring.
+
+Every run took 8 to 14 s with eight runs side by side, against the 90 s of
+architecture section 9. With the boost and the clear drawn, bias_pd gives
+0.108 uA at ff_hot and 0.004 uA or less at the other corners of CI. The
+sequencer takes 2,585 um2 and the replica 3,646 um2 (2,133 and 1,790 um2
+before), and the block's box 63,382 um2, all as signoff measured them at
+commit 51c7a4e.

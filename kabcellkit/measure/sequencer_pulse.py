@@ -12,7 +12,8 @@ from kabcellkit.measure.sequencer import precharge
 
 TABLE   = "sequencer_pulse.txt"
 VECTORS = ("en", "pc", "tail", "vb", "vbl")
-WIDTHS  = (2, 5, 6, 7, 8, 10, 11, 12, 20, 50)   # ns, in the deck's order
+WIDTHS  = (2, 5, 6, 7, 8, 10, 14, 18, 20, 50)   # ns, in the deck's order; 14 and 18 just reach the
+                                                # bias cut at ff_hot and ss_cold
 FIRST   = 3e-6                  # s, the first pulse falls here
 SPACING = 2e-6                  # s between pulses
 WATCH   = 0.3e-6                # s after a fall in which the tail's dip is read
