@@ -259,16 +259,22 @@ def components(rects):
     return [root(index) for index in range(len(rects))]
 
 
-def test_every_pin_joins_its_own_net_alone(monkeypatch):
-    placed = {}
+@pytest.fixture
+def placed(monkeypatch):
+    """Each part that Bias.draw places, by name, as drawn."""
+    found = {}
     place = Bias.place
 
     def recording(self, tcl, part, x, y):
         drawn = place(self, tcl, part, x, y)
-        placed[part.name] = drawn
+        found[part.name] = drawn
         return drawn
 
     monkeypatch.setattr(Bias, "place", recording)
+    return found
+
+
+def test_every_pin_joins_its_own_net_alone(placed):
     cell = Bias()
     tcl = Tcl("bias")
     cell.draw(tcl)
@@ -372,16 +378,7 @@ def test_track_off_the_widest_fails():
         Bias().groups("PG", pins)
 
 
-def test_pair_beside_the_strings_and_the_array(monkeypatch):
-    placed = {}
-    place = Bias.place
-
-    def recording(self, tcl, part, x, y):
-        drawn = place(self, tcl, part, x, y)
-        placed[part.name] = drawn
-        return drawn
-
-    monkeypatch.setattr(Bias, "place", recording)
+def test_pair_beside_the_strings_and_the_array(placed):
     Bias().draw(Tcl("bias"))
     band = [placed[name].outer for name in ("bias_pair", "bias_r1", "bias_pnp", "bias_r2")]
     assert len({outer.y0 for outer in band}) == 1

@@ -7,22 +7,10 @@ import pytest
 
 from kabcellkit import spice
 from kabcellkit.measure import bias_ptat, sequencer, sequencer_pulse, settling
+from records import ramp, record
 
 STEP = 1e-9
 VDD = 1.8
-
-
-def record(path, time, *signals):
-    """A wrdata file: time and value for each vector, side by side."""
-    columns = []
-    for signal in signals:
-        columns += [time, signal]
-    np.savetxt(path, np.column_stack(columns))
-    return path
-
-
-def ramp(time, start, rise, low=0.0, high=VDD):
-    return np.clip(low + (high - low) * (time - start) / rise, min(low, high), max(low, high))
 
 
 def settling_curve(time, start, tau, final):

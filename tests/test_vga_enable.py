@@ -7,6 +7,7 @@ import pytest
 
 from kabcellkit import spice
 from kabcellkit.measure import bias_ptat, settling, vga_enable
+from records import ramp, record
 
 STEP = 1e-9
 VDD = 1.8
@@ -15,18 +16,6 @@ TPC = 0.7e-6
 VB_END = 1.2
 VCTRL = 1.3
 TAU = 50e-9
-
-
-def record(path, time, *signals):
-    columns = []
-    for signal in signals:
-        columns += [time, signal]
-    np.savetxt(path, np.column_stack(columns))
-    return path
-
-
-def ramp(time, start, rise, low=0.0, high=VDD):
-    return np.clip(low + (high - low) * (time - start) / rise, min(low, high), max(low, high))
 
 
 def enable_record(path, errors=None, vb_at_release=None, end=2.2e-6, vectors=vga_enable.VECTORS):
