@@ -152,8 +152,9 @@ class VbReplica(Floorplan):
         self.study_name, self.study_ports, self.devices = parse(self.study)
         if self.study_ports != STUDY_PORTS:
             raise ValueError(f"the study's ports {self.study_ports} are not {STUDY_PORTS}")
-        self.devices.append(parse_line(PULL))
-        self.devices += [parse_line(line) for line in BOOST]
+        self.pull = parse_line(PULL)
+        self.boost = [parse_line(line) for line in BOOST]
+        self.devices += [self.pull, *self.boost]
 
         # transistors by kind, MOS capacitors (drain on source) apart
         mos = [device for device in self.devices if not device.resistor]
@@ -247,9 +248,8 @@ class VbReplica(Floorplan):
             if not words or words[0].lower() in (".subckt", ".ends"):
                 continue
             lines.append(line if line.startswith("*") else self.device_line(devices[words[0]]))
-        extra = self.devices[-1 - len(BOOST):]
-        lines += ["* power-down", self.device_line(extra[0]),
-                  "* boost while PC is high", *(self.device_line(device) for device in extra[1:]),
+        lines += ["* power-down", self.device_line(self.pull),
+                  "* boost while PC is high", *(self.device_line(device) for device in self.boost),
                   f".ends {self.name}"]
         parts = [self.strings[device.name].spice() for device in self.devices if device.resistor]
         return "".join(parts) + "\n".join(lines) + "\n"

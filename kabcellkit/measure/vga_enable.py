@@ -2,9 +2,7 @@
 # vga_enable.py  Post script of the vga_enable testbench
 # ============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -58,16 +56,9 @@ def figures(time, signals):
 
 def main():
     """Fails on a stepped or failed solve in run.log, then prints the figures."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder:
-        path = Path(folder) / "run.log"
-        try:
-            if not path.is_file():
-                raise block_op.OperatingPointError(f"{path} is missing")
-            block_op.check_notes(path.read_text(errors="replace"))
-        except block_op.OperatingPointError as error:
-            print(f"vga_enable: {error}", file=sys.stderr)
-            return 1
+    status = block_op.main()
+    if status:
+        return status
     return bias_ptat.run(TABLE, lambda path: figures(*bias_ptat.read(path, VECTORS)))
 
 
