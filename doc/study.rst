@@ -1805,7 +1805,12 @@ review.
 The cell vga places the units of Sections 5, 7 and 9 as subcells and wires
 them, schematic and layout from blocks/vga/vga.py. The signal path is IN,
 Cin, FGU1, C1, VGU1, C2, FGU2, C3, VGU2, OUT, with Cin and C2 biased at VB
-and C1 and C3 at VCTRL. Every figure of this section comes from ``make
+and C1 and C3 at VCTRL. While PC is high the precharge switches connect the
+four VGU-side plates of C1 and C3 (about 4 pF) straight to VCTRL, so VCTRL
+must be driven from a low source resistance. The block's figures are measured
+with VCTRL from an ideal source. From a 50 kOhm source the enable time exceeds
+the specification's 2 us at ss_cold, in a transient run of the extracted vga
+outside the repository. Every figure of this section comes from ``make
 layout`` and ``signoff run signoff/vga.toml`` at commit debca7c, unless
 another run is named.
 
