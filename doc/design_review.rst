@@ -185,10 +185,9 @@ Number  Finding                                   Test or run                   
 3.1     A VCTRL step settles with (Rb + 4 Rs) Cc  the vctrl_step and enable benches driving VCTRL       open: benches enable and vctrl_step,
                                                   through Rs at every corner                            whose rows in ``signoff/pending``
                                                                                                         carry the Rs rule. Section 10 of the
-                                                                                                        study asks for a low source
-                                                                                                        resistance and names the precharge
-                                                                                                        load of about 4 pF, but no largest
-                                                                                                        value
+                                                                                                        study states how VCTRL must be
+                                                                                                        driven, but names no largest source
+                                                                                                        resistance
 3.2     The range fault could not fail gain_max   the mim_open_range fault against gain_max, whose      covered: the limit is 5.7 dB, 2 dB
                                                   limit is 2 dB below the lowest corner's figure        below 7.77 dB at ff_cold, and
                                                                                                         mim_open_range fails it at every
